@@ -1,0 +1,243 @@
+Design review table
+===================
+
+This table follows every finding of the design review of the KAPRI plan (rows
+R, B, M and N) and four cases raised by a second review of the plan (S1 to S4).
+For each one we give the severity, the fix or the reason there is none, and the
+test or run that checks it. We keep the table up to date as the design moves.
+Where the check does not exist yet, the row says "not built yet" and names the
+part that will bring it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R1
+     - Writing a 1 into an SF module that holds 0 becomes a ratio fight between
+       TG1 and the NMOS stack on n1. On hand netlists n1 stops at 0.42 V (fs,
+       1.08 V, 25 C) and at 0.45 V (ss, 1.08 V, -40 C).
+     - serious
+     - The drivers of the written nodes and of Q are clock-gated and are off
+       while the gates write.
+     - Not built yet. The write bench at fs and sf silicon, -40 C and 125 C,
+       on every storage cell comes with the HQNUT latch and the storage cells.
+   * - R2
+     - With D arriving 0.65 ns before the falling CLK edge (ss, 125 C), Q
+       follows D through TG7, drops back to the old level after the edge and
+       settles 1.5 ns later. A bisection on the final value accepts this point.
+     - serious
+     - A constraint point passes only when Q reaches the new value and never
+       returns to within 10% of the swing toward the old one.
+     - Not built yet. A characteriser unit test on a waveform with this glitch
+       comes with characterisation of the central cells, and the setup of
+       kapri_hqlat_1 at the slow corner with the HQNUT latch.
+   * - R3
+     - Grouping the extracted latch by channel connection merges the D buffer,
+       seven transmission gates, six C-element stacks and the Q inverter into
+       one stage of 44 devices with eight outputs, which matches no type. Seven
+       nodes also have two drivers, which one type per node cannot express.
+     - serious
+     - The recogniser removes transmission gates first. A node may have a gate
+       and a storage driver, and an open gate sets its value. Inverter and
+       C-element pairs are folded back into type 4 before the comparison on the
+       sixteen paper nodes.
+     - Not built yet. Recogniser tests on a small netlist with a transmission
+       gate and a node with two drivers come with the node-upset checker, and
+       the upset_hqlat bench on the drawn latch with the HQNUT latch.
+   * - R4
+     - With two values only, cutting the feed of n2 into the modified
+       C-element of n1 leaves a floating input that keeps its last value. No
+       set of one to four nodes then fails, and the fault is missed. In ngspice
+       the floating gate sits at 0.62 V to 0.68 V.
+     - serious
+     - The checker uses 0, 1 and X, and an output at X is a failure. The
+       feedback_cut fault cuts the feed of n3 into n1 in SF1 and ties the open
+       input to a rail in schematic and layout alike, so the set
+       <n1, n8, n11, n12> fails.
+     - Not built yet. The feedback_cut entries on the upset_hqlat and
+       sets_hqlat rows come with the HQNUT latch and the strike benches. A
+       fault planted in the layout alone must fail lvs instead. The
+       mce_input_swap entry in signoff/kapri.toml, which swaps the inputs of a
+       modified C-element in its layout generator, is that case.
+   * - R5
+     - In kapri_hitreg_1 HIT was both the data and the enable. When HIT falls,
+       the data reaches the gates only about 33 to 61 ps before they close
+       (slow corner, kit gate delays), so a hit can be written away. A
+       hand-built simulation dipped by only 22 mV, so the loss is not shown,
+       but the race is real.
+     - serious
+     - Set gates pass a constant set level while HIT = 1, and clear gates pass
+       the clear level while CLR & !HIT. Liberty describes the cell as a latch
+       with preset and clear.
+     - Not built yet. The logic and arc checks of signoff on kapri_hitreg_1 and
+       a bench with HIT pulses of the shortest stated width come with the
+       HQNUT latch and the storage cells.
+   * - B1
+     - Ten cells at two corners with 5 by 5 delay tables, 3 by 3 constraint
+       tables and eight bisection steps need at least 15,000 CPU seconds
+       (125 minutes on two cores) against a 25-minute line.
+     - serious
+     - Delay tables are 4 by 4 and constraint tables 2 by 2, with at most six
+       seeded bisection steps. One ngspice process serves a cell, corner and
+       arc group and loops with alterparam from ``.ic`` states. Slews reach
+       1.263 ns, and the drive variants wait.
+     - Not built yet. The characterisation time of each cell goes into the CI
+       budget note from the CI run, first with characterisation of the central
+       cells and then with the storage cells.
+   * - B2
+     - The strike bench on kapri_hqlat_1 alone (960 critical-charge runs, 260
+       set runs and 128 runs of sg13g2_dfrbp_1) takes 4,400 CPU seconds, or 37
+       minutes on two cores. The EXP source delivers 1.6% less charge than
+       asked at a 1 ps step and 47% less at 10 ps.
+     - serious
+     - The strike is a PWL source and bisection runs inside one process.
+       Critical charge is found on every node at the typical corner and on the
+       sixteen paper nodes at the slow corner. Node sets are struck at one
+       stated charge.
+     - Not built yet. A unit test of the charge integral and the qcrit and
+       sets_hqlat times in the CI budget note come with the strike benches.
+   * - B3
+     - The set charge was taken from the critical charges of the same run, so
+       the feedback_cut fault reran the whole strike bench, another 37 minutes.
+     - serious
+     - Sets are struck at a stated charge, which a ``[[goal]]`` keeps at three
+       times the largest critical charge or more. The fault reruns the sets
+       bench only.
+     - Not built yet. The faults time in the CI budget note, with the
+       feedback_cut rerun in it, comes with the strike benches.
+   * - B4
+     - Every set of one to four nodes with both stored values gives 1.05
+       million sets at 60 nodes and 28 million at 136. Scanning the adjacency
+       matrix on each evaluation takes 911 s for the flip-flop and 1,942 s for
+       the counter bit, beyond the 30-minute run limit of signoff.
+     - serious
+     - Nodes are stage outputs. Evaluation works from fan-in lists and visits
+       again only the fan-out of nodes that changed. Each cell has one upset
+       bench.
+     - Not built yet. A checker benchmark on a 60-node circuit comes with the
+       node-upset checker, and the time of each upset bench in the CI budget
+       note with the HQNUT latch and the storage cells.
+   * - B5
+     - The checks of one flip-flop issue need about 2.9 hours of machine time,
+       longer than the issue itself.
+     - serious
+     - The fixes of B1 to B4 bring ``signoff run --only`` for one cell within
+       about 30 minutes.
+     - Not built yet. Each storage cell issue states its measured check time
+       (the HQNUT latch and the storage cells).
+   * - M1
+     - ORFS lays the Metal2 tracks of this platform at a 0.42 um pitch, so a
+       cell on the 0.48 um site grid meets them at one of seven offsets. A pin
+       that can be reached at one offset may be blocked at another.
+     - minor
+     - Every signal pin offers a Via1 landing at each offset, and the routed
+       block places each cell several times.
+     - tests/test_pin_access.py checks every signal pin in the GDS of each
+       built cell for a Via1 landing under a Metal2 track at each of the seven
+       offsets. The routed block (not built yet) adds real routes later.
+   * - M2
+     - On the ihp-sg13g2 platform ADDITIONAL_LIBS never reaches synthesis, and
+       Yosys stops with "is not part of the design".
+     - minor
+     - The block passes our Liberty as ADDITIONAL_TYP_LIBS,
+       ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS (the fast file as in S4).
+     - Not built yet (the routed block).
+   * - M3
+     - kapri_isinv_1 with A = 1 and B = 0 leaves a stored 0 floating, and it
+       drifts to mid-rail in 1.9 us (tt, 125 C).
+     - minor
+     - No change to the circuit. The cell has no keeper by design, so Liberty
+       will describe its output as three-state, with the output capacitance
+       measured while the driver is off.
+     - Not built yet. The Liberty view comes with characterisation of the
+       central cells.
+   * - M4
+     - Critical charge meant a node crossing for our cells but a lost state for
+       sg13g2_dfrbp_1, so the two figures could not be compared.
+     - minor
+     - Both use one definition, and the lost-state charge of sg13g2_dfrbp_1 is
+       reported as a second figure.
+     - Not built yet. The qcrit bench comes with the strike benches.
+   * - M5
+     - Nets inside a series stack are not stage outputs, so "every internal
+       net" could be read two ways.
+     - minor
+     - Nodes are stage outputs, and the checker report names the nets it
+       leaves out.
+     - Not built yet (the node-upset checker).
+   * - M6
+     - A strike on the clock node of TG7 turns the Q inverter off and opens
+       TG7, so Q shows a transient as long as the strike.
+     - minor
+     - No change to the circuit, because no storage node is disturbed and Q
+       returns when the strike ends. The datasheet lists it as a known output
+       transient.
+     - Not built yet. The datasheet entry comes with the HQNUT latch.
+   * - M7
+     - The locked limits held rows for kapri_hqlat_1 only.
+     - minor
+     - Rows for each storage cell are added to the lock as that cell is drawn.
+     - Not built yet (the HQNUT latch and the storage cells).
+   * - M8
+     - The budget table had no line for install, the upset benches or the
+       strike benches, and added up to 55 minutes.
+     - minor
+     - The table is kept in CPU minutes and lists every step.
+     - The CI budget note gives the CPU minutes of each CI step, taken from
+       the CI run.
+   * - N1
+     - A locked signoff/ folder without a pending file was thought to count as
+       a locked, empty pending list, so that every own pending row would fail
+       the lock.
+     - not confirmed
+     - None needed. The lock check compares pending rows only where a locked
+       pending file or a locked tb/ folder exists.
+     - ``signoff run signoff/kapri.toml`` in CI, whose lock check passes with
+       our own pending rows.
+   * - S1
+     - After a tolerated double upset the latch holds Q only on floating
+       nodes, because n10 to n15 have no keepers. With CLK low at 125 C they
+       leak away, so a configuration bit held for milliseconds is lost after a
+       two-node upset. The checker treats a floating node as holding and the
+       sets bench judges Q about 2 ns after the strike, so neither sees it.
+     - serious
+     - Weak keepers are placed on n10 to n15, and their nodes are added to the
+       checker and to the strike sets. A retention bench at 125 C flips each SF module in
+       turn, for both stored values.
+     - Not built yet (the HQNUT latch). Until then the rule stands as a row in
+       signoff/pending.
+   * - S2
+     - Constraint points judged on Q alone miss SF modules that captured wrong
+       data. A late TG can leave n1 and n2 wrong while Q is right, so timing is
+       met but four-node tolerance is gone.
+     - serious
+     - A setup, hold or pulse-width point passes only when Q and every storage
+       node (n1 to n15 of each holding latch) settle at the captured value.
+     - Not built yet. It comes with the characterisation of the HQNUT latch
+       and the storage cells.
+   * - S3
+     - Flip-flop upset benches run with CLK low only, where the master latch
+       (transparent at CLK = 0) is not holding. Its holding phase is never
+       tested, and a feedback_cut defect in the master passes.
+     - serious
+     - For flip-flop cells the checker and the strike sets run at CLK = 0 and
+       at CLK = 1, each with both stored values, and the failures of both
+       count.
+     - Not built yet. It comes with kapri_hqdff_1 and kapri_cntbit_1 among the
+       storage cells, and with the strike benches.
+   * - S4
+     - No fast-corner Liberty is made, yet the block passes our Liberty as
+       ADDITIONAL_FAST_LIBS. Hold checks at the fast corner then use typical or
+       slow clock-to-Q delays of the kapri cells and overstate the hold slack.
+     - serious
+     - Every cell is characterised at the process, supply and temperature of
+       the fast Liberty of the kit (fast_1p32V_m40C, which is ff, 1.32 V and
+       -40 C). Only that file is passed as ADDITIONAL_FAST_LIBS, and its CPU
+       time gets a line in the budget.
+     - Not built yet. It comes with characterisation of the central cells and
+       with the routed block.

@@ -1,0 +1,1 @@
+CELLS = ("kapri_c2_1", "kapri_mc2_1", "kapri_isinv_1")

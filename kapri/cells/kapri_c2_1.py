@@ -1,0 +1,24 @@
+"""Inverting two-input C-element with a weak keeper."""
+
+from kapri.cells import celement
+from kapri.cells.builder import CellBuilder
+
+SITES = 5
+MAIN_X = 530
+
+
+def build(path):
+    cell = CellBuilder("kapri_c2_1", SITES)
+    main = celement.main_stack(cell.lower, MAIN_X)
+    y_run = celement.keeper(cell.upper, MAIN_X - celement.KEEPER_SHIFT)
+    celement.join_outputs(cell.lower, cell.upper, main.y)
+
+    # PINS
+    run = celement.RUN
+    first_x, first_level = main.first
+    second_x, second_level = main.second
+    cell.lower.pin("A", 90, first_level - run, first_x, first_level + run)
+    cell.lower.pin("B", 90, second_level - run, second_x + 130, second_level + run)
+    cell.upper.pin("Y", *y_run)
+
+    return cell.write(path)

@@ -1,0 +1,48 @@
+"""Modified C-element with a weak keeper: a C-element of A and the inverse of B."""
+
+from kapri.cells import celement
+from kapri.cells.builder import CellBuilder
+
+SITES = 7
+MAIN_X = 1520
+INVERTER_X = 250
+INVERTER_PATTERN = "c g c"           # bn, B gate, VSS
+
+
+def build(path):
+    cell = CellBuilder("kapri_mc2_1", SITES)
+    lower, upper = cell.lower, cell.upper
+    main = celement.main_stack(lower, MAIN_X)
+    y_run = celement.keeper(upper, MAIN_X - celement.KEEPER_SHIFT)
+    celement.join_outputs(lower, upper, main.y)
+    run = celement.RUN
+
+    # INPUT INVERTER ON B
+    nmos = upper.stack(INVERTER_PATTERN, celement.KEEPER_NMOS[0], INVERTER_X, celement.KEEPER_NMOS[1])
+    pmos = upper.stack(INVERTER_PATTERN, celement.KEEPER_PMOS[0], INVERTER_X, celement.KEEPER_PMOS[1])
+    inverted, vss = nmos.contacts
+    gate = nmos.gates[0]
+    upper.m1(vss - 110, 0, vss + 110, nmos.strip[0])
+    upper.m1(vss - 110, pmos.strip[1], vss + 110, 3780)
+    upper.m1(inverted - 110, nmos.strip[0], inverted + 110, pmos.strip[1])
+    upper.label("bn", inverted, (nmos.strip[1] + pmos.strip[0]) // 2)
+    upper.poly(gate[0], celement.KEEPER_NMOS[1] + celement.KEEPER_NMOS[0], gate[1], celement.KEEPER_PMOS[1])
+
+    # B PIN, ABOVE THE KEEPER'S Y RUN
+    level_b = celement.UPPER_LEVELS[2]
+    contact_b = inverted + 110 + 180 + 80
+    upper.gate_contact(contact_b, level_b, horizontal=False)
+    upper.poly(gate[0], level_b - 150, contact_b + 150, level_b + 150)
+    upper.pin("B", contact_b - 80, level_b - run, main.y - 110 - 180, level_b + run)
+
+    # BN DOWN TO THE SECOND MAIN GATE
+    second_x, second_level = main.second
+    lower.m1(inverted - 145, second_level - run, second_x + 130, second_level + run)
+    lower.jumper(inverted, second_level, upper, celement.JUMPER_Y[1], m1_vertical=False)
+
+    # PINS
+    first_x, first_level = main.first
+    lower.pin("A", 90, first_level - run, first_x, first_level + run)
+    upper.pin("Y", *y_run)
+
+    return cell.write(path)
