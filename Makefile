@@ -1,12 +1,15 @@
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 CELLS := kapri_c2_1 kapri_mc2_1 kapri_isinv_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/kapri_double.lef
 SOURCES := $(wildcard kapri/pcells/*.py kapri/cells/*.py)
+CPU = /usr/bin/time -a -o build/cpu.txt -f "$(1) %U %S %e"
 
 export PYTHONPATH := $(CURDIR)
+export JOBS
 
-.PHONY: all gds lef views check test signoff pending bench-mc2 clean
+.PHONY: all views gds lef update-views test own-checks abut pinaccess bench-mc2 signoff pending budget check clean
 
 all: views
 
@@ -27,13 +30,19 @@ build/lef/kapri_double.lef: kapri/lef.py
 	@mkdir -p build/lef
 	$(PYTHON) -m kapri.lef --site -o $@
 
-# COMMITTED VIEWS FROM THE LAST BUILD
 update-views: lef
 	cp build/lef/*.lef lef/
 
+# TESTS AND OWN CHECKS
 test:
 	$(PYTHON) -m pytest -q tests
 
+own-checks: bench-mc2
+
+bench-mc2:
+	$(PYTHON) benches/mc2_levels.py
+
+# SIGN-OFF
 signoff: views
 	signoff run signoff/kapri.toml
 
@@ -41,10 +50,18 @@ pending:
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
-check: test views signoff pending
+budget:
+	@echo "CPU seconds of each step (step user system wall):"
+	@cat build/cpu.txt
 
-bench-mc2:
-	$(PYTHON) benches/mc2_levels.py
+check:
+	@mkdir -p build
+	$(call CPU,unit-tests) $(MAKE) --no-print-directory test
+	$(call CPU,views) $(MAKE) --no-print-directory -B views
+	$(call CPU,own-checks) $(MAKE) --no-print-directory own-checks
+	$(call CPU,signoff) signoff run signoff/kapri.toml
+	@$(MAKE) --no-print-directory pending
+	@$(MAKE) --no-print-directory budget
 
 clean:
 	rm -rf build

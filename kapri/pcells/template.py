@@ -47,3 +47,39 @@ def check_width(width):
 def to_upper(y):
     """Half-local y to the upper half, which is flipped about the VDD rail."""
     return HEIGHT - y
+
+
+def kit_numbers(gds, cell="sg13g2_inv_1"):
+    """Rails, taps and NWell of one kit row cell, read from the kit's GDS, in nm."""
+    import os
+
+    import klayout.db as db
+
+    if not os.path.isfile(gds):
+        raise FileNotFoundError(f"kit GDS {gds} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise ValueError(f"kit GDS {gds} cannot be read: {error}") from None
+    if not layout.has_cell(cell):
+        raise ValueError(f"kit GDS {gds} has no cell {cell}")
+    top = layout.cell(cell)
+
+    def boxes(spec):
+        index = layout.find_layer(*spec)
+        if index is None:
+            return []
+        return [shape.bbox() for shape in top.shapes(index).each()]
+
+    outline = boxes(rules.PR_BOUNDARY)
+    if len(outline) != 1:
+        raise ValueError(f"cell {cell} of {gds} has no single prBoundary")
+    width = outline[0].width()
+    rails = sorted((box.bottom, box.top) for box in boxes(rules.METAL1_PIN)
+                   if box.width() == width and box.height() == RAIL_WIDTH)
+    taps = sorted((box.bottom, box.top) for box in boxes(rules.ACTIV) if box.width() == width)
+    wells = [(box.bottom, box.top, box.left) for box in boxes(rules.NWELL)]
+    if len(rails) != 2 or len(taps) != 2 or len(wells) != 1:
+        raise ValueError(f"cell {cell} of {gds} does not have two rails, two taps and one NWell")
+    return {"rails": rails, "taps": taps, "nwell": wells[0][:2], "nwell_side": -wells[0][2]}

@@ -1,0 +1,498 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import shutil
+import string
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from datetime import date
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+TEMPLATE = Path(__file__).with_suffix(".sp")
+BUILD = REPO / "build" / "benches" / "keeper"
+NETLISTS = REPO / "build" / "extracted"
+KIT = "ihp-sg13g2"
+DONE = "keeper done"
+PORTS = ("A", "B", "Y", "VDD", "VSS")
+
+RAMP = 50e-12
+SETTLE = 5e-9  # after a switching edge, also the start
+HOLD = 200e-9
+STEP = 10e-12
+DELAY_LIMIT = 1e-9  # input 50% to Y 50%
+RAIL_LIMIT = 0.1  # fraction of VDD
+TIMEOUT = 900  # seconds, a hang guard only
+
+HOLDS = "hold"
+OFF = "off"
+
+
+class BenchError(Exception):
+    pass
+
+
+# CORNERS
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def name(self) -> str:
+        temp = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
+        return f"{self.process}_{self.vdd:.2f}".replace(".", "p") + f"_{temp}"
+
+    @property
+    def section(self) -> str:
+        return f"mos_{self.process}"
+
+
+def all_corners() -> dict[str, Corner]:
+    corners = [Corner("tt", 1.2, 25)]
+    for process in ("tt", "ss", "ff", "sf", "fs"):
+        for vdd in (1.08, 1.32):
+            for temp in (-40, 125):
+                corners.append(Corner(process, vdd, temp))
+    return {corner.name: corner for corner in corners}
+
+
+CORNERS = all_corners()
+
+
+# CELLS
+# truth maps (A, B) to the driven value of Y, HOLDS or OFF. An input pair
+# that is missing is not allowed for that cell.
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    truth: dict
+    sequence: tuple  # input pairs, the first one is the start
+
+
+C2_SEQUENCE = ((0, 0), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (1, 1), (0, 0))
+
+CELLS = {
+    cell.name: cell
+    for cell in (
+        Cell("kapri_c2_1", {(0, 0): 1, (1, 1): 0, (0, 1): HOLDS, (1, 0): HOLDS}, C2_SEQUENCE),
+        # the same edges as the C-element with B inverted, as in the cell
+        Cell(
+            "kapri_mc2_1",
+            {(1, 0): 0, (0, 1): 1, (0, 0): HOLDS, (1, 1): HOLDS},
+            tuple((a, 1 - b) for a, b in C2_SEQUENCE),
+        ),
+        Cell(
+            "kapri_isinv_1",
+            {(0, 0): 1, (1, 1): 0, (1, 0): OFF},
+            ((0, 0), (1, 0), (1, 1), (1, 0), (0, 0), (1, 1), (0, 0)),
+        ),
+    )
+}
+
+
+# SEQUENCE
+@dataclass(frozen=True)
+class Step:
+    kind: str  # switch, HOLDS or OFF
+    name: str
+    start: float
+    end: float
+    inputs: str  # the inputs that change at start
+    before: tuple
+    after: tuple
+    value: int  # Y at the end of the step
+
+
+def steps(cell: Cell) -> list[Step]:
+    state = cell.sequence[0]
+    value = cell.truth.get(state)
+    if value not in (0, 1):
+        raise BenchError(f"{cell.name}: the sequence must start in a driven state, not {state}")
+
+    found = []
+    time_now = SETTLE
+    for after in cell.sequence[1:]:
+        if after not in cell.truth:
+            raise BenchError(f"{cell.name}: input state {after} is not allowed")
+        changed = "".join(pin for pin, old, new in zip("ab", state, after) if old != new)
+        if not changed:
+            raise BenchError(f"{cell.name}: input state {after} repeats")
+        target = cell.truth[after]
+        if target in (HOLDS, OFF):
+            kind, length = target, HOLD
+            name = f"{target}{value}_{after[0]}{after[1]}"
+        elif target != value:
+            kind, length = "switch", SETTLE
+            name = f"{'rise' if target else 'fall'}_{changed}"
+            value = target
+        else:
+            raise BenchError(f"{cell.name}: {state} to {after} neither switches Y nor holds it")
+        if any(step.name == name for step in found):
+            raise BenchError(f"{cell.name}: {name} occurs twice in the sequence")
+        found.append(Step(kind, name, time_now, time_now + length, changed, state, after, value))
+        state = after
+        time_now += length
+    return found
+
+
+def measurement_names(cell: Cell) -> list[str]:
+    names = []
+    for step in steps(cell):
+        if step.kind == "switch":
+            names += [f"delay_{step.name}", f"level_{step.name}"]
+        else:
+            names += [f"worst_{step.name}", f"end_{step.name}"]
+    return names
+
+
+# DECK
+def number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def waves(cell: Cell, vdd: float) -> tuple[str, str]:
+    start = cell.sequence[0]
+    points = {pin: [(0.0, start[index])] for index, pin in enumerate("ab")}
+    for step in steps(cell):
+        for index, pin in enumerate("ab"):
+            if pin in step.inputs:
+                points[pin] += [(step.start, step.before[index]), (step.start + RAMP, step.after[index])]
+    return tuple(" ".join(f"{number(time)} {number(level * vdd)}" for time, level in points[pin]) for pin in "ab")
+
+
+def measurements(cell: Cell, vdd: float) -> str:
+    half = number(vdd / 2)
+    lines = []
+    for step in steps(cell):
+        start, end = number(step.start), number(step.end)
+        if step.kind == "switch":
+            pin = step.inputs[0]
+            edge = "rise" if step.after["ab".index(pin)] else "fall"
+            output = "rise" if step.value else "fall"
+            lines.append(
+                f"meas tran delay_{step.name} trig v({pin}) val={half} {edge}=1 td={start}"
+                f" targ v(y) val={half} {output}=1 td={start}"
+            )
+            lines.append(f"meas tran level_{step.name} find v(y) at={end}")
+        else:
+            extreme = "min" if step.value else "max"
+            lines.append(f"meas tran worst_{step.name} {extreme} v(y) from={start} to={end}")
+            lines.append(f"meas tran end_{step.name} find v(y) at={end}")
+    return "\n".join(lines)
+
+
+def check_netlist(path: Path, cell: str) -> None:
+    if not path.is_file():
+        raise BenchError(f"{path} not found, run make gds lef and signoff extract signoff/kapri.toml")
+    pattern = re.compile(rf"^\.subckt\s+{cell}\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+    found = pattern.findall(path.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{path}: expected one .subckt {cell}, found {len(found)}")
+    ports = tuple(port.upper() for port in found[0].split())
+    if ports != PORTS:
+        raise BenchError(f"{path}: ports of {cell} are {' '.join(ports)}, expected {' '.join(PORTS)}")
+
+
+def deck(template: str, cell: Cell, corner: Corner, netlist: Path) -> str:
+    a_wave, b_wave = waves(cell, corner.vdd)
+    stop = steps(cell)[-1].end
+    fields = {
+        "section": corner.section,
+        "temp": f"{corner.temp:g}",
+        "vdd": f"{corner.vdd:g}",
+        "netlist": str(netlist),
+        "cell": cell.name,
+        "a_wave": a_wave,
+        "b_wave": b_wave,
+        "step": number(STEP),
+        "stop": number(stop),
+        "measurements": measurements(cell, corner.vdd),
+    }
+    try:
+        return string.Template(template).substitute(fields)
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"deck template: unknown or malformed field {error}") from None
+
+
+# OUTPUT PARSING
+MEASUREMENT_LINE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S*)((?:\s+(?:targ|trig|at)=\s*\S+)*)\s*$", re.IGNORECASE)
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+FAILURE_LINE = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|singular matrix", re.IGNORECASE)
+
+
+def parse_output(text: str, names: list[str]) -> dict[str, float]:
+    values: dict[str, float] = {}
+    problems = []
+    for line_number, line in enumerate(text.splitlines(), 1):
+        if FAILURE_LINE.search(line):
+            problems.append(f"line {line_number}: {line.strip()}")
+            continue
+        match = MEASUREMENT_LINE.match(line)
+        if not match:
+            continue
+        name, value = match.group(1).lower(), match.group(2)
+        if name not in names:
+            problems.append(f"line {line_number}: unexpected measurement {name}")
+        elif name in values:
+            problems.append(f"line {line_number}: {name} given twice")
+        elif not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
+            problems.append(f"line {line_number}: {name} has no usable value ({value!r})")
+        else:
+            values[name] = float(value)
+
+    if DONE not in text:
+        problems.append("output ends before the end of the control block (truncated run)")
+    missing = [name for name in names if name not in values]
+    if missing:
+        problems.append("missing measurements: " + ", ".join(missing))
+    if problems:
+        raise BenchError("; ".join(problems))
+    return values
+
+
+# JUDGEMENT
+def deviation(level: float, value: int, vdd: float) -> float:
+    """Distance of a level from its rail, negative beyond the rail."""
+    return vdd - level if value else level
+
+
+def judge(cell: Cell, corner: Corner, values: dict[str, float]) -> list[str]:
+    vdd = corner.vdd
+    limit = RAIL_LIMIT * vdd
+    failures = []
+    for step in steps(cell):
+        where = f"{cell.name} {corner.name} {step.name}"
+        if step.kind == "switch":
+            delay = values[f"delay_{step.name}"]
+            level = values[f"level_{step.name}"]
+            if delay <= 0:
+                failures.append(f"{where}: Y crossed VDD/2 before the input ({delay * 1e12:.1f} ps)")
+            elif delay > DELAY_LIMIT:
+                failures.append(f"{where}: delay {delay * 1e12:.1f} ps over {DELAY_LIMIT * 1e12:.0f} ps")
+            if deviation(level, step.value, vdd) > limit:
+                failures.append(f"{where}: Y settled at {level:.3f} V, over 10% of VDD from the rail")
+        elif step.kind == HOLDS:
+            worst = values[f"worst_{step.name}"]
+            if deviation(worst, step.value, vdd) > limit:
+                failures.append(f"{where}: held Y reached {worst:.3f} V, over 10% of VDD from the rail")
+    return failures
+
+
+@dataclass(frozen=True)
+class Summary:
+    rise: float  # greatest rise delay
+    fall: float
+    held: float | None  # level of the worst hold, or None without holds
+    held_step: str | None
+    margin: float  # least of limit less deviation over judged levels, V
+    margin_step: str
+    droop: float | None  # greatest off-state deviation, V
+
+
+def greatest(pairs):
+    best = None
+    for value, name in pairs:
+        if best is None or value > best[0]:
+            best = (value, name)
+    return best
+
+
+def summarise(cell: Cell, corner: Corner, values: dict[str, float]) -> Summary:
+    vdd = corner.vdd
+    switching = [step for step in steps(cell) if step.kind == "switch"]
+    holds = [step for step in steps(cell) if step.kind == HOLDS]
+    offs = [step for step in steps(cell) if step.kind == OFF]
+
+    rise = greatest((values[f"delay_{step.name}"], step.name) for step in switching if step.value)
+    fall = greatest((values[f"delay_{step.name}"], step.name) for step in switching if not step.value)
+    if rise is None or fall is None:
+        raise BenchError(f"{cell.name}: the sequence lacks a rise or a fall of Y")
+
+    judged = [(deviation(values[f"level_{step.name}"], step.value, vdd), step.name) for step in switching]
+    judged += [(deviation(values[f"worst_{step.name}"], step.value, vdd), step.name) for step in holds]
+    worst_deviation, margin_step = greatest(judged)
+
+    held = greatest((deviation(values[f"worst_{step.name}"], step.value, vdd), step.name) for step in holds)
+    droop = greatest((deviation(values[f"end_{step.name}"], step.value, vdd), step.name) for step in offs)
+    return Summary(
+        rise=rise[0],
+        fall=fall[0],
+        held=values[f"worst_{held[1]}"] if held else None,
+        held_step=held[1] if held else None,
+        margin=RAIL_LIMIT * vdd - worst_deviation,
+        margin_step=margin_step,
+        droop=droop[0] if droop else None,
+    )
+
+
+# RUN
+def run_case(cell: Cell, corner: Corner, template: str, netlist: Path, build_dir: Path, ngspice: str, spiceinit: Path):
+    run_dir = build_dir / cell.name / corner.name
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "keeper.sp").write_text(deck(template, cell, corner, netlist))
+
+    # The kit init file is copied so that ngspice finds it in its working
+    # folder, and num_threads is added because ngspice otherwise loads devices
+    # on two threads.
+    (run_dir / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        run = subprocess.run(
+            [ngspice, "-b", "keeper.sp"],
+            cwd=run_dir,
+            env=env,
+            capture_output=True,
+            text=True,
+            timeout=TIMEOUT,
+        )
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{cell.name} {corner.name}: ngspice ran longer than {TIMEOUT} s") from None
+    (run_dir / "ngspice.out").write_text(run.stdout)
+    (run_dir / "ngspice.err").write_text(run.stderr)
+
+    if run.returncode != 0:
+        raise BenchError(f"{cell.name} {corner.name}: ngspice exited with {run.returncode}, see {run_dir}/ngspice.err")
+    try:
+        return parse_output(run.stdout + "\n" + run.stderr, measurement_names(cell))
+    except BenchError as error:
+        raise BenchError(f"{cell.name} {corner.name}: {error} (log in {run_dir})") from None
+
+
+# TABLES
+def picoseconds(seconds: float) -> str:
+    return f"{seconds * 1e12:7.1f}"
+
+
+def format_table(results: dict[tuple[str, str], dict[str, float]]) -> str:
+    lines = [
+        f"Delays in ps from input 50% to Y 50%, the greatest rise and fall; limit {DELAY_LIMIT * 1e12:.0f} ps",
+        f"Held: the level furthest from its rail over {HOLD * 1e9:.0f} ns in a hold state, V and fraction of VDD",
+        f"Margin: least distance to the {RAIL_LIMIT:.0%} of VDD limit over settled and held levels, mV",
+        f"Off droop (kapri_isinv_1): distance from the rail after {HOLD * 1e9:.0f} ns off, mV, not judged",
+        "",
+        f"{'cell':14} {'corner':12} {'VDD':>5} {'T':>5} {'rise':>7} {'fall':>7}  {'held':18} {'margin':>7}",
+    ]
+    for (cell_name, corner_name), values in results.items():
+        cell, corner = CELLS[cell_name], CORNERS[corner_name]
+        summary = summarise(cell, corner, values)
+        if summary.held is not None:
+            held = f"{summary.held:6.3f} ({summary.held / corner.vdd:5.3f})"
+            held += f" {summary.held_step}"
+        else:
+            held = f"off droop {summary.droop * 1e3:5.1f} mV"
+        lines.append(
+            f"{cell.name:14} {corner.name:12} {corner.vdd:5.2f} {corner.temp:5.0f} {picoseconds(summary.rise)}"
+            f" {picoseconds(summary.fall)}  {held:32} {summary.margin * 1e3:7.1f}"
+        )
+    return "\n".join(line.rstrip() for line in lines) + "\n"
+
+
+def format_details(results: dict[tuple[str, str], dict[str, float]]) -> str:
+    lines = []
+    for (cell_name, corner_name), values in results.items():
+        lines.append(f"{cell_name} {corner_name}")
+        for name in measurement_names(CELLS[cell_name]):
+            unit = values[name] * 1e12 if name.startswith("delay_") else values[name]
+            lines.append(f"  {name:16} {unit:10.4g} {'ps' if name.startswith('delay_') else 'V'}")
+    return "\n".join(lines) + "\n"
+
+
+def default_jobs() -> int:
+    text = os.environ.get("JOBS", "1")
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"JOBS must be a positive whole number, not {text!r}")
+    return int(text)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description="Keeper testbench of the standalone C-elements.")
+    parser.add_argument("--cell", action="append", choices=sorted(CELLS), help="repeat for several")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="repeat for several")
+    parser.add_argument("--jobs", type=int, help="ngspice processes at once (default JOBS or 1)")
+    parser.add_argument("--netlists", type=Path, default=NETLISTS, help="folder of the extracted CELL.spice")
+    parser.add_argument("--build-dir", type=Path, default=BUILD, help="folder of the runs")
+    parser.add_argument("--output", type=Path, default=BUILD / "keeper.txt", help="table file")
+    parser.add_argument("--ngspice", default="ngspice")
+    args = parser.parse_args(argv)
+    cells = [CELLS[name] for name in dict.fromkeys(args.cell or CELLS)]
+    corners = [CORNERS[name] for name in dict.fromkeys(args.corner or CORNERS)]
+
+    # SETUP
+    try:
+        jobs = args.jobs if args.jobs is not None else default_jobs()
+        if jobs < 1:
+            raise BenchError(f"--jobs must be at least 1, not {jobs}")
+        netlists = {cell.name: (args.netlists / f"{cell.name}.spice").resolve() for cell in cells}
+        for cell in cells:
+            check_netlist(netlists[cell.name], cell.name)
+    except BenchError as error:
+        print(f"keeper: {error}", file=sys.stderr)
+        return 1
+    ngspice = shutil.which(args.ngspice)
+    if ngspice is None:
+        print(f"keeper: {args.ngspice} not found on PATH", file=sys.stderr)
+        return 1
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("keeper: PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        print(f"keeper: {spiceinit} not found, is {KIT} installed under PDK_ROOT?", file=sys.stderr)
+        return 1
+    template = TEMPLATE.read_text()
+
+    # SIMULATION
+    start = time.monotonic()
+    results: dict[tuple[str, str], dict[str, float]] = {}
+    errors = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {
+            (cell.name, corner.name): pool.submit(
+                run_case, cell, corner, template, netlists[cell.name], args.build_dir, ngspice, spiceinit
+            )
+            for cell in cells
+            for corner in corners
+        }
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+            except BenchError as error:
+                errors.append(str(error))
+    elapsed = time.monotonic() - start
+    if errors:
+        for error in errors:
+            print(f"keeper: {error}", file=sys.stderr)
+        return 1
+
+    # REPORT
+    table = format_table(results)
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    heading = f"python3 benches/keeper.py, run on {date.today().isoformat()}\n\n"
+    args.output.write_text(heading + table)
+    args.output.with_name(args.output.stem + "_details.txt").write_text(heading + format_details(results))
+    print(table, end="")
+    print(f"\n{len(results)} runs in {elapsed:.1f} s with {jobs} jobs, table in {args.output}")
+
+    failures = [
+        failure
+        for (cell_name, corner_name), values in results.items()
+        for failure in judge(CELLS[cell_name], CORNERS[corner_name], values)
+    ]
+    if failures:
+        for failure in failures:
+            print(f"keeper: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,37 @@
+# KAPRI
+
+KAPRI is a library of upset-hardened storage and counter cells for IHP SG13G2, drawn to sit in the kit's 3.78 um rows beside sg13g2_stdcell. The cells are double height (two kit rows, ground on both outer rails and VDD in the middle) on the site `kapri_double`, 0.48 by 7.56 um. The circuits follow the HQNUT paper (Sections 2.1 and 3.1), re-sized for sg13_lv devices at 1.2 V.
+
+## Cells
+
+| cell | function | ports | size (um) |
+|---|---|---|---|
+| kapri_c2_1 | two-input C-element, inverting, weak keeper | A B Y | 2.40 x 7.56 |
+| kapri_mc2_1 | modified C-element (C-element of A and not B), weak keeper | A B Y | 3.36 x 7.56 |
+| kapri_isinv_1 | input-split inverter, A on the PMOS gate, B on the NMOS gate, three-state output | A B Y | 2.40 x 7.56 |
+
+Every cell also has VDD and VSS. The rest of the plan (the HQNUT latch, flip-flop, counter bit, hit register, the node-upset checker, the strike benches and the test chip) is listed in `signoff/pending`.
+
+## Set-up on a fresh machine
+
+The project needs the machine's EDA tools (KLayout with its Python module, Magic, Netgen, ngspice), the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`. `.ci/run` installs pytest and the Debian packages it uses.
+
+    make          # builds the library: GDS in build/gds, LEF in build/lef
+    make check    # runs the unit tests, rebuilds every view, runs the own checks and `signoff run signoff/kapri.toml`, and prints signoff/pending
+
+`signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list, which is the state of this library until every row of `signoff/pending` is gone.
+
+## Layout
+
+| path | holds |
+|---|---|
+| kapri/pcells | own PCells (library KAPRI): rails and taps, wells and implants, transistor stacks, gate contacts, vias |
+| kapri/cells | one layout generator a cell; `python3 -m kapri.cells` writes build/gds |
+| kapri/lef.py | LEF writer that reads the GDS; `lef/` holds the committed LEF |
+| cells | schematics, written apart from the layouts |
+| benches | ngspice benches and their runners |
+| signoff | kapri.toml, the locked limits copy, the pending list |
+| tests | unit tests; tests/cases for own inputs, tests/faults for fault patches |
+| doc | design notes, the review table, the CI budget |
+
+The locked limits are copied in with `rsync -rl --exclude pending ../shared/lock/ .` and are never edited here. After a change to a generator, `make update-views` copies the rebuilt LEF into `lef/`, and the committed files are compared with the rebuilt ones in sign-off.
