@@ -37,7 +37,10 @@ update-views: lef
 test:
 	$(PYTHON) -m pytest -q tests
 
-own-checks: bench-mc2
+own-checks: pinaccess bench-mc2
+
+pinaccess: gds
+	$(PYTHON) -m kapri.pinaccess --schematics cells $(GDS)
 
 bench-mc2:
 	$(PYTHON) benches/mc2_levels.py

@@ -25,6 +25,7 @@ RAMP = 50e-12
 SETTLE = 5e-9  # after a switching edge, also the start
 HOLD = 200e-9
 STEP = 10e-12
+MAX_STEP = 50e-12
 DELAY_LIMIT = 1e-9  # input 50% to Y 50%
 RAIL_LIMIT = 0.1  # fraction of VDD
 TIMEOUT = 900  # seconds, a hang guard only
@@ -213,6 +214,7 @@ def deck(template: str, cell: Cell, corner: Corner, netlist: Path) -> str:
         "b_wave": b_wave,
         "step": number(STEP),
         "stop": number(stop),
+        "max_step": number(MAX_STEP),
         "measurements": measurements(cell, corner.vdd),
     }
     try:

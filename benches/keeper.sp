@@ -19,7 +19,7 @@ va a 0 pwl($a_wave)
 vb b 0 pwl($b_wave)
 
 .control
-tran $step $stop
+tran $step $stop 0 $max_step
 $measurements
 echo keeper done
 .endc
