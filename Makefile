@@ -37,7 +37,10 @@ update-views: lef
 test:
 	$(PYTHON) -m pytest -q tests
 
-own-checks: pinaccess bench-mc2
+own-checks: pinaccess abut bench-mc2
+
+abut: gds
+	$(PYTHON) -m kapri.abut --gds build/gds --cells "$(CELLS)" --run-dir build/abut
 
 pinaccess: gds
 	$(PYTHON) -m kapri.pinaccess --schematics cells $(GDS)

@@ -22,7 +22,7 @@ DONE = "keeper done"
 PORTS = ("A", "B", "Y", "VDD", "VSS")
 
 RAMP = 50e-12
-SETTLE = 5e-9  # after a switching edge, also the start
+SETTLE = 5e-9  # start, switching steps, off-state check
 HOLD = 200e-9
 STEP = 10e-12
 MAX_STEP = 50e-12
@@ -32,6 +32,7 @@ TIMEOUT = 900  # seconds, a hang guard only
 
 HOLDS = "hold"
 OFF = "off"
+PREFIXES = {"switch": ("delay", "level"), HOLDS: ("worst", "end"), OFF: ("early", "end")}
 
 
 class BenchError(Exception):
@@ -68,15 +69,16 @@ CORNERS = all_corners()
 
 
 # CELLS
-# truth maps (A, B) to the driven value of Y, HOLDS or OFF. An input pair
-# that is missing is not allowed for that cell.
 @dataclass(frozen=True)
 class Cell:
     name: str
-    truth: dict
-    sequence: tuple  # input pairs, the first one is the start
+    truth: dict  # (A, B) to Y, HOLDS or OFF; a missing pair is not allowed
+    sequence: tuple  # (A, B) pairs, the first one is the start
 
 
+# Every single-input edge once, each hold state entered from both sides, then
+# both inputs together. Hold to hold with both inputs moving is a race and is
+# left out.
 C2_SEQUENCE = ((0, 0), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (1, 1), (0, 0))
 
 CELLS = {
@@ -146,10 +148,7 @@ def steps(cell: Cell) -> list[Step]:
 def measurement_names(cell: Cell) -> list[str]:
     names = []
     for step in steps(cell):
-        if step.kind == "switch":
-            names += [f"delay_{step.name}", f"level_{step.name}"]
-        else:
-            names += [f"worst_{step.name}", f"end_{step.name}"]
+        names += [f"{prefix}_{step.name}" for prefix in PREFIXES[step.kind]]
     return names
 
 
@@ -182,9 +181,12 @@ def measurements(cell: Cell, vdd: float) -> str:
                 f" targ v(y) val={half} {output}=1 td={start}"
             )
             lines.append(f"meas tran level_{step.name} find v(y) at={end}")
-        else:
+        elif step.kind == HOLDS:
             extreme = "min" if step.value else "max"
             lines.append(f"meas tran worst_{step.name} {extreme} v(y) from={start} to={end}")
+            lines.append(f"meas tran end_{step.name} find v(y) at={end}")
+        else:
+            lines.append(f"meas tran early_{step.name} find v(y) at={number(step.start + SETTLE)}")
             lines.append(f"meas tran end_{step.name} find v(y) at={end}")
     return "\n".join(lines)
 
@@ -265,6 +267,12 @@ def deviation(level: float, value: int, vdd: float) -> float:
     return vdd - level if value else level
 
 
+def measured(values: dict[str, float], name: str) -> float:
+    if name not in values:
+        raise BenchError(f"measurement {name} is missing")
+    return values[name]
+
+
 def judge(cell: Cell, corner: Corner, values: dict[str, float]) -> list[str]:
     vdd = corner.vdd
     limit = RAIL_LIMIT * vdd
@@ -272,38 +280,41 @@ def judge(cell: Cell, corner: Corner, values: dict[str, float]) -> list[str]:
     for step in steps(cell):
         where = f"{cell.name} {corner.name} {step.name}"
         if step.kind == "switch":
-            delay = values[f"delay_{step.name}"]
-            level = values[f"level_{step.name}"]
+            delay = measured(values, f"delay_{step.name}")
+            level = measured(values, f"level_{step.name}")
             if delay <= 0:
-                failures.append(f"{where}: Y crossed VDD/2 before the input ({delay * 1e12:.1f} ps)")
+                failures.append(f"{where}: Y crossed VDD/2 before the input did ({delay * 1e12:.1f} ps)")
             elif delay > DELAY_LIMIT:
-                failures.append(f"{where}: delay {delay * 1e12:.1f} ps over {DELAY_LIMIT * 1e12:.0f} ps")
+                failures.append(f"{where}: delay {delay * 1e12:.1f} ps is over {DELAY_LIMIT * 1e12:.0f} ps")
             if deviation(level, step.value, vdd) > limit:
-                failures.append(f"{where}: Y settled at {level:.3f} V, over 10% of VDD from the rail")
+                failures.append(f"{where}: Y settled at {level:.3f} V, more than 10% of VDD from its rail")
         elif step.kind == HOLDS:
-            worst = values[f"worst_{step.name}"]
+            worst = measured(values, f"worst_{step.name}")
             if deviation(worst, step.value, vdd) > limit:
-                failures.append(f"{where}: held Y reached {worst:.3f} V, over 10% of VDD from the rail")
+                failures.append(f"{where}: held Y reached {worst:.3f} V, more than 10% of VDD from its rail")
+        else:
+            early = measured(values, f"early_{step.name}")
+            if deviation(early, step.value, vdd) > limit:
+                failures.append(f"{where}: Y was driven to {early:.3f} V while the output is off")
     return failures
 
 
-@dataclass(frozen=True)
-class Summary:
-    rise: float  # greatest rise delay
-    fall: float
-    held: float | None  # level of the worst hold, or None without holds
-    held_step: str | None
-    margin: float  # least of limit less deviation over judged levels, V
-    margin_step: str
-    droop: float | None  # greatest off-state deviation, V
-
-
-def greatest(pairs):
+def greatest(pairs) -> tuple[float, str] | None:
     best = None
     for value, name in pairs:
         if best is None or value > best[0]:
             best = (value, name)
     return best
+
+
+@dataclass(frozen=True)
+class Summary:
+    rise: float  # greatest rise delay, s
+    fall: float
+    level: float  # held or off level furthest from its rail, V
+    level_step: str
+    margin: float  # least distance to the rail limit over judged levels, V
+    margin_step: str
 
 
 def summarise(cell: Cell, corner: Corner, values: dict[str, float]) -> Summary:
@@ -312,25 +323,31 @@ def summarise(cell: Cell, corner: Corner, values: dict[str, float]) -> Summary:
     holds = [step for step in steps(cell) if step.kind == HOLDS]
     offs = [step for step in steps(cell) if step.kind == OFF]
 
-    rise = greatest((values[f"delay_{step.name}"], step.name) for step in switching if step.value)
-    fall = greatest((values[f"delay_{step.name}"], step.name) for step in switching if not step.value)
+    delays = [(measured(values, f"delay_{step.name}"), step) for step in switching]
+    rise = greatest((delay, step.name) for delay, step in delays if step.value)
+    fall = greatest((delay, step.name) for delay, step in delays if not step.value)
     if rise is None or fall is None:
         raise BenchError(f"{cell.name}: the sequence lacks a rise or a fall of Y")
 
-    judged = [(deviation(values[f"level_{step.name}"], step.value, vdd), step.name) for step in switching]
-    judged += [(deviation(values[f"worst_{step.name}"], step.value, vdd), step.name) for step in holds]
-    worst_deviation, margin_step = greatest(judged)
+    # Held levels are judged over the whole hold, off levels are a figure at its end.
+    if holds:
+        levels = [(f"worst_{step.name}", step) for step in holds]
+    else:
+        levels = [(f"end_{step.name}", step) for step in offs]
+    if not levels:
+        raise BenchError(f"{cell.name}: the sequence has no hold or off state")
+    level = greatest((deviation(measured(values, name), step.value, vdd), name) for name, step in levels)
 
-    held = greatest((deviation(values[f"worst_{step.name}"], step.value, vdd), step.name) for step in holds)
-    droop = greatest((deviation(values[f"end_{step.name}"], step.value, vdd), step.name) for step in offs)
+    judged = [(f"level_{step.name}", step) for step in switching] + [(f"worst_{step.name}", step) for step in holds]
+    judged += [(f"early_{step.name}", step) for step in offs]
+    worst = greatest((deviation(measured(values, name), step.value, vdd), name) for name, step in judged)
     return Summary(
         rise=rise[0],
         fall=fall[0],
-        held=values[f"worst_{held[1]}"] if held else None,
-        held_step=held[1] if held else None,
-        margin=RAIL_LIMIT * vdd - worst_deviation,
-        margin_step=margin_step,
-        droop=droop[0] if droop else None,
+        level=values[level[1]],
+        level_step=level[1].split("_", 1)[1],
+        margin=RAIL_LIMIT * vdd - worst[0],
+        margin_step=worst[1],
     )
 
 
@@ -375,24 +392,21 @@ def picoseconds(seconds: float) -> str:
 
 def format_table(results: dict[tuple[str, str], dict[str, float]]) -> str:
     lines = [
-        f"Delays in ps from input 50% to Y 50%, the greatest rise and fall; limit {DELAY_LIMIT * 1e12:.0f} ps",
-        f"Held: the level furthest from its rail over {HOLD * 1e9:.0f} ns in a hold state, V and fraction of VDD",
-        f"Margin: least distance to the {RAIL_LIMIT:.0%} of VDD limit over settled and held levels, mV",
-        f"Off droop (kapri_isinv_1): distance from the rail after {HOLD * 1e9:.0f} ns off, mV, not judged",
+        f"rise, fall: greatest delay from input 50% to Y 50% in ps, limit {DELAY_LIMIT * 1e12:.0f} ps",
+        f"level: the held level furthest from its rail over {HOLD * 1e9:.0f} ns, in V and in VDD,",
+        f"  for kapri_isinv_1 the off level after {HOLD * 1e9:.0f} ns instead (not judged)",
+        f"margin: least distance in mV of a judged level to the {RAIL_LIMIT:.0%} of VDD limit",
         "",
-        f"{'cell':14} {'corner':12} {'VDD':>5} {'T':>5} {'rise':>7} {'fall':>7}  {'held':18} {'margin':>7}",
+        f"{'cell':14} {'corner':12} {'VDD':>5} {'T':>5} {'rise':>7} {'fall':>7}"
+        f" {'level':>7} {'':7} {'in':8} {'margin':>7}  {'at':12}",
     ]
     for (cell_name, corner_name), values in results.items():
         cell, corner = CELLS[cell_name], CORNERS[corner_name]
         summary = summarise(cell, corner, values)
-        if summary.held is not None:
-            held = f"{summary.held:6.3f} ({summary.held / corner.vdd:5.3f})"
-            held += f" {summary.held_step}"
-        else:
-            held = f"off droop {summary.droop * 1e3:5.1f} mV"
         lines.append(
             f"{cell.name:14} {corner.name:12} {corner.vdd:5.2f} {corner.temp:5.0f} {picoseconds(summary.rise)}"
-            f" {picoseconds(summary.fall)}  {held:32} {summary.margin * 1e3:7.1f}"
+            f" {picoseconds(summary.fall)} {summary.level:7.3f} ({summary.level / corner.vdd:6.3f})"
+            f" {summary.level_step:8} {summary.margin * 1e3:7.1f}  {summary.margin_step:12}"
         )
     return "\n".join(line.rstrip() for line in lines) + "\n"
 

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -167,12 +168,14 @@ def run_drc(script, array, run_dir, jobs):
 
 # READING THE REPORT
 
-def leaves(category):
-    subs = list(category.each_sub_category())
-    if not subs:
+def all_categories(categories):
+    for category in categories:
         yield category
-    for sub in subs:
-        yield from leaves(sub)
+        yield from all_categories(category.each_sub_category())
+
+
+def rule_name(category):
+    return category.name() if category.parent() is None else category.path()
 
 
 def value_box(value):
@@ -198,17 +201,16 @@ def read_report(path):
         raise AbutError(f"report {path} cannot be read: {str(error).split(' in ReportDatabase.load')[0]}") from None
 
     rules_found = {}
-    for category in database.each_category():
-        for leaf in leaves(category):
-            markers = []
-            for item in database.each_item_per_category(leaf.rdb_id()):
-                cell = database.cell_by_id(item.cell_id())
-                boxes = [box for box in map(value_box, item.each_value()) if box is not None]
-                where = boxes[0] if boxes else None
-                for box in boxes[1:]:
-                    where += box
-                markers.append((cell.name if cell else "?", where))
-            rules_found[leaf.name()] = (leaf.description, markers)
+    for category in all_categories(database.each_category()):
+        rules_found.setdefault(rule_name(category), (category.description, []))
+    for item in database.each_item():
+        category = database.category_by_id(item.category_id())
+        cell = database.cell_by_id(item.cell_id())
+        boxes = [box for box in map(value_box, item.each_value()) if box is not None]
+        where = boxes[0] if boxes else None
+        for box in boxes[1:]:
+            where += box
+        rules_found[rule_name(category)][1].append((cell.name() if cell else "?", where))
     if not rules_found:
         raise AbutError(f"report {path} has no rule categories")
     missing = [name for name in EXPECTED_RULES if name not in rules_found]
@@ -234,7 +236,7 @@ def locate(groups, cell, box):
 # MAIN
 
 def names(text):
-    return [name.strip() for name in text.split(",") if name.strip()]
+    return [name for name in re.split(r"[,\s]+", text) if name]
 
 
 def load_cells(folder, cells):
@@ -286,7 +288,8 @@ def check(args):
         total += len(markers)
         shown = "; ".join(locate(groups, cell, box) for cell, box in markers[:SHOWN_LOCATIONS])
         more = f"; {len(markers) - SHOWN_LOCATIONS} more" if len(markers) > SHOWN_LOCATIONS else ""
-        print(f"{rule}: {len(markers)} ({description}) at {shown}{more}")
+        about = f" ({description})" if description else ""
+        print(f"{rule}: {len(markers)}{about} at {shown}{more}")
 
     print(f"abutment beside kit cells: {len(groups)} groups, {total} violations")
     if total == 0 and status != 0:
@@ -298,9 +301,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kapri.abut",
                                      description="DRC of our double-height cells abutting kit cells on both sides.")
     parser.add_argument("--gds", default="build/gds", help="folder of our CELL.gds files (default: build/gds)")
-    parser.add_argument("--cells", default=DEFAULT_CELLS, help=f"our cells, comma separated (default: {DEFAULT_CELLS})")
+    parser.add_argument("--cells", default=DEFAULT_CELLS, help=f"our cells, separated by commas or spaces (default: {DEFAULT_CELLS})")
     parser.add_argument("--kit-cells", default=DEFAULT_KIT_CELLS,
-                        help=f"sg13g2_stdcell cells, comma separated (default: {DEFAULT_KIT_CELLS})")
+                        help=f"sg13g2_stdcell cells, likewise (default: {DEFAULT_KIT_CELLS})")
     parser.add_argument("--run-dir", default="build/abut", help="array, DRC report and log (default: build/abut)")
     parser.add_argument("--jobs", default=os.environ.get("JOBS") or "1",
                         help="DRC processes, --mp of run_drc.py (default: $JOBS or 1)")
