@@ -9,7 +9,7 @@ CPU = /usr/bin/time -a -o build/cpu.txt -f "$(1) %U %S %e"
 export PYTHONPATH := $(CURDIR)
 export JOBS
 
-.PHONY: all views gds lef update-views test own-checks abut pinaccess bench-mc2 signoff pending budget check clean
+.PHONY: all views gds lef update-views test own-checks abut pinaccess bench-mc2 bench-keeper signoff pending budget check clean
 
 all: views
 
@@ -37,7 +37,7 @@ update-views: lef
 test:
 	$(PYTHON) -m pytest -q tests
 
-own-checks: pinaccess abut bench-mc2
+own-checks: pinaccess abut bench-mc2 bench-keeper
 
 abut: gds
 	$(PYTHON) -m kapri.abut --gds build/gds --cells "$(CELLS)" --run-dir build/abut
@@ -47,6 +47,10 @@ pinaccess: gds
 
 bench-mc2:
 	$(PYTHON) benches/mc2_levels.py
+
+bench-keeper: views
+	signoff extract signoff/kapri.toml
+	$(PYTHON) benches/keeper.py
 
 # SIGN-OFF
 signoff: views

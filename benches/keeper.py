@@ -3,6 +3,7 @@ import argparse
 import math
 import os
 import re
+import shlex
 import shutil
 import string
 import subprocess
@@ -311,10 +312,10 @@ def greatest(pairs) -> tuple[float, str] | None:
 class Summary:
     rise: float  # greatest rise delay, s
     fall: float
-    level: float  # held or off level furthest from its rail, V
-    level_step: str
-    margin: float  # least distance to the rail limit over judged levels, V
-    margin_step: str
+    one: float  # lowest held 1, V, or for an off state the lowest level from 1 at its end
+    zero: float  # highest held 0, V, or as above
+    margin: float  # least distance of a judged level to the rail limit, V
+    margin_name: str
 
 
 def summarise(cell: Cell, corner: Corner, values: dict[str, float]) -> Summary:
@@ -331,12 +332,13 @@ def summarise(cell: Cell, corner: Corner, values: dict[str, float]) -> Summary:
 
     # Held levels are judged over the whole hold, off levels are a figure at its end.
     if holds:
-        levels = [(f"worst_{step.name}", step) for step in holds]
+        levels = [(f"worst_{step.name}", step.value) for step in holds]
     else:
-        levels = [(f"end_{step.name}", step) for step in offs]
-    if not levels:
-        raise BenchError(f"{cell.name}: the sequence has no hold or off state")
-    level = greatest((deviation(measured(values, name), step.value, vdd), name) for name, step in levels)
+        levels = [(f"end_{step.name}", step.value) for step in offs]
+    ones = [measured(values, name) for name, value in levels if value]
+    zeros = [measured(values, name) for name, value in levels if not value]
+    if not ones or not zeros:
+        raise BenchError(f"{cell.name}: the sequence lacks a hold or off state of each value")
 
     judged = [(f"level_{step.name}", step) for step in switching] + [(f"worst_{step.name}", step) for step in holds]
     judged += [(f"early_{step.name}", step) for step in offs]
@@ -344,10 +346,10 @@ def summarise(cell: Cell, corner: Corner, values: dict[str, float]) -> Summary:
     return Summary(
         rise=rise[0],
         fall=fall[0],
-        level=values[level[1]],
-        level_step=level[1].split("_", 1)[1],
+        one=min(ones),
+        zero=max(zeros),
         margin=RAIL_LIMIT * vdd - worst[0],
-        margin_step=worst[1],
+        margin_name=worst[1],
     )
 
 
@@ -392,21 +394,21 @@ def picoseconds(seconds: float) -> str:
 
 def format_table(results: dict[tuple[str, str], dict[str, float]]) -> str:
     lines = [
-        f"rise, fall: greatest delay from input 50% to Y 50% in ps, limit {DELAY_LIMIT * 1e12:.0f} ps",
-        f"level: the held level furthest from its rail over {HOLD * 1e9:.0f} ns, in V and in VDD,",
-        f"  for kapri_isinv_1 the off level after {HOLD * 1e9:.0f} ns instead (not judged)",
+        f"rise, fall: greatest delay in ps from input 50% to Y 50%, limit {DELAY_LIMIT * 1e12:.0f} ps",
+        f"held 1, held 0: the level in V furthest from its rail over the {HOLD * 1e9:.0f} ns holds;",
+        f"  for kapri_isinv_1 the level after {HOLD * 1e9:.0f} ns off, not judged",
         f"margin: least distance in mV of a judged level to the {RAIL_LIMIT:.0%} of VDD limit",
         "",
         f"{'cell':14} {'corner':12} {'VDD':>5} {'T':>5} {'rise':>7} {'fall':>7}"
-        f" {'level':>7} {'':7} {'in':8} {'margin':>7}  {'at':12}",
+        f" {'held 1':>7} {'held 0':>7} {'margin':>7}  at",
     ]
     for (cell_name, corner_name), values in results.items():
         cell, corner = CELLS[cell_name], CORNERS[corner_name]
         summary = summarise(cell, corner, values)
         lines.append(
             f"{cell.name:14} {corner.name:12} {corner.vdd:5.2f} {corner.temp:5.0f} {picoseconds(summary.rise)}"
-            f" {picoseconds(summary.fall)} {summary.level:7.3f} ({summary.level / corner.vdd:6.3f})"
-            f" {summary.level_step:8} {summary.margin * 1e3:7.1f}  {summary.margin_step:12}"
+            f" {picoseconds(summary.fall)} {summary.one:7.3f} {summary.zero:7.3f}"
+            f" {summary.margin * 1e3:7.1f}  {summary.margin_name}"
         )
     return "\n".join(line.rstrip() for line in lines) + "\n"
 
@@ -492,7 +494,8 @@ def main(argv: list[str] | None = None) -> int:
     # REPORT
     table = format_table(results)
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    heading = f"python3 benches/keeper.py, run on {date.today().isoformat()}\n\n"
+    command = shlex.join(["python3", "benches/keeper.py", *(sys.argv[1:] if argv is None else argv)])
+    heading = f"{command}, run on {date.today().isoformat()}\n\n"
     args.output.write_text(heading + table)
     args.output.with_name(args.output.stem + "_details.txt").write_text(heading + format_details(results))
     print(table, end="")

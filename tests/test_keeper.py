@@ -331,13 +331,21 @@ def test_greatest_delay_either_order(first, second):
 
 
 @pytest.mark.parametrize("first, second", [(1.15, 1.10), (1.10, 1.15)])
-def test_worst_held_level_either_order(first, second):
+def test_lowest_held_one_either_order(first, second):
     values = dict(good_values(C2), worst_hold1_10=first, worst_hold1_01=second, worst_hold0_01=0.02)
     summary = keeper.summarise(C2, TT, values)
-    assert summary.level == 1.10
-    assert summary.level_step == ("hold1_01" if second < first else "hold1_10")
+    assert summary.one == 1.10
+    assert summary.zero == 0.02
     assert summary.margin == pytest.approx(0.12 - 0.10)
-    assert summary.margin_step == ("worst_hold1_01" if second < first else "worst_hold1_10")
+    assert summary.margin_name == ("worst_hold1_01" if second < first else "worst_hold1_10")
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.05), (0.05, 0.03)])
+def test_highest_held_zero_either_order(first, second):
+    values = dict(good_values(MC2), worst_hold0_00=first, worst_hold0_11=second)
+    summary = keeper.summarise(MC2, TT, values)
+    assert summary.zero == 0.05
+    assert summary.one == 1.2
 
 
 @pytest.mark.parametrize("first, second", [(0.03, 0.05), (0.05, 0.03)])
@@ -345,27 +353,28 @@ def test_least_margin_over_settled_and_held_levels_either_order(first, second):
     values = dict(good_values(MC2), level_fall_a=first, worst_hold0_11=second)
     summary = keeper.summarise(MC2, TT, values)
     assert summary.margin == pytest.approx(0.12 - 0.05)
-    assert summary.margin_step == ("worst_hold0_11" if second > first else "level_fall_a")
+    assert summary.margin_name == ("worst_hold0_11" if second > first else "level_fall_a")
 
 
-@pytest.mark.parametrize("first, second, level, step", [(1.0, 0.3, 0.3, "off0_10"), (0.9, 0.1, 0.9, "off1_10")])
-def test_isinv_reports_greatest_off_droop(first, second, level, step):
-    values = dict(good_values(ISINV), end_off1_10=first, end_off0_10=second)
+def test_isinv_reports_off_levels_and_judges_only_driven_ones():
+    values = dict(good_values(ISINV), end_off1_10=0.9, end_off0_10=0.3, level_rise_a=1.15)
     summary = keeper.summarise(ISINV, TT, values)
-    assert (summary.level, summary.level_step) == (level, step)
-    assert summary.margin == pytest.approx(0.12)
+    assert (summary.one, summary.zero) == (0.9, 0.3)
+    assert summary.margin == pytest.approx(0.12 - 0.05)
+    assert summary.margin_name == "level_rise_a"
 
 
 def test_table_lists_every_run():
     results = {
-        ("kapri_c2_1", "tt_1p20_25"): good_values(C2),
-        ("kapri_isinv_1", "sf_1p08_m40"): good_values(ISINV, 1.08),
+        ("kapri_c2_1", "tt_1p20_25"): dict(good_values(C2), worst_hold0_10=0.004),
+        ("kapri_isinv_1", "sf_1p08_m40"): dict(good_values(ISINV, 1.08), end_off1_10=1.144),
     }
     table = keeper.format_table(results)
     rows = [line for line in table.splitlines() if line.startswith("kapri_")]
-    assert len(rows) == 2
-    assert re.match(r"kapri_c2_1\s+tt_1p20_25\s+1\.20\s+25\s+100\.0\s+100\.0\s+1\.200 \(\s*1\.000\) hold1_10", rows[0])
-    assert "off1_10" in rows[1]
+    assert rows == [
+        "kapri_c2_1     tt_1p20_25    1.20    25   100.0   100.0   1.200   0.004   116.0  worst_hold0_10",
+        "kapri_isinv_1  sf_1p08_m40   1.08   -40   100.0   100.0   1.144   0.000   108.0  level_fall_b",
+    ]
 
 
 # RUNNER WITH A STAND-IN NGSPICE
@@ -411,7 +420,8 @@ def test_runner_writes_table(fake_kit, capsys):
     ngspice = stand_in_ngspice(fake_kit, synthetic_output())
     assert run_main(fake_kit, ngspice, "--cell", "kapri_c2_1", "--corner", "tt_1p20_25") == 0
     table = (fake_kit / "keeper.txt").read_text()
-    assert table.startswith("python3 benches/keeper.py, run on ")
+    assert table.startswith("python3 benches/keeper.py --ngspice ")
+    assert "--cell kapri_c2_1 --corner tt_1p20_25, run on " in table.splitlines()[0]
     assert "kapri_c2_1     tt_1p20_25" in table
     assert "delay_fall_b" in (fake_kit / "keeper_details.txt").read_text()
     run_dir = fake_kit / "runs" / "kapri_c2_1" / "tt_1p20_25"
@@ -483,6 +493,7 @@ def test_jobs_default_from_environment(monkeypatch):
 
 # REAL RUN AND CROSS-CHECK
 STACK_LINE = re.compile(r"^(stack|sense|off|cell) fall_ps (\S+) rise_ps (\S+)$", re.MULTILINE)
+CURRENT_LINE = re.compile(r"^pull_down_ua (\S+) keep_high_ua (\S+) pull_up_ua (\S+) keep_low_ua (\S+)$", re.MULTILINE)
 
 
 def test_c2_at_tt_against_stack_alone(tmp_path, capsys):
@@ -512,6 +523,10 @@ def test_c2_at_tt_against_stack_alone(tmp_path, capsys):
     assert not re.search(r"^\s*error|failed!", run.stdout + run.stderr, re.IGNORECASE | re.MULTILINE)
     copies = {name: (float(fall), float(rise)) for name, fall, rise in STACK_LINE.findall(run.stdout)}
     assert set(copies) == {"stack", "sense", "off", "cell"}
+    currents = CURRENT_LINE.findall(run.stdout)
+    assert len(currents) == 1
+    pull_down, keep_high, pull_up, keep_low = (float(value) for value in currents[0])
+    assert pull_down > keep_high > 0 and pull_up > keep_low > 0
 
     # The cell delays grow as parts are added, and the extracted cell adds
     # wiring, so the bench sits above the schematic cell but within 25% of it.
@@ -522,4 +537,8 @@ def test_c2_at_tt_against_stack_alone(tmp_path, capsys):
     assert fall < 1.25 * copies["cell"][0] and rise < 1.25 * copies["cell"][1]
     assert 1.0 < fall / copies["stack"][0] < 2.0
     with capsys.disabled():
-        print(f"\nkapri_c2_1 tt fall_b {fall:.1f} ps, rise_b {rise:.1f} ps; schematic build-up (fall, rise) {copies}")
+        print(f"\nbench fall_b {fall:.1f} ps rise_b {rise:.1f} ps")
+        for name, (copy_fall, copy_rise) in copies.items():
+            print(f"{name} fall {copy_fall:.1f} ps rise {copy_rise:.1f} ps")
+        print(f"at VDD/2 pull-down {pull_down:.1f} uA against keeper {keep_high:.1f} uA")
+        print(f"at VDD/2 pull-up {pull_up:.1f} uA against keeper {keep_low:.1f} uA")
