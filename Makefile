@@ -62,10 +62,11 @@ pending:
 
 budget:
 	@echo "CPU seconds of each step (step user system wall):"
-	@cat build/cpu.txt
+	@cat build/install.txt build/cpu.txt 2>/dev/null
 
 check:
 	@mkdir -p build
+	@rm -f build/cpu.txt
 	$(call CPU,unit-tests) $(MAKE) --no-print-directory test
 	$(call CPU,views) $(MAKE) --no-print-directory -B views
 	$(call CPU,own-checks) $(MAKE) --no-print-directory own-checks
