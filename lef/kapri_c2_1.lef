@@ -6,7 +6,7 @@ MACRO kapri_c2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN kapri_c2_1 0 0 ;
-  SIZE 2.4 BY 7.56 ;
+  SIZE 2.88 BY 7.56 ;
   SYMMETRY X Y ;
   SITE kapri_double ;
   PIN A
@@ -35,9 +35,9 @@ MACRO kapri_c2_1
     ANTENNADIFFAREA 1.361 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.655 4.325 1.865 4.34 ;
-        RECT 1.65 4.34 1.87 7.06 ;
-        RECT 0.69 5.8 1.65 6.06 ;
+        RECT 1.65 4.34 1.87 5.8 ;
+        RECT 0.69 5.8 2.125 6.06 ;
+        RECT 1.65 6.06 1.87 7.06 ;
     END
   END Y
   PIN VDD
@@ -48,7 +48,7 @@ MACRO kapri_c2_1
     PORT
       LAYER Metal1 ;
         RECT 0.57 2.27 0.79 3.56 ;
-        RECT 0 3.56 2.4 4 ;
+        RECT 0 3.56 2.88 4 ;
         RECT 0.83 4 1.05 4.6 ;
     END
   END VDD
@@ -59,26 +59,24 @@ MACRO kapri_c2_1
     NETEXPR "VSS VSS!" ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 2.4 0.22 ;
+        RECT 0 -0.22 2.88 0.22 ;
         RECT 0.57 0.22 0.79 1.15 ;
         RECT 0.83 6.8 1.05 7.34 ;
-        RECT 0 7.34 2.4 7.78 ;
+        RECT 0 7.34 2.88 7.78 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 1.65 0.55 1.87 3.21 ;
+      RECT 1.87 1.82 2.125 2.08 ;
       RECT 0.325 4.325 0.535 4.34 ;
       RECT 0.32 4.34 0.54 5 ;
       RECT 0.32 6.28 0.54 7.06 ;
       RECT 0.54 6.28 1.43 6.54 ;
     LAYER Via1 ;
-      RECT 1.665 2.965 1.855 3.155 ;
       RECT 0.335 4.375 0.525 4.565 ;
-      RECT 1.665 4.375 1.855 4.565 ;
       RECT 0.335 6.565 0.525 6.755 ;
     LAYER Metal2 ;
-      RECT 1.66 2.915 1.86 4.615 ;
       RECT 0.33 4.325 0.53 6.805 ;
   END
 END kapri_c2_1

@@ -56,13 +56,11 @@ class Half:
     def via1(self, xc, yc, m1_vertical=True):
         self.builder.place("via1", {"m1_vertical": m1_vertical, "m2_vertical": True}, self.trans(xc, yc))
 
-    def jumper(self, x, y_lower, other, y_other, m1_vertical=True, other_m1_vertical=True):
-        """A vertical Metal2 jumper from this half to a point in another half."""
-        self.via1(x, y_lower, m1_vertical)
-        other.via1(x, y_other, other_m1_vertical)
-        ya, yb = sorted((self.y(y_lower), other.y(y_other)))
-        self.builder.top.shapes(self.builder.layer(rules.METAL2)).insert(
-            db.Box(x - rules.M2_WIDTH // 2, ya, x + rules.M2_WIDTH // 2, yb))
+    def jumper(self, x, y0, y1):
+        """A vertical Metal2 jumper inside this half."""
+        self.via1(x, y0)
+        self.via1(x, y1)
+        self.m2(x - rules.M2_WIDTH // 2, y0, x + rules.M2_WIDTH // 2, y1)
 
     # WIRING
 
@@ -92,7 +90,8 @@ class CellBuilder:
         self.layout.dbu = rules.DBU
         library.library()
         self.top = self.layout.create_cell(name)
-        self.place("rails_taps", {"sites": sites}, db.Trans())
+        self.sites = sites
+        self.vdd_gaps = []
         self.place("wells", {"sites": sites}, db.Trans())
         self.lower = Half(self, upper=False)
         self.upper = Half(self, upper=True)
@@ -107,6 +106,20 @@ class CellBuilder:
             raise RuntimeError(f"PCell {pcell} is missing from library {library.LIBRARY_NAME}")
         self.top.insert(db.CellInstArray(variant.cell_index(), trans))
 
+    def bridge(self, x, lower_y, upper_y):
+        """A poly line under the VDD rail from a gate contact in the lower half to one in the upper half.
+
+        Metal2 never crosses a rail, because the router's power grid drops via stacks with Metal2
+        pads on the rails wherever a strap crosses, whatever the cell holds there.
+        """
+        half = rules.GAT_LENGTH // 2
+        self.lower.gate_contact(x, lower_y, horizontal=False)
+        self.upper.gate_contact(x, upper_y, horizontal=False)
+        self.top.shapes(self.layer(rules.GATPOLY)).insert(
+            db.Box(x - half, lower_y, x + half, template.to_upper(upper_y)))
+        clearance = half + rules.GAT_ACT_SPACE
+        self.vdd_gaps.append((x - clearance, x + clearance))
+
     def text(self, text, x, y, spec=rules.METAL1_TEXT):
         self.top.shapes(self.layer(spec)).insert(db.Text(text, db.Trans(db.Vector(x, y))))
 
@@ -117,6 +130,8 @@ class CellBuilder:
             self.text(net, self.width // 2, yc)
 
     def write(self, path):
+        gaps = " ".join(f"{start}:{end}" for start, end in sorted(self.vdd_gaps))
+        self.place("rails_taps", {"sites": self.sites, "vdd_gaps": gaps}, db.Trans())
         self.top.flatten(-1, True)
         for cell in list(self.layout.each_cell()):
             if cell.cell_index() != self.top.cell_index():

@@ -1,8 +1,8 @@
-"""Shared pieces of the C-element cells: the main stacks and the weak keeper."""
+"""Shared pieces of the C-element cells: the main stacks, the weak keeper and the Y bridge."""
 
 from dataclasses import dataclass
 
-from kapri.pcells.rules import ACTIV_TEXT
+from kapri.pcells.rules import ACTIV_TEXT, GAT_ACT_SPACE, GAT_LENGTH
 
 # WIRING LEVELS, HALF-LOCAL Y CENTRES
 LOWER_LEVELS = (1470, 1950)          # between the main NMOS and PMOS
@@ -16,18 +16,26 @@ KEEPER_PMOS = (420, 2880)
 
 MAIN_PATTERN = "c g u g s260 c"      # VSS, first input, series node, second input, Y
 KEEPER_PATTERN = "c g c g u g c"     # yk, Y gate, VSS, yk gate, series node, yk gate, Y
-KEEPER_SHIFT = 250                   # keeper origin left of the main origin, so the Y columns align
-JUMPER_Y = (3060, 3090)              # via heights of the Y jumper in the lower and upper half
+KEEPER_SHIFT = 250                   # keeper origin left of the main origin, so both Activ strips end together
+YK_JUMPER = (900, 3090)              # via heights of the yk jumper, inside the upper half
+BRIDGE_OFFSET = GAT_ACT_SPACE + GAT_LENGTH // 2
 
 
 @dataclass
 class Main:
     y: int          # x of the Y column
-    first: tuple    # (x0, x1) of the first input bar's right end and level
-    second: tuple   # contact centre of the second input gate
+    end: int        # right end of the Activ strips
+    first: tuple    # right end and level of the first input's contact
+    second: tuple   # contact centre and level of the second input
 
 
-def main_stack(half, x0):
+@dataclass
+class Keeper:
+    y_run: tuple    # Metal1 box of the Y run from the sense gate to the Y column
+    end: int
+
+
+def main_stack(half, x0, prefix=""):
     """Series NMOS and PMOS of an inverting C-element, gates joined through the gap."""
     nmos = half.stack(MAIN_PATTERN, MAIN_NMOS[0], x0, MAIN_NMOS[1])
     pmos = half.stack(MAIN_PATTERN, MAIN_PMOS[0], x0, MAIN_PMOS[1])
@@ -51,13 +59,14 @@ def main_stack(half, x0):
 
     # SERIES NODES
     series_x = (first[1] + second[0]) // 2
-    half.label("n1", series_x, MAIN_NMOS[1] + MAIN_NMOS[0] // 2, ACTIV_TEXT)
-    half.label("p1", series_x, MAIN_PMOS[1] + MAIN_PMOS[0] // 2, ACTIV_TEXT)
-    return Main(y=drain, first=(first[1] - 20, LOWER_LEVELS[0]), second=(second[0] + 150, LOWER_LEVELS[1]))
+    half.label(prefix + "n1", series_x, MAIN_NMOS[1] + MAIN_NMOS[0] // 2, ACTIV_TEXT)
+    half.label(prefix + "p1", series_x, MAIN_PMOS[1] + MAIN_PMOS[0] // 2, ACTIV_TEXT)
+    return Main(y=drain, end=nmos.activ[2], first=(first[1] - 20, LOWER_LEVELS[0]),
+                second=(second[0] + 150, LOWER_LEVELS[1]))
 
 
-def keeper(half, x0):
-    """Sense inverter on Y and a weak two-high inverter back onto Y; returns the Y run."""
+def keeper(half, x0, prefix=""):
+    """Sense inverter on Y and a weak two-high inverter back onto Y."""
     nmos = half.stack(KEEPER_PATTERN, KEEPER_NMOS[0], x0, KEEPER_NMOS[1])
     pmos = half.stack(KEEPER_PATTERN, KEEPER_PMOS[0], x0, KEEPER_PMOS[1])
     nmos_top = KEEPER_NMOS[1] + KEEPER_NMOS[0]
@@ -80,8 +89,8 @@ def keeper(half, x0):
     half.m1(yk - 110, nmos.strip[0], yk + 110, level_yk + RUN)
     half.m1(yk - 110, level_yk - RUN, bridge_x + 80, level_yk + RUN)
     half.m1(yk - 110, 2560, yk + 110, pmos.strip[1])
-    half.jumper(yk, 900, half, JUMPER_Y[1])
-    half.label("yk", (yk + bridge_x) // 2, level_yk)
+    half.jumper(yk, *YK_JUMPER)
+    half.label(prefix + "yk", (yk + bridge_x) // 2, level_yk)
 
     # Y: OWN COLUMN AND THE RUN FROM THE SENSE GATE
     half.m1(y - 110, nmos.strip[0], y + 110, pmos.strip[1])
@@ -90,12 +99,20 @@ def keeper(half, x0):
 
     # SERIES NODES
     series_x = (weak_a[1] + weak_b[0]) // 2
-    half.label("k2", series_x, KEEPER_NMOS[1] + KEEPER_NMOS[0] // 2, ACTIV_TEXT)
-    half.label("k1", series_x, KEEPER_PMOS[1] + KEEPER_PMOS[0] // 2, ACTIV_TEXT)
-    return (sense_contact - 80, level_y - RUN, y + 110, level_y + RUN)
+    half.label(prefix + "k2", series_x, KEEPER_NMOS[1] + KEEPER_NMOS[0] // 2, ACTIV_TEXT)
+    half.label(prefix + "k1", series_x, KEEPER_PMOS[1] + KEEPER_PMOS[0] // 2, ACTIV_TEXT)
+    return Keeper(y_run=(sense_contact - 80, level_y - RUN, y + 110, level_y + RUN), end=nmos.activ[2])
 
 
-def join_outputs(lower, upper, x):
-    """Y of the main stack in the lower half to the keeper's Y column in the upper half."""
-    lower.jumper(x, JUMPER_Y[0], upper, JUMPER_Y[1])
+def join_outputs(cell, main, keeper_run):
+    """Y of the main stacks to the keeper's Y by a poly bridge right of both Activ strips.
 
+    Returns the Y run of the upper half, which now reaches the bridge contact.
+    """
+    x = main.end + BRIDGE_OFFSET
+    level = LOWER_LEVELS[1]
+    cell.bridge(x, level, UPPER_LEVELS[1])
+    cell.lower.m1(main.y + 110, level - RUN, x + 80, level + RUN)
+    x0, y0, _, y1 = keeper_run.y_run
+    cell.upper.m1(x0, y0, x + 80, y1)
+    return (x0, y0, x + 80, y1)

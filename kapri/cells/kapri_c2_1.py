@@ -3,15 +3,15 @@
 from kapri.cells import celement
 from kapri.cells.builder import CellBuilder
 
-SITES = 5
+SITES = 6
 MAIN_X = 530
 
 
 def build(path):
     cell = CellBuilder("kapri_c2_1", SITES)
     main = celement.main_stack(cell.lower, MAIN_X)
-    y_run = celement.keeper(cell.upper, MAIN_X - celement.KEEPER_SHIFT)
-    celement.join_outputs(cell.lower, cell.upper, main.y)
+    keeper = celement.keeper(cell.upper, MAIN_X - celement.KEEPER_SHIFT)
+    y_run = celement.join_outputs(cell, main, keeper)
 
     # PINS
     run = celement.RUN

@@ -3,18 +3,19 @@
 from kapri.cells import celement
 from kapri.cells.builder import CellBuilder
 
-SITES = 7
-MAIN_X = 1520
+SITES = 8
 INVERTER_X = 250
 INVERTER_PATTERN = "c g c"           # bn, B gate, VSS
+BN_BRIDGE_X = 1195                   # poly bridge between the inverter and the keeper
+MAIN_X = 1580
 
 
 def build(path):
     cell = CellBuilder("kapri_mc2_1", SITES)
     lower, upper = cell.lower, cell.upper
     main = celement.main_stack(lower, MAIN_X)
-    y_run = celement.keeper(upper, MAIN_X - celement.KEEPER_SHIFT)
-    celement.join_outputs(lower, upper, main.y)
+    keeper = celement.keeper(upper, MAIN_X - celement.KEEPER_SHIFT)
+    y_run = celement.join_outputs(cell, main, keeper)
     run = celement.RUN
 
     # INPUT INVERTER ON B
@@ -25,7 +26,6 @@ def build(path):
     upper.m1(vss - 110, 0, vss + 110, nmos.strip[0])
     upper.m1(vss - 110, pmos.strip[1], vss + 110, 3780)
     upper.m1(inverted - 110, nmos.strip[0], inverted + 110, pmos.strip[1])
-    upper.label("bn", inverted, (nmos.strip[1] + pmos.strip[0]) // 2)
     upper.poly(gate[0], celement.KEEPER_NMOS[1] + celement.KEEPER_NMOS[0], gate[1], celement.KEEPER_PMOS[1])
 
     # B PIN, ABOVE THE KEEPER'S Y RUN
@@ -36,9 +36,12 @@ def build(path):
     upper.pin("B", contact_b - 80, level_b - run, main.y - 110 - 180, level_b + run)
 
     # BN DOWN TO THE SECOND MAIN GATE
+    level_bn = celement.UPPER_LEVELS[1]
     second_x, second_level = main.second
-    lower.m1(inverted - 145, second_level - run, second_x + 130, second_level + run)
-    lower.jumper(inverted, second_level, upper, celement.JUMPER_Y[1], m1_vertical=False)
+    cell.bridge(BN_BRIDGE_X, second_level, level_bn)
+    upper.m1(inverted - 110, level_bn - run, BN_BRIDGE_X + 80, level_bn + run)
+    upper.label("bn", (inverted + BN_BRIDGE_X) // 2, level_bn)
+    lower.m1(BN_BRIDGE_X - 80, second_level - run, second_x + 130, second_level + run)
 
     # PINS
     first_x, first_level = main.first

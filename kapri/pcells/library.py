@@ -21,26 +21,55 @@ def _um(value):
 
 # DRAWING FUNCTIONS
 
-def draw_contact_row(cell, layout, x0, x1, yc, base=rules.ACTIV):
-    """Contacts on the site grid along a strip, for taps under a rail."""
+def draw_contact_row(cell, layout, x0, x1, yc):
+    """Contacts on the site grid along a tap piece, each enclosed by Cnt.c."""
     half = rules.CNT_SIZE // 2
-    first = x0 + template.TAP_CNT_OFFSET
-    for x in range(first, x1 - rules.CNT_SIZE + 1, template.SITE_WIDTH):
-        _box(cell, layout, rules.CONT, x, yc - half, x + rules.CNT_SIZE, yc + half)
+    for x in range(template.TAP_CNT_OFFSET, x1, template.SITE_WIDTH):
+        if x - x0 >= rules.CNT_ACT_ENC and x1 - (x + rules.CNT_SIZE) >= rules.CNT_ACT_ENC:
+            _box(cell, layout, rules.CONT, x, yc - half, x + rules.CNT_SIZE, yc + half)
 
 
-def draw_rails(cell, layout, width):
+def tap_pieces(width, gaps):
+    """Pieces of a full-width tap left between the gaps, each large enough for Act.d."""
+    pieces, x = [], 0
+    for start, end in sorted(gaps):
+        if start < x or end > width or end <= start:
+            raise ValueError(f"tap gap {start}..{end} nm does not fit a {width} nm tap")
+        pieces.append((x, start))
+        x = end
+    pieces.append((x, width))
+    for start, end in pieces:
+        if (end - start) * template.TAP_HEIGHT < rules.ACT_AREA:
+            raise ValueError(f"tap piece {start}..{end} nm is under the Activ area rule")
+    return pieces
+
+
+def draw_rails(cell, layout, width, vdd_gaps=()):
+    """Rails and taps; the VDD tap is left open where a poly bridge crosses it."""
     template.check_width(width)
     half_rail = template.RAIL_WIDTH // 2
     half_tap = template.TAP_HEIGHT // 2
     half_psd = template.TAP_PSD_HEIGHT // 2
     for yc in template.rail_centres():
         _box(cell, layout, rules.METAL1, 0, yc - half_rail, width, yc + half_rail)
-        _box(cell, layout, rules.ACTIV, 0, yc - half_tap, width, yc + half_tap)
-        draw_contact_row(cell, layout, 0, width, yc)
+        gaps = vdd_gaps if yc == template.MIDDLE else ()
+        for start, end in tap_pieces(width, gaps):
+            _box(cell, layout, rules.ACTIV, start, yc - half_tap, end, yc + half_tap)
+            draw_contact_row(cell, layout, start, end, yc)
         if yc != template.MIDDLE:
             _box(cell, layout, rules.PSD, -template.PSD_SIDE_EXT, yc - half_psd,
                  width + template.PSD_SIDE_EXT, yc + half_psd)
+
+
+def parse_gaps(text):
+    """'1910:2180 2960:3230' in nm to a list of pairs."""
+    gaps = []
+    for item in text.split():
+        start, _, end = item.partition(":")
+        if not (start.isdigit() and end.isdigit()):
+            raise ValueError(f"tap gap {item!r} is not START:END in nm")
+        gaps.append((int(start), int(end)))
+    return gaps
 
 
 def draw_wells(cell, layout, width):
@@ -105,12 +134,13 @@ class RailsTaps(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("sites", self.TypeInt, "Width in sites", default=2)
+        self.param("vdd_gaps", self.TypeString, "Openings in the VDD tap, START:END in nm", default="")
 
     def display_text_impl(self):
-        return f"rails_taps(sites={self.sites})"
+        return f"rails_taps(sites={self.sites}, vdd_gaps={self.vdd_gaps})"
 
     def produce_impl(self):
-        draw_rails(self.cell, self.layout, self.sites * template.SITE_WIDTH)
+        draw_rails(self.cell, self.layout, self.sites * template.SITE_WIDTH, parse_gaps(self.vdd_gaps))
 
 
 class Wells(db.PCellDeclarationHelper):

@@ -22,6 +22,7 @@ DBU = 0.001
 ACT_WIDTH = 150            # Act.a
 ACT_SPACE = 210            # Act.b
 ACT_SD_EXT = 230           # Act.c
+ACT_AREA = 122000          # Act.d, 0.122 um2 in nm2
 GAT_LENGTH = 130           # L of sg13_lv devices
 GAT_SPACE = 180            # Gat.b
 GAT_ACT_SPACE = 70         # Gat.d
