@@ -9,7 +9,7 @@ CPU = /usr/bin/time -a -o build/cpu.txt -f "$(1) %U %S %e"
 export PYTHONPATH := $(CURDIR)
 export JOBS
 
-.PHONY: all views gds lef update-views test own-checks abut pinaccess bench-mc2 bench-keeper signoff pending budget check clean
+.PHONY: all views gds lef update-views test own-checks abut pinaccess railclear bench-mc2 bench-keeper signoff pending budget check clean
 
 all: views
 
@@ -37,7 +37,10 @@ update-views: lef
 test:
 	$(PYTHON) -m pytest -q tests
 
-own-checks: pinaccess abut bench-mc2 bench-keeper
+own-checks: pinaccess railclear abut bench-mc2 bench-keeper
+
+railclear: gds
+	$(PYTHON) -m kapri.railclear $(GDS)
 
 abut: gds
 	$(PYTHON) -m kapri.abut --gds build/gds --cells "$(CELLS)" --run-dir build/abut

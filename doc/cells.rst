@@ -124,9 +124,11 @@ Cells
 The C-elements have series NMOS of 0.74 um and series PMOS of 1.12 um, the sizes
 of sg13g2_nand2_1 and sg13g2_nor2_1. The keeper is a sense inverter on Y (NMOS
 0.30 um, PMOS 0.42 um) that drives yk, and a two-high inverter of the same
-widths from yk back onto Y. The main stacks win against the keeper at every
-process corner with a wide margin, which the keeper bench shows on the extracted
-netlists. In kapri_mc2_1 the inverter on B has the keeper's widths and sits in
+widths from yk back onto Y. The keeper bench shows on the extracted netlists
+that the main stacks win against the keeper at every process corner, supply and
+temperature it runs. The rise is the weak side: at tt the keeper's NMOS pair
+carries about 56% of the main PMOS pair's current at VDD/2, and the slowest rise
+of kapri_c2_1 is 200 ps (fs, 1.08 V, -40 C, 5 fF). In kapri_mc2_1 the inverter on B has the keeper's widths and sits in
 the upper half. Its output bn goes down to the second main gate by a jumper.
 
 kapri_isinv_1 uses the kit's inverter widths (NMOS 0.74 um, PMOS 1.12 um) and has
