@@ -163,3 +163,43 @@ def test_kit_numbers_garbled_gds(tmp_path):
 def test_kit_numbers_unknown_cell():
     with pytest.raises(ValueError, match="no cell"):
         template.kit_numbers(KIT_GDS, "nokit_inv_1")
+
+
+# VDD TAP OPENINGS
+
+def test_rails_with_a_vdd_gap_drop_the_contact_inside_it():
+    cell = variant("rails_taps", {"sites": 6, "vdd_gaps": "1910:2180"})
+    middle = db.Region(db.Box(0, template.MIDDLE - 200, 2880, template.MIDDLE + 200))
+    taps = region(cell, rules.ACTIV) & middle
+    assert [(p.bbox().left, p.bbox().right) for p in taps.each()] == [(0, 1910), (2180, 2880)]
+    contacts = region(cell, rules.CONT) & middle
+    assert contacts.count() == 5
+    assert (contacts - taps.sized(-rules.CNT_ACT_ENC)).is_empty()
+
+
+@pytest.mark.parametrize("gap, message", [
+    ((2000, 1900), "does not fit"),
+    ((1900, 2990), "does not fit"),
+    ((2470, 2880), None),
+    ((2000, 2473), None),
+    ((2000, 2474), "area"),
+])
+def test_tap_piece_limits(gap, message):
+    if message is None:
+        assert library.tap_pieces(2880, [gap])[0] == (0, gap[0])
+    else:
+        with pytest.raises(ValueError, match=message):
+            library.tap_pieces(2880, [gap])
+
+
+def test_tap_piece_just_large_enough():
+    pieces = library.tap_pieces(2880, [(410, 680)])
+    assert pieces[0] == (0, 410)
+    with pytest.raises(ValueError, match="area"):
+        library.tap_pieces(2880, [(405, 680)])
+
+
+@pytest.mark.parametrize("text", ["1910-2180", "a:b", "1910:", "1910:2180x"])
+def test_garbled_gap_parameter(text):
+    with pytest.raises(ValueError, match="START:END"):
+        library.parse_gaps(text)
