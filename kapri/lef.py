@@ -74,10 +74,12 @@ def read_ports(path, cell):
         index += 1
     ports = [word for word in words if "=" not in word and word.lower() != "params:"]
 
-    directions = {}
+    directions, tristate = {}, []
     while index < len(lines) and lines[index].lstrip().startswith("*"):
         line = lines[index].strip()
-        if line.upper().startswith("*.PININFO"):
+        if line.upper().startswith("*.TRISTATE"):
+            tristate += [name.lower() for name in line.split()[1:]]
+        elif line.upper().startswith("*.PININFO"):
             for entry in line.split()[1:]:
                 name, _, kind = entry.rpartition(":")
                 if not name or kind.upper() not in DIRECTIONS:
@@ -91,6 +93,10 @@ def read_ports(path, cell):
         raise LefError(f"{path}: *.PININFO of {cell} gives no direction for {' '.join(missing)}")
     if extra := sorted(set(directions) - {port.lower() for port in ports}):
         raise LefError(f"{path}: *.PININFO of {cell} names {' '.join(extra)}, which are not ports")
+    for name in tristate:
+        if directions.get(name) != "OUTPUT":
+            raise LefError(f"{path}: *.TRISTATE of {cell} names {name}, which is not an output")
+        directions[name] = "OUTPUT TRISTATE"
     return [(port, directions[port.lower()]) for port in ports]
 
 
@@ -295,7 +301,7 @@ def cell_lef(gds, schematic, cell=None):
             lines += ["    SHAPE ABUTMENT ;", f'    NETEXPR "{port} {port}!" ;']
         elif direction == "INPUT" and gate:
             lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {square_um(gate)} LAYER Metal1 ;"]
-        elif direction == "OUTPUT" and diffusion:
+        elif direction.startswith("OUTPUT") and diffusion:
             lines.append(f"    ANTENNADIFFAREA {square_um(diffusion)} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;", *shape_lines(pins[port], "        "), "    END", f"  END {port}"]
 

@@ -30,7 +30,7 @@ MACRO kapri_isinv_1
     END
   END B
   PIN Y
-    DIRECTION OUTPUT ;
+    DIRECTION OUTPUT TRISTATE ;
     USE SIGNAL ;
     ANTENNADIFFAREA 1.116 LAYER Metal1 ;
     PORT

@@ -378,3 +378,19 @@ def test_command_line_site(tmp_path):
     assert run("--site", "-o", out).returncode == 0
     assert out.read_text() == lef.site_lef()
     assert run("--site", "a.gds", "b.spice").returncode == 2
+
+
+# THREE-STATE OUTPUTS
+
+def test_tristate_output(tmp_path, case):
+    text = SCHEMATIC.replace("*.PININFO A:I Y:O VDD:B VSS:B", "*.PININFO A:I Y:O VDD:B VSS:B\n*.TRISTATE Y")
+    pins, _, _ = parse(lef.cell_lef(case[0], write_schematic(tmp_path / "tristate.spice", text)))
+    plain, _, _ = parse(lef.cell_lef(*case))
+    assert pins["Y"]["DIRECTION"] == "OUTPUT TRISTATE"
+    assert pins["Y"]["ANTENNADIFFAREA"] == plain["Y"]["ANTENNADIFFAREA"]
+    assert pins["A"]["DIRECTION"] == "INPUT"
+
+
+def test_tristate_input_is_refused(tmp_path, case):
+    text = SCHEMATIC.replace("*.PININFO A:I Y:O VDD:B VSS:B", "*.PININFO A:I Y:O VDD:B VSS:B\n*.TRISTATE A")
+    fails(case[0], write_schematic(tmp_path / "bad_tristate.spice", text), "not an output")
