@@ -154,8 +154,10 @@ part that will bring it.
      - No change to the circuit. The cell has no keeper by design, so Liberty
        will describe its output as three-state, with the output capacitance
        measured while the driver is off.
-     - Not built yet. The Liberty view comes with characterisation of the
-       central cells.
+     - The LEF gives Y as OUTPUT TRISTATE. The Liberty view is not built yet
+       and comes with characterisation of the central cells. The keeper bench
+       shows a faster drift at ff (0.33 V in 200 ns at 1.32 V, 125 C), which
+       the three-state description covers as well.
    * - M4
      - Critical charge meant a node crossing for our cells but a lost state for
        sg13g2_dfrbp_1, so the two figures could not be compared.
@@ -241,3 +243,121 @@ part that will bring it.
        time gets a line in the budget.
      - Not built yet. It comes with characterisation of the central cells and
        with the routed block.
+
+Fresh review of the plan changes and the first cells
+----------------------------------------------------
+
+One fresh reviewer read the changes S1 to S4 and the first three cells, with
+OpenROAD and ngspice probes where a case needed one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - F1
+     - Metal2 jumpers crossed the VDD rail. The platform's power grid drops a
+       via stack with a 1.84 by 0.29 um Metal2 pad on every rail under a
+       TopMetal1 strap, whatever the cell holds there, and placement does not
+       avoid it. An OpenROAD probe found 13 clashes in 16 placements, some of
+       them shorts from VDD to Y.
+     - serious
+     - Fixed. The rails are crossed by poly bridges through openings in the
+       VDD tap, and no Metal2 or Via1 comes within 0.355 um of a rail centre.
+       kapri_c2_1 grew to 6 sites and kapri_mc2_1 to 8.
+     - ``make railclear`` (kapri.railclear and its tests), and the routed
+       block when it is built.
+   * - F2
+     - On this platform ORFS reads FAST_LIB_FILES only when CORNERS is set, so
+       ADDITIONAL_FAST_LIBS alone never reaches a hold check, and no locked
+       corner checks a fast Liberty.
+     - serious
+     - The block sets CORNERS, and the fast Liberty is checked in a
+       configuration of its own. Added to the S4 row of the pending list.
+     - Not built yet (characterisation and the routed block).
+   * - F3
+     - signoff's arcs check judges outputs only, so a constraint point set by
+       the S2 criterion is called too pessimistic. Several nodes also hold the
+       complement of the captured data.
+     - serious
+     - The criterion reads "the value each node holds for the captured data",
+       and [models] differs states the reason for setup, hold and pulse width.
+     - Not built yet (characterisation of the storage cells).
+   * - F4
+     - A C-element with a keeper is one channel-connected stage of eight
+       devices with inputs A, B and yk, which matches no checker type, so the
+       recogniser would stop on the latch once n10 to n15 have keepers.
+     - serious
+     - The recogniser gets a type for a C-element with a keeper, with yk as an
+       inverter node, folded back for the sixteen-node comparison.
+     - Not built yet (the node-upset checker).
+   * - F5
+     - At ss, 1.08 V, 125 C a held node without a keeper keeps its level for
+       over 20 us, while it is lost in about 1 us at ff, 1.32 V, so the S1
+       retention bench at the locked slow corner would pass a latch without
+       keepers. Flipping whole SF modules also leaves the keepers of n13 to
+       n15 untested.
+     - serious
+     - The retention bench runs at ff, fs and sf, 1.08 V and 1.32 V, 125 C, and
+       adds the sets <n1,n2,n10>, <n1,n2,n11> and <n1,n2,n10,n11>.
+     - Not built yet (the HQNUT latch).
+   * - F6
+     - ``make abut`` had no rule and the keeper bench was not in
+       ``make check``.
+     - serious
+     - Already handled. The reviewer's copy predated both make rules, which
+       ``make check`` now runs with ``signoff extract`` before the keeper
+       bench.
+     - ``make check`` in CI.
+   * - F7
+     - The plan's CI table uses the whole budget, while S1, S3 and S4 add a
+       third corner, CLK = 1 runs and larger node sets.
+     - serious
+     - The budget is planned again before the storage cells, with the grids,
+       windows or batching that give way. Listed in signoff/pending.
+     - The CI budget note for the measured steps; the new plan is not written
+       yet.
+   * - F8
+     - S3 had a pending row for the flip-flop upset benches at CLK = 1 but
+       none for the sets benches, whose strike timing is defined after a
+       falling edge only.
+     - minor
+     - A pending row for the flip-flop sets benches at CLK = 1, with the strike
+       after a rising edge.
+     - Not built yet (the strike benches).
+   * - F9
+     - "Floating is X" read literally makes every C-element with unequal
+       inputs X. The drawn input-split inverter in contention sits at 0.23 V to
+       0.66 V, not at 0 as the paper's table says.
+     - minor
+     - A holding stage keeps its value and a cut or floating input gives X.
+       Type 0 gives X in contention on drawn netlists, while the SHLR model
+       keeps the paper's table. Added to the checker's pending row.
+     - Not built yet (the node-upset checker).
+   * - F10
+     - The C-element helpers wrote fixed labels (n1, p1, k1, k2, yk), so a
+       latch built from them would carry several nets of one name.
+     - minor
+     - Fixed. The helpers take a prefix for their labels.
+     - The spacing bench, when built, on the drawn latch.
+   * - F11
+     - The 6-transistor form in the modified C-element bench had a B inverter
+       of 0.64 and 0.42 um, while the cell has 0.42 and 0.30 um.
+     - minor
+     - Fixed. The bench uses the cell's widths.
+     - ``make bench-mc2``.
+   * - F12
+     - The LEF gave Y of kapri_isinv_1 as a plain output. The cell is 18.14 um2
+       for two devices with its upper half empty.
+     - minor
+     - Fixed for the LEF (OUTPUT TRISTATE). The size stays. In four sites the
+       three pin bars do not fit the lower half, and a bridge for Y on either
+       side of the devices leaves a VDD tap piece under the Activ area rule
+       (Act.d). A form with the NMOS and the PMOS in different halves was not
+       tried.
+     - ``signoff run`` lef and rebuilt checks.
+
