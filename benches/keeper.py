@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import os
 import re
 import shlex
-import shutil
 import string
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -15,10 +12,14 @@ from datetime import date
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))  # the bench runs as a script, outside the package path
+
+from kapri import spice
+from kapri.spice import SpiceError as BenchError
+
 TEMPLATE = Path(__file__).with_suffix(".sp")
 BUILD = REPO / "build" / "benches" / "keeper"
 NETLISTS = REPO / "build" / "extracted"
-KIT = "ihp-sg13g2"
 DONE = "keeper done"
 PORTS = ("A", "B", "Y", "VDD", "VSS")
 
@@ -34,10 +35,6 @@ TIMEOUT = 900  # seconds, a hang guard only
 HOLDS = "hold"
 OFF = "off"
 PREFIXES = {"switch": ("delay", "level"), HOLDS: ("worst", "end"), OFF: ("early", "end")}
-
-
-class BenchError(Exception):
-    pass
 
 
 # CORNERS
@@ -227,39 +224,8 @@ def deck(template: str, cell: Cell, corner: Corner, netlist: Path) -> str:
 
 
 # OUTPUT PARSING
-MEASUREMENT_LINE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S*)((?:\s+(?:targ|trig|at)=\s*\S+)*)\s*$", re.IGNORECASE)
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-FAILURE_LINE = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|singular matrix", re.IGNORECASE)
-
-
 def parse_output(text: str, names: list[str]) -> dict[str, float]:
-    values: dict[str, float] = {}
-    problems = []
-    for line_number, line in enumerate(text.splitlines(), 1):
-        if FAILURE_LINE.search(line):
-            problems.append(f"line {line_number}: {line.strip()}")
-            continue
-        match = MEASUREMENT_LINE.match(line)
-        if not match:
-            continue
-        name, value = match.group(1).lower(), match.group(2)
-        if name not in names:
-            problems.append(f"line {line_number}: unexpected measurement {name}")
-        elif name in values:
-            problems.append(f"line {line_number}: {name} given twice")
-        elif not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
-            problems.append(f"line {line_number}: {name} has no usable value ({value!r})")
-        else:
-            values[name] = float(value)
-
-    if DONE not in text:
-        problems.append("output ends before the end of the control block (truncated run)")
-    missing = [name for name in names if name not in values]
-    if missing:
-        problems.append("missing measurements: " + ", ".join(missing))
-    if problems:
-        raise BenchError("; ".join(problems))
-    return values
+    return spice.Measurements(tuple(names), DONE).parse(text)
 
 
 # JUDGEMENT
@@ -354,37 +320,10 @@ def summarise(cell: Cell, corner: Corner, values: dict[str, float]) -> Summary:
 
 
 # RUN
-def run_case(cell: Cell, corner: Corner, template: str, netlist: Path, build_dir: Path, ngspice: str, spiceinit: Path):
-    run_dir = build_dir / cell.name / corner.name
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "keeper.sp").write_text(deck(template, cell, corner, netlist))
-
-    # The kit init file is copied so that ngspice finds it in its working
-    # folder, and num_threads is added because ngspice otherwise loads devices
-    # on two threads.
-    (run_dir / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(
-            [ngspice, "-b", "keeper.sp"],
-            cwd=run_dir,
-            env=env,
-            capture_output=True,
-            text=True,
-            timeout=TIMEOUT,
-        )
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{cell.name} {corner.name}: ngspice ran longer than {TIMEOUT} s") from None
-    (run_dir / "ngspice.out").write_text(run.stdout)
-    (run_dir / "ngspice.err").write_text(run.stderr)
-
-    if run.returncode != 0:
-        raise BenchError(f"{cell.name} {corner.name}: ngspice exited with {run.returncode}, see {run_dir}/ngspice.err")
-    try:
-        return parse_output(run.stdout + "\n" + run.stderr, measurement_names(cell))
-    except BenchError as error:
-        raise BenchError(f"{cell.name} {corner.name}: {error} (log in {run_dir})") from None
+def run_case(cell: Cell, corner: Corner, template: str, netlist: Path, build_dir: Path, ngspice: spice.Ngspice):
+    path = build_dir / cell.name / corner.name / "keeper.sp"
+    output = spice.Measurements(tuple(measurement_names(cell)), DONE)
+    return ngspice.measure(deck(template, cell, corner, netlist), path, output, f"{cell.name} {corner.name}")
 
 
 # TABLES
@@ -451,20 +390,9 @@ def main(argv: list[str] | None = None) -> int:
         netlists = {cell.name: (args.netlists / f"{cell.name}.spice").resolve() for cell in cells}
         for cell in cells:
             check_netlist(netlists[cell.name], cell.name)
+        ngspice = spice.find_ngspice(args.ngspice, TIMEOUT)
     except BenchError as error:
         print(f"keeper: {error}", file=sys.stderr)
-        return 1
-    ngspice = shutil.which(args.ngspice)
-    if ngspice is None:
-        print(f"keeper: {args.ngspice} not found on PATH", file=sys.stderr)
-        return 1
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        print("keeper: PDK_ROOT is not set", file=sys.stderr)
-        return 1
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        print(f"keeper: {spiceinit} not found, is {KIT} installed under PDK_ROOT?", file=sys.stderr)
         return 1
     template = TEMPLATE.read_text()
 
@@ -475,7 +403,7 @@ def main(argv: list[str] | None = None) -> int:
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {
             (cell.name, corner.name): pool.submit(
-                run_case, cell, corner, template, netlists[cell.name], args.build_dir, ngspice, spiceinit
+                run_case, cell, corner, template, netlists[cell.name], args.build_dir, ngspice
             )
             for cell in cells
             for corner in corners

@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
 import argparse
-import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,9 +9,13 @@ from datetime import date
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))  # the bench runs as a script, outside the package path
+
+from kapri import spice
+from kapri.spice import SpiceError as BenchError
+
 TEMPLATE = Path(__file__).with_suffix(".sp")
 BUILD = REPO / "build" / "benches" / "mc2_levels"
-KIT = "ihp-sg13g2"
 DONE = "mc2_levels done"
 HIGH_LIMIT = 0.9  # fraction of VDD
 LOW_LIMIT = 0.1
@@ -47,13 +47,14 @@ OPERATING_POINT = ("y4_dc1", "y4_dc0")
 LEVEL_NAMES = tuple(f"{prefix}_{level}" for prefix in FORMS.values() for level in LEVELS)
 MEASUREMENTS = THRESHOLDS + OPERATING_POINT + LEVEL_NAMES
 
-MEASUREMENT_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-FAILURE_LINE = re.compile(r"^\s*error\b|failed!|aborted|timestep too small", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
+# Names are taken as printed, and the whole rest of the line must be the number.
+OUTPUT = spice.Measurements(
+    MEASUREMENTS,
+    DONE,
+    line=spice.PLAIN_LINE,
+    fold_case=False,
+    failures=re.compile(r"^\s*error\b|failed!|aborted|timestep too small", re.IGNORECASE),
+)
 
 
 # DECK
@@ -72,33 +73,7 @@ def corner_deck(template: str, corner: Corner) -> str:
 
 # OUTPUT PARSING
 def parse_output(text: str) -> dict[str, float]:
-    values: dict[str, float] = {}
-    problems = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if FAILURE_LINE.search(line):
-            problems.append(f"line {number}: {line.strip()}")
-            continue
-        match = MEASUREMENT_LINE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        if name not in MEASUREMENTS:
-            problems.append(f"line {number}: unexpected measurement {name}")
-        elif name in values:
-            problems.append(f"line {number}: {name} given twice")
-        elif not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
-            problems.append(f"line {number}: {name} has no usable value ({value!r})")
-        else:
-            values[name] = float(value)
-
-    if DONE not in text:
-        problems.append("output ends before the end of the control block (truncated run)")
-    missing = [name for name in MEASUREMENTS if name not in values]
-    if missing:
-        problems.append("missing measurements: " + ", ".join(missing))
-    if problems:
-        raise BenchError("; ".join(problems))
-    return values
+    return OUTPUT.parse(text)
 
 
 # JUDGEMENT
@@ -121,36 +96,9 @@ def degraded_levels(results: dict[str, dict[str, float]], form: str) -> list[str
 
 
 # RUN
-def run_corner(corner: Corner, template: str, build_dir: Path, ngspice: str, spiceinit: Path) -> dict[str, float]:
-    run_dir = build_dir / corner.name
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "mc2_levels.sp").write_text(corner_deck(template, corner))
-
-    # The kit init file is copied so ngspice finds it in its working folder.
-    # num_threads is appended because ngspice otherwise loads devices on two threads.
-    (run_dir / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(
-            [ngspice, "-b", "mc2_levels.sp"],
-            cwd=run_dir,
-            env=env,
-            capture_output=True,
-            text=True,
-            timeout=TIMEOUT,
-        )
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{corner.name}: ngspice ran longer than {TIMEOUT} s") from None
-    (run_dir / "ngspice.out").write_text(run.stdout)
-    (run_dir / "ngspice.err").write_text(run.stderr)
-
-    if run.returncode != 0:
-        raise BenchError(f"{corner.name}: ngspice exited with {run.returncode}, see {run_dir}/ngspice.err")
-    try:
-        return parse_output(run.stdout + "\n" + run.stderr)
-    except BenchError as error:
-        raise BenchError(f"{corner.name}: {error} (log in {run_dir})") from None
+def run_corner(corner: Corner, template: str, build_dir: Path, ngspice: spice.Ngspice) -> dict[str, float]:
+    deck = corner_deck(template, corner)
+    return ngspice.measure(deck, build_dir / corner.name / "mc2_levels.sp", OUTPUT, corner.name)
 
 
 # TABLE
@@ -200,17 +148,10 @@ def main(argv: list[str] | None = None) -> int:
     corners = [CORNERS[name] for name in dict.fromkeys(args.corner or CORNERS)]
 
     # TOOLS AND KIT
-    ngspice = shutil.which(args.ngspice)
-    if ngspice is None:
-        print(f"mc2_levels: {args.ngspice} not found on PATH", file=sys.stderr)
-        return 1
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        print("mc2_levels: PDK_ROOT is not set", file=sys.stderr)
-        return 1
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        print(f"mc2_levels: {spiceinit} not found, is {KIT} installed under PDK_ROOT?", file=sys.stderr)
+    try:
+        ngspice = spice.find_ngspice(args.ngspice, TIMEOUT)
+    except BenchError as error:
+        print(f"mc2_levels: {error}", file=sys.stderr)
         return 1
     template = TEMPLATE.read_text()
 
@@ -220,7 +161,7 @@ def main(argv: list[str] | None = None) -> int:
     errors = []
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {
-            corner.name: pool.submit(run_corner, corner, template, args.build_dir, ngspice, spiceinit)
+            corner.name: pool.submit(run_corner, corner, template, args.build_dir, ngspice)
             for corner in corners
         }
         for name, future in futures.items():
