@@ -23,10 +23,11 @@ xpd_rail down in2 vss vdd sg13_lv_pmos w=1.12u l=0.13u
 xpd_out y in1 down vss sg13_lv_nmos w=0.74u l=0.13u
 .ends
 
-* 6T as built: In2 inverted, then an inverting C-element of In1 and In2b
+* 6T with the widths of kapri_mc2_1, keeper left out: In2 inverted, then an
+* inverting C-element of In1 and In2b
 .subckt mc2_6t in1 in2 y vdd vss
-xinv_p in2b in2 vdd vdd sg13_lv_pmos w=0.64u l=0.13u
-xinv_n in2b in2 vss vss sg13_lv_nmos w=0.42u l=0.13u
+xinv_p in2b in2 vdd vdd sg13_lv_pmos w=0.42u l=0.13u
+xinv_n in2b in2 vss vss sg13_lv_nmos w=0.30u l=0.13u
 xpu_rail up in1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 xpu_out y in2b up vdd sg13_lv_pmos w=1.12u l=0.13u
 xpd_rail down in1 vss vss sg13_lv_nmos w=0.74u l=0.13u

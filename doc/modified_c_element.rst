@@ -23,13 +23,14 @@ MP2     sg13_lv_pmos  1.12    In2   dn and Y
 ======  ============  ======  ====  ===========
 
 The 6T form inverts In2 and feeds In1 and the inverted In2 (In2b) to an inverting C-element.
-The stack widths are those of the 4T form.
+The stack widths are those of the 4T form, and the inverter has the widths drawn in kapri_mc2_1.
+The keeper of the cell is left out, so the held levels show the bare form.
 
 ======  ============  ======  ====  ============
 Device  Type          W (um)  Gate  Between
 ======  ============  ======  ====  ============
-MP0     sg13_lv_pmos  0.64    In2   VDD and In2b
-MN0     sg13_lv_nmos  0.42    In2   VSS and In2b
+MP0     sg13_lv_pmos  0.42    In2   VDD and In2b
+MN0     sg13_lv_nmos  0.30    In2   VSS and In2b
 MP1     sg13_lv_pmos  1.12    In1   VDD and up
 MP2     sg13_lv_pmos  1.12    In2b  up and Y
 MN1     sg13_lv_nmos  0.74    In1   VSS and dn
@@ -67,13 +68,13 @@ Corner           Form     1 driven           1 held             0 driven        
 ===============  =======  =================  =================  =================  =================
 ss 1.08 V -40 C  4T       **0.557 (0.516)**  **0.416 (0.385)**  **0.533 (0.494)**  **0.678 (0.627)**
 ss 1.08 V -40 C  4T swap  **0.229 (0.212)**  **0.230 (0.213)**  **0.909 (0.841)**  **0.909 (0.841)**
-ss 1.08 V -40 C  6T       1.080 (1.000)      1.096 (1.014)      0.000 (0.000)      0.069 (0.064)
+ss 1.08 V -40 C  6T       1.080 (1.000)      1.083 (1.003)      0.000 (0.000)      0.076 (0.070)
 ss 1.08 V 125 C  4T       **0.713 (0.660)**  **0.424 (0.393)**  **0.364 (0.337)**  **0.666 (0.616)**
 ss 1.08 V 125 C  4T swap  **0.683 (0.632)**  **0.588 (0.544)**  **0.405 (0.375)**  **0.535 (0.495)**
-ss 1.08 V 125 C  6T       1.080 (1.000)      1.074 (0.994)      0.000 (0.000)      0.098 (0.091)
+ss 1.08 V 125 C  6T       1.080 (1.000)      1.061 (0.983)      0.000 (0.000)      0.106 (0.098)
 tt 1.2 V 25 C    4T       **0.808 (0.673)**  **0.490 (0.408)**  **0.397 (0.331)**  **0.716 (0.597)**
 tt 1.2 V 25 C    4T swap  **0.788 (0.656)**  **0.668 (0.557)**  **0.416 (0.346)**  **0.564 (0.470)**
-tt 1.2 V 25 C    6T       1.200 (1.000)      1.221 (1.018)      0.000 (0.000)      0.068 (0.057)
+tt 1.2 V 25 C    6T       1.200 (1.000)      1.210 (1.008)      0.000 (0.000)      0.075 (0.062)
 ===============  =======  =================  =================  =================  =================
 
 The 6T held 1 sits above VDD because the rising In2b couples into Y through the gates of the two devices at Y, which outweighs the charge that Y shares with dn through MN2.
@@ -97,7 +98,7 @@ Conclusion
 - With the In2 device at the rail, a write at ss and -40 C does not complete within 5 ns, because the rail device leaves the stack node a threshold from VDD (or VSS) and the device at Y then has almost no gate drive.
   Our conclusion therefore does not depend on the order read from the paper.
 - The 6T form stores full levels at every corner.
-  Its smallest margin is the held 0 at ss and 125 C, 0.091 VDD against the 0.1 VDD limit, and that level still rises with leakage at 100 ns.
+  Its smallest margin is the held 0 at ss and 125 C, 0.098 VDD against the 0.1 VDD limit, and that level still rises with leakage at 100 ns.
   Longer holds rely on the weak keeper that the standalone C-elements carry.
 - We keep the 6T form.
 
