@@ -24,7 +24,8 @@ equal to the kit's.
      - Metal1, 0.44 um, VSS centred on y = 0 and 7.56, VDD on y = 3.78
    * - taps
      - Activ 0.30 um high under each rail, full width, a contact every site
-       (x = 0.16 + 0.48 k); pSD 0.36 um high over the VSS taps
+       (x = 0.16 + 0.48 k); pSD 0.36 um high over the VSS taps; the VDD tap is
+       opened where a poly bridge crosses it
    * - NWell
      - y = 1.75 to 5.81 um, 0.24 um past each side
    * - pSD over the PMOS
@@ -53,8 +54,9 @@ library references.
      - parameters
      - draws
    * - rails_taps
-     - sites
-     - the three Metal1 rails, the tap Activ, the tap contacts, pSD over the VSS taps
+     - sites, vdd_gaps
+     - the three Metal1 rails, the tap Activ with its openings, the tap
+       contacts, pSD over the VSS taps
    * - wells
      - sites
      - NWell, pSD over both PMOS regions, prBoundary
@@ -79,9 +81,19 @@ contact and keeps the output column 0.19 um clear of the input pin.
 Wiring and pins
 ---------------
 
-The inner wiring is Metal1 and short vertical Metal2 jumpers. A jumper is the
-only way across the VDD rail, because the VDD tap runs the full width and no
-gate may cross it. Every Metal2 shape is an OBS in the LEF.
+The inner wiring is Metal1, poly and short vertical Metal2 jumpers inside one
+half. A net that must cross the VDD rail goes on a poly bridge: a 0.13 um poly
+line from a gate contact in one half to a gate contact in the other, right or
+left of the device Activ, through an opening in the VDD tap that keeps 0.07 um
+(Gat.d) on each side. Every tap piece left beside an opening must meet the
+Activ area rule (Act.d, 0.122 um2), which is why the opening is placed with
+at least 0.41 um of tap on either side.
+
+No Metal2 or Via1 comes within 0.355 um of a rail centre. The platform's power
+grid joins the rails to the TopMetal1 straps with a via stack at every
+crossing, whose Metal2 pad (1.84 by 0.29 um) lands on the rail wherever a strap
+happens to cross the cell. ``make railclear`` checks the rule on every cell.
+Every Metal2 shape is an OBS in the LEF.
 
 Every signal pin is a horizontal Metal1 bar of at least 0.71 um and 0.26 um
 high. The router lays Metal2 tracks at 0.42 um, so a cell on the 0.48 um site
@@ -104,14 +116,14 @@ Cells
      - upper half
    * - kapri_c2_1
      - 10
-     - 2.40 x 7.56
-     - 18.14
+     - 2.88 x 7.56
+     - 21.77
      - main stacks, pins A and B
      - keeper, pin Y
    * - kapri_mc2_1
      - 12
-     - 3.36 x 7.56
-     - 25.40
+     - 3.84 x 7.56
+     - 29.03
      - main stacks, pin A
      - keeper, inverter on B, pin B, pin Y
    * - kapri_isinv_1
@@ -129,7 +141,9 @@ that the main stacks win against the keeper at every process corner, supply and
 temperature it runs. The rise is the weak side: at tt the keeper's NMOS pair
 carries about 56% of the main PMOS pair's current at VDD/2, and the slowest rise
 of kapri_c2_1 is 200 ps (fs, 1.08 V, -40 C, 5 fF). In kapri_mc2_1 the inverter on B has the keeper's widths and sits in
-the upper half. Its output bn goes down to the second main gate by a jumper.
+the upper half. Its output bn goes down to the second main gate on a poly
+bridge between the inverter and the keeper, and Y of both C-elements reaches
+the keeper on a bridge right of the stacks.
 
 kapri_isinv_1 uses the kit's inverter widths (NMOS 0.74 um, PMOS 1.12 um) and has
 no keeper. It drives Y only while A equals B.
@@ -137,7 +151,7 @@ no keeper. It drives Y only while A equals B.
 For scale, sg13g2_nand2_1 is 7.26 um2 and sg13g2_dfrbpq_1 is 48.99 um2. The
 C-elements need two kit rows, so a cell is at least 3.63 um2 a site. The upper
 half of kapri_isinv_1 is left empty, because its pins fit in the lower half and
-a narrower cell would need a jumper on Y.
+a four-site form with Y on a bridge would leave a tap piece under Act.d.
 
 Areas are from `signoff run signoff/kapri.toml` (figures CELL.area_um2) on
 2026-12-19.

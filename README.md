@@ -6,8 +6,8 @@ KAPRI is a library of upset-hardened storage and counter cells for IHP SG13G2, d
 
 | cell | function | ports | size (um) |
 |---|---|---|---|
-| kapri_c2_1 | two-input C-element, inverting, weak keeper | A B Y | 2.40 x 7.56 |
-| kapri_mc2_1 | modified C-element (C-element of A and not B), weak keeper | A B Y | 3.36 x 7.56 |
+| kapri_c2_1 | two-input C-element, inverting, weak keeper | A B Y | 2.88 x 7.56 |
+| kapri_mc2_1 | modified C-element (C-element of A and not B), weak keeper | A B Y | 3.84 x 7.56 |
 | kapri_isinv_1 | input-split inverter, A on the PMOS gate, B on the NMOS gate, three-state output | A B Y | 2.40 x 7.56 |
 
 Every cell also has VDD and VSS. The rest of the plan (the HQNUT latch, flip-flop, counter bit, hit register, the node-upset checker, the strike benches and the test chip) is listed in `signoff/pending`.
