@@ -35,9 +35,9 @@ MACRO kapri_c2_1
     ANTENNADIFFAREA 1.361 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.65 4.34 1.87 5.8 ;
-        RECT 0.69 5.8 2.125 6.06 ;
-        RECT 1.65 6.06 1.87 7.06 ;
+        RECT 1.65 0.55 1.87 3.21 ;
+        RECT 1.87 1.34 2.79 1.6 ;
+        RECT 1.87 1.82 2.125 2.08 ;
     END
   END Y
   PIN VDD
@@ -67,10 +67,11 @@ MACRO kapri_c2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.65 0.55 1.87 3.21 ;
-      RECT 1.87 1.82 2.125 2.08 ;
       RECT 0.325 4.325 0.535 4.34 ;
       RECT 0.32 4.34 0.54 5 ;
+      RECT 1.65 4.34 1.87 5.8 ;
+      RECT 0.69 5.8 2.125 6.06 ;
+      RECT 1.65 6.06 1.87 7.06 ;
       RECT 0.32 6.28 0.54 7.06 ;
       RECT 0.54 6.28 1.43 6.54 ;
     LAYER Via1 ;

@@ -35,9 +35,9 @@ MACRO kapri_mc2_1
     ANTENNADIFFAREA 1.361 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.7 4.34 2.92 5.8 ;
-        RECT 1.74 5.8 3.175 6.06 ;
-        RECT 2.7 6.06 2.92 7.06 ;
+        RECT 2.7 0.55 2.92 3.21 ;
+        RECT 2.92 1.34 3.75 1.6 ;
+        RECT 2.92 1.82 3.175 2.08 ;
     END
   END Y
   PIN VDD
@@ -69,13 +69,14 @@ MACRO kapri_mc2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.7 0.55 2.92 3.21 ;
       RECT 1.115 1.82 2.51 2.08 ;
-      RECT 2.92 1.82 3.175 2.08 ;
       RECT 1.375 4.325 1.585 4.34 ;
       RECT 0.29 4.34 0.51 7.06 ;
       RECT 1.37 4.34 1.59 5 ;
+      RECT 2.7 4.34 2.92 5.8 ;
       RECT 0.51 5.8 1.275 6.06 ;
+      RECT 1.74 5.8 3.175 6.06 ;
+      RECT 2.7 6.06 2.92 7.06 ;
       RECT 1.37 6.28 1.59 7.06 ;
       RECT 1.59 6.28 2.48 6.54 ;
     LAYER Via1 ;

@@ -107,7 +107,8 @@ def keeper(half, x0, prefix=""):
 def join_outputs(cell, main, keeper_run):
     """Y of the main stacks to the keeper's Y by a poly bridge right of both Activ strips.
 
-    Returns the Y run of the upper half, which now reaches the bridge contact.
+    The bridge carries only the keeper's current, so the Y pin stays in the lower half beside the
+    main drains, where the output current does not pass the poly. Returns the Y pin box.
     """
     x = main.end + BRIDGE_OFFSET
     level = LOWER_LEVELS[1]
@@ -115,4 +116,5 @@ def join_outputs(cell, main, keeper_run):
     cell.lower.m1(main.y + 110, level - RUN, x + 80, level + RUN)
     x0, y0, _, y1 = keeper_run.y_run
     cell.upper.m1(x0, y0, x + 80, y1)
-    return (x0, y0, x + 80, y1)
+    pin_level = LOWER_LEVELS[0]
+    return (main.y - 110, pin_level - RUN, cell.width - 90, pin_level + RUN)

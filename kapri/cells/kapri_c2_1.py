@@ -11,7 +11,7 @@ def build(path):
     cell = CellBuilder("kapri_c2_1", SITES)
     main = celement.main_stack(cell.lower, MAIN_X)
     keeper = celement.keeper(cell.upper, MAIN_X - celement.KEEPER_SHIFT)
-    y_run = celement.join_outputs(cell, main, keeper)
+    y_pin = celement.join_outputs(cell, main, keeper)
 
     # PINS
     run = celement.RUN
@@ -19,6 +19,6 @@ def build(path):
     second_x, second_level = main.second
     cell.lower.pin("A", 90, first_level - run, first_x, first_level + run)
     cell.lower.pin("B", 90, second_level - run, second_x + 130, second_level + run)
-    cell.upper.pin("Y", *y_run)
+    cell.lower.pin("Y", *y_pin)
 
     return cell.write(path)

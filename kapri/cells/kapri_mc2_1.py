@@ -15,7 +15,7 @@ def build(path):
     lower, upper = cell.lower, cell.upper
     main = celement.main_stack(lower, MAIN_X)
     keeper = celement.keeper(upper, MAIN_X - celement.KEEPER_SHIFT)
-    y_run = celement.join_outputs(cell, main, keeper)
+    y_pin = celement.join_outputs(cell, main, keeper)
     run = celement.RUN
 
     # INPUT INVERTER ON B
@@ -46,6 +46,6 @@ def build(path):
     # PINS
     first_x, first_level = main.first
     lower.pin("A", 90, first_level - run, first_x, first_level + run)
-    upper.pin("Y", *y_run)
+    lower.pin("Y", *y_pin)
 
     return cell.write(path)
