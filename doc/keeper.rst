@@ -56,7 +56,7 @@ Step  A B          Y        Length          Check
 The checks are:
 
 - A switching step passes when Y crosses VDD/2 within 1 ns of the input crossing VDD/2 and ends the 5 ns step within 10% of VDD of its new rail.
-  The 1 ns bound is our own, about four times the slowest delay measured.
+  The 1 ns bound is our own, about 3.6 times the slowest delay measured.
 - A hold passes when Y stays within 10% of VDD of its rail for the whole 200 ns.
   Every corner holds for 200 ns, so the ten corners at 125 C cover the leakage case.
 - kapri_isinv_1 goes through 0 0, 1 0 (off from 1), 1 1, 1 0 (off from 0), 0 0, 1 1 and 0 0, and never through 0 1, which turns both devices on.
@@ -73,8 +73,8 @@ The first letter of a corner is the NMOS and the second the PMOS.
 Results
 -------
 
-From ``make gds lef && signoff extract signoff/kapri.toml && python3 benches/keeper.py --jobs 2``, run on 2026-12-19 with ngspice 45.
-The 63 runs took 43 s on two workers (84 s of CPU time).
+From ``make bench-keeper``, which rebuilds the views and runs ``signoff extract signoff/kapri.toml`` and ``python3 benches/keeper.py``, run on 2026-12-19 with ngspice 45.
+The 63 runs took 12 s on eight workers (the Makefile sets JOBS to the number of cores), and the whole command used 96 s of CPU time.
 Delays are the greatest over the arcs of each direction.
 Held 1 is the lowest level over the holds of a 1, and held 0 the highest over the holds of a 0.
 
@@ -83,27 +83,27 @@ kapri_c2_1:
 ===============  =========  =========  ==========  ==========  ===========
 Corner           Rise (ps)  Fall (ps)  Held 1 (V)  Held 0 (V)  Margin (mV)
 ===============  =========  =========  ==========  ==========  ===========
-tt 1.20 V 25 C   123.6      72.6       1.199       0.001       119.0
-tt 1.08 V -40 C  146.0      92.2       1.080       0.001       107.3
-tt 1.08 V 125 C  137.9      95.6       1.079       0.001       107.0
-tt 1.32 V -40 C  100.3      60.3       1.320       0.001       131.0
-tt 1.32 V 125 C  102.8      68.6       1.319       0.001       130.8
-ss 1.08 V -40 C  192.7      110.7      1.080       0.001       107.4
-ss 1.08 V 125 C  182.0      114.0      1.079       0.001       107.0
-ss 1.32 V -40 C  124.3      68.4       1.320       0.001       131.2
-ss 1.32 V 125 C  128.1      77.9       1.319       0.001       130.9
-ff 1.08 V -40 C  108.3      77.7       1.080       0.001       107.2
-ff 1.08 V 125 C  102.2      82.6       1.079       0.001       106.9
-ff 1.32 V -40 C  77.5       53.5       1.319       0.001       131.0
-ff 1.32 V 125 C  78.0       62.7       1.319       0.001       130.8
-sf 1.08 V -40 C  115.2      106.6      1.080       0.001       107.3
-sf 1.08 V 125 C  112.6      109.6      1.079       0.001       107.0
-sf 1.32 V -40 C  82.8       66.3       1.320       0.001       131.1
-sf 1.32 V 125 C  85.0       75.6       1.319       0.001       130.8
-fs 1.08 V -40 C  199.8      80.7       1.080       0.001       107.3
-fs 1.08 V 125 C  175.2      84.4       1.079       0.001       107.0
-fs 1.32 V -40 C  122.2      55.1       1.320       0.001       131.0
-fs 1.32 V 125 C  121.1      63.5       1.319       0.001       130.8
+tt 1.20 V 25 C   127.8      74.7       1.200       0.001       119.1
+tt 1.08 V -40 C  151.7      95.4       1.080       0.001       107.3
+tt 1.08 V 125 C  143.0      98.8       1.079       0.001       107.0
+tt 1.32 V -40 C  103.9      62.1       1.320       0.001       131.2
+tt 1.32 V 125 C  106.4      70.6       1.319       0.001       130.9
+ss 1.08 V -40 C  200.5      114.3      1.080       0.001       107.4
+ss 1.08 V 125 C  188.7      117.6      1.079       0.001       107.1
+ss 1.32 V -40 C  128.5      70.4       1.320       0.001       131.2
+ss 1.32 V 125 C  132.3      80.2       1.319       0.001       131.0
+ff 1.08 V -40 C  112.2      79.9       1.080       0.001       107.3
+ff 1.08 V 125 C  105.7      85.0       1.079       0.001       107.0
+ff 1.32 V -40 C  79.8       55.3       1.320       0.001       131.2
+ff 1.32 V 125 C  80.3       64.6       1.319       0.001       130.9
+sf 1.08 V -40 C  119.0      110.2      1.080       0.001       107.3
+sf 1.08 V 125 C  116.3      113.2      1.079       0.001       107.0
+sf 1.32 V -40 C  85.2       68.2       1.320       0.001       131.2
+sf 1.32 V 125 C  88.2       77.8       1.319       0.001       131.0
+fs 1.08 V -40 C  207.6      83.0       1.080       0.001       107.3
+fs 1.08 V 125 C  181.6      87.5       1.079       0.001       107.0
+fs 1.32 V -40 C  127.0      56.9       1.320       0.001       131.2
+fs 1.32 V 125 C  125.5      65.4       1.319       0.001       130.9
 ===============  =========  =========  ==========  ==========  ===========
 
 kapri_mc2_1:
@@ -111,27 +111,27 @@ kapri_mc2_1:
 ===============  =========  =========  ==========  ==========  ===========
 Corner           Rise (ps)  Fall (ps)  Held 1 (V)  Held 0 (V)  Margin (mV)
 ===============  =========  =========  ==========  ==========  ===========
-tt 1.20 V 25 C   162.9      128.8      1.191       0.008       110.8
-tt 1.08 V -40 C  198.5      163.7      1.069       0.008       97.0
-tt 1.08 V 125 C  190.3      164.1      1.070       0.008       97.5
-tt 1.32 V -40 C  132.0      105.9      1.311       0.008       122.8
-tt 1.32 V 125 C  137.7      116.9      1.310       0.009       122.1
-ss 1.08 V -40 C  263.5      202.6      1.066       0.010       94.1
-ss 1.08 V 125 C  251.5      202.6      1.066       0.010       94.4
-ss 1.32 V -40 C  164.6      122.8      1.310       0.008       122.3
-ss 1.32 V 125 C  173.8      136.7      1.310       0.009       121.5
-ff 1.08 V -40 C  146.6      130.2      1.072       0.007       99.9
-ff 1.08 V 125 C  142.8      133.3      1.072       0.008       99.6
-ff 1.32 V -40 C  102.8      88.9       1.312       0.007       123.6
-ff 1.32 V 125 C  108.4      99.9       1.311       0.008       123.0
-sf 1.08 V -40 C  173.3      169.1      1.071       0.008       98.6
-sf 1.08 V 125 C  170.9      169.7      1.071       0.009       99.1
-sf 1.32 V -40 C  118.1      106.3      1.310       0.008       122.4
-sf 1.32 V 125 C  126.1      118.3      1.310       0.009       122.5
-fs 1.08 V -40 C  247.0      160.9      1.068       0.008       95.7
-fs 1.08 V 125 C  223.5      162.2      1.068       0.008       96.1
-fs 1.32 V -40 C  151.9      105.5      1.311       0.008       122.7
-fs 1.32 V 125 C  154.3      116.6      1.310       0.009       121.9
+tt 1.20 V 25 C   172.6      137.0      1.190       0.008       110.3
+tt 1.08 V -40 C  210.3      173.6      1.068       0.008       96.3
+tt 1.08 V 125 C  201.8      174.1      1.069       0.009       96.8
+tt 1.32 V -40 C  139.1      112.3      1.310       0.008       121.5
+tt 1.32 V 125 C  145.3      123.5      1.310       0.009       122.1
+ss 1.08 V -40 C  277.9      216.1      1.065       0.010       93.4
+ss 1.08 V 125 C  266.5      216.2      1.066       0.011       93.6
+ss 1.32 V -40 C  174.1      130.4      1.310       0.008       121.6
+ss 1.32 V 125 C  183.3      146.4      1.309       0.009       120.7
+ff 1.08 V -40 C  155.7      138.5      1.072       0.008       99.8
+ff 1.08 V 125 C  152.0      142.4      1.071       0.008       99.5
+ff 1.32 V -40 C  108.5      94.8       1.312       0.008       123.6
+ff 1.32 V 125 C  114.3      106.2      1.310       0.009       122.5
+sf 1.08 V -40 C  182.5      178.7      1.070       0.009       97.8
+sf 1.08 V 125 C  180.3      179.4      1.071       0.009       98.5
+sf 1.32 V -40 C  124.8      112.4      1.311       0.008       123.0
+sf 1.32 V 125 C  132.8      125.0      1.310       0.009       122.4
+fs 1.08 V -40 C  260.8      171.0      1.067       0.008       95.1
+fs 1.08 V 125 C  235.9      172.3      1.067       0.009       95.4
+fs 1.32 V -40 C  160.6      112.2      1.311       0.008       122.7
+fs 1.32 V 125 C  162.6      123.2      1.310       0.009       121.9
 ===============  =========  =========  ==========  ==========  ===========
 
 The B arcs of kapri_mc2_1 include its input inverter, which is why this cell is slower than kapri_c2_1.
@@ -181,11 +181,12 @@ main stacks alone                     54.4       68.2
 with the sense inverter               58.7       74.4
 with the feedback devices, held off   61.3       78.1
 whole schematic cell, keeper working  64.8       111.5
-extracted cell in the testbench       68.5       119.3
+extracted cell in the testbench       70.7       123.5
 ====================================  =========  =========
 
-The testbench figure is 6% (fall) and 7% (rise) above the schematic cell.
-The difference is the layout, mostly the 1.45 fF of wiring capacitance on Y in the extracted netlist.
+The testbench figure is 9% (fall) and 11% (rise) above the schematic cell.
+The difference is the layout, mostly the 1.87 fF of wiring capacitance on Y in the extracted netlist.
+Y, and bn in kapri_mc2_1, cross the VDD rail on poly bridges through openings in the VDD tap instead of on a Metal2 jumper, which changed the wiring capacitance on Y.
 The test that runs the deck requires each testbench delay to lie above the schematic cell's and within 25% of it, which a lost or doubled load, or a delay taken from the wrong edge, would break.
 
 The keeper itself costs 6% on the fall and 43% on the rise (the last two copies).
@@ -199,9 +200,9 @@ Findings
 --------
 
 - Both C-elements switch against their keeper and hold at all 21 corners. No check fails.
-- The slowest arc is the rise, as the sizing predicts. kapri_c2_1 rises in 199.8 ps at fs, 1.08 V and -40 C, against 146.0 ps at tt for the same supply and temperature, so the skewed corner costs 37%. kapri_mc2_1 rises in 263.5 ps at ss, 1.08 V and -40 C. Both are well inside the 1 ns bound.
+- The slowest arc is the rise, as the sizing predicts. kapri_c2_1 rises in 207.6 ps at fs, 1.08 V and -40 C, against 151.7 ps at tt for the same supply and temperature, so the skewed corner costs 37%. kapri_mc2_1 rises in 277.9 ps at ss, 1.08 V and -40 C. Both are well inside the 1 ns bound.
 - At tt the keeper NMOS pair carries 56% of the current of the main PMOS pair at VDD/2. This is the ratio to watch if the keeper is made stronger or the main stack narrower.
-- The held levels of kapri_c2_1 stay within 1 mV of the rail. kapri_mc2_1 dips to 0.987 VDD (ss, 1.08 V) when it enters the hold at A = B = 0 from A = 0, B = 1, because bn rises and Y shares charge with the node between the NMOS devices. The keeper restores the full level before the hold ends.
-- With its output off, kapri_isinv_1 drifts by up to 0.33 V in 200 ns (off from 0, ff, 1.32 V, 125 C), a quarter of VDD. At the same corner the keepers hold the C-elements within 10 mV of the rail.
+- The held levels of kapri_c2_1 stay within 2 mV of the rail. kapri_mc2_1 dips to 0.986 VDD (ss, 1.08 V, -40 C) when it enters the hold at A = B = 0 from A = 0, B = 1, because bn rises and Y shares charge with the node between the NMOS devices. The keeper restores the full level before the hold ends.
+- With its output off, kapri_isinv_1 drifts by up to 0.33 V in 200 ns (off from 0, ff, 1.32 V, 125 C), a quarter of VDD. At the same corner the keepers hold the C-elements within 11 mV of the rail.
 
 The testbench does not cover mismatch, input slews other than 50 ps, loads other than 5 fF, holds longer than 200 ns, noise on the inputs during a hold, or the DC current ratio at corners other than tt.
