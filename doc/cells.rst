@@ -140,10 +140,13 @@ widths from yk back onto Y. The keeper bench shows on the extracted netlists
 that the main stacks win against the keeper at every process corner, supply and
 temperature it runs. The rise is the weak side: at tt the keeper's NMOS pair
 carries about 56% of the main PMOS pair's current at VDD/2, and the slowest rise
-of kapri_c2_1 is 208 ps (fs, 1.08 V, -40 C, 5 fF). In kapri_mc2_1 the inverter on B has the keeper's widths and sits in
-the upper half. Its output bn goes down to the second main gate on a poly
-bridge between the inverter and the keeper, and Y of both C-elements reaches
-the keeper on a bridge right of the stacks.
+of kapri_c2_1 is 208 ps (fs, 1.08 V, -40 C, 5 fF).
+
+In kapri_mc2_1 the inverter on B has the keeper's widths and sits in the upper
+half. Its output bn goes down to the second main gate on a poly bridge between
+the inverter and the keeper. Y of both C-elements reaches the keeper on a bridge
+right of the stacks, and the Y pin sits in the lower half beside the main
+drains, so the output current never passes the poly.
 
 kapri_isinv_1 uses the kit's inverter widths (NMOS 0.74 um, PMOS 1.12 um) and has
 no keeper. It drives Y only while A equals B.
