@@ -65,7 +65,7 @@ pending:
 
 budget:
 	@echo "CPU seconds of each step (step user system wall):"
-	@cat build/install.txt build/cpu.txt 2>/dev/null
+	@for file in build/install.txt build/cpu.txt; do if [ -f $$file ]; then cat $$file; fi; done
 
 check:
 	@mkdir -p build

@@ -89,7 +89,8 @@ left of the device Activ, through an opening in the VDD tap that keeps 0.07 um
 Activ area rule (Act.d, 0.122 um2), which is why the opening is placed with
 at least 0.41 um of tap on either side.
 
-No Metal2 or Via1 comes within 0.355 um of a rail centre. The platform's power
+No Metal2 or Via1 comes within 0.385 um of a rail centre (the pad's half height
+and M2.e, because the pad runs for 1.84 um). The platform's power
 grid joins the rails to the TopMetal1 straps with a via stack at every
 crossing, whose Metal2 pad (1.84 by 0.29 um) lands on the rail wherever a strap
 happens to cross the cell. ``make railclear`` checks the rule on every cell.
@@ -118,14 +119,14 @@ Cells
      - 10
      - 2.88 x 7.56
      - 21.77
-     - main stacks, pins A and B
-     - keeper, pin Y
+     - main stacks, pins A, B and Y
+     - keeper
    * - kapri_mc2_1
      - 12
      - 3.84 x 7.56
      - 29.03
-     - main stacks, pin A
-     - keeper, inverter on B, pin B, pin Y
+     - main stacks, pins A and Y
+     - keeper, inverter on B, pin B
    * - kapri_isinv_1
      - 2
      - 2.40 x 7.56

@@ -267,8 +267,9 @@ OpenROAD and ngspice probes where a case needed one.
        them shorts from VDD to Y.
      - serious
      - Fixed. The rails are crossed by poly bridges through openings in the
-       VDD tap, and no Metal2 or Via1 comes within 0.355 um of a rail centre.
-       kapri_c2_1 grew to 6 sites and kapri_mc2_1 to 8.
+       VDD tap, and no Metal2 or Via1 comes within 0.385 um of a rail centre.
+       kapri_c2_1 grew to 6 sites and kapri_mc2_1 to 8. The Y pin sits beside
+       the main drains, so the output current does not pass a bridge.
      - ``make railclear`` (kapri.railclear and its tests), and the routed
        block when it is built.
    * - F2
@@ -360,4 +361,53 @@ OpenROAD and ngspice probes where a case needed one.
        (Act.d). A form with the NMOS and the PMOS in different halves was not
        tried.
      - ``signoff run`` lef and rebuilt checks.
+
+Fresh review of the poly bridges
+--------------------------------
+
+The poly bridges of F1 change the template, because the VDD tap is no longer
+whole. One more fresh reviewer read the change and probed it with the kit's
+DRC (latch-up rules included, 20 abutted cells in a row) and with the
+platform's power grid in OpenROAD, whose via stack lands on every rail under a
+strap even through a Metal2 obstruction. The bridges measure about 0.25 kohm
+each at the typical sheet resistance, about 1 ps on bn, so a capacitance-only
+extraction stays adequate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - G1
+     - A tap opening that touched the cell edge was accepted and the empty
+       piece dropped, so a bridge could sit at the edge, where a copy of the
+       cell abutted in MY gives Gat.b, Cnt.b, M1.b and M1.d errors.
+     - minor
+     - Fixed. Every tap piece, including one of zero width, must meet Act.d,
+       so an opening keeps at least 0.41 um of tap on each side.
+     - tests/test_pcells.py (tap piece limits), and signoff's abutment check
+       of our own cells in every flip.
+   * - G2
+     - The rail band allowed Metal2 at 0.355 um from a rail centre, enough for
+       M2.b but not for M2.e beside the 1.84 um grid pad when our Metal2 is
+       wider than 0.39 um.
+     - minor
+     - Fixed. The band is 0.385 um for all Metal2 and Via1.
+     - tests/test_railclear.py, ``make railclear``.
+   * - G3
+     - The cell table of the template note still placed pin Y in the upper
+       half.
+     - minor
+     - Fixed in the note.
+     - None needed.
+   * - G4
+     - ``make check`` printed the budget with ``cat`` of a file that only the
+       CI script writes, so it exited 2 in a fresh clone run by hand.
+     - minor
+     - Fixed. The budget step prints the files that exist.
+     - ``make check`` in a fresh clone.
 

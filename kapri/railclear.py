@@ -9,9 +9,10 @@ import klayout.db as db
 from kapri.pcells import rules, template
 
 # The platform's power grid joins the Metal1 rails to the TopMetal1 straps with a via stack at every
-# crossing, whose Metal2 pad is 0.29 um high on the rail centre and 1.84 um wide at any x.
+# crossing, whose Metal2 pad is 0.29 um high on the rail centre and 1.84 um wide at any x. The pad
+# runs over 1 um, so a wide Metal2 beside it needs M2.e rather than M2.b; the band takes M2.e for all.
 GRID_PAD_HALF = 145
-CLEARANCE = GRID_PAD_HALF + rules.M2_SPACE
+CLEARANCE = GRID_PAD_HALF + rules.M2_WIDE_SPACE
 
 
 class RailError(Exception):

@@ -180,7 +180,8 @@ def test_rails_with_a_vdd_gap_drop_the_contact_inside_it():
 @pytest.mark.parametrize("gap, message", [
     ((2000, 1900), "does not fit"),
     ((1900, 2990), "does not fit"),
-    ((2470, 2880), None),
+    ((2470, 2880), "area"),
+    ((0, 270), "area"),
     ((2000, 2473), None),
     ((2000, 2474), "area"),
 ])

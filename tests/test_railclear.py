@@ -74,3 +74,10 @@ def test_missing_boundary_and_wrong_height(tmp_path):
         railclear.intrusions(write_cell(tmp_path / "open.gds", boundary=False))
     with pytest.raises(railclear.RailError, match="high"):
         railclear.intrusions(write_cell(tmp_path / "short.gds", height=3780))
+
+
+def test_wide_metal2_beside_the_grid_pad(tmp_path):
+    wide = (rules.METAL2, db.Box(380, template.MIDDLE + 355, 780, template.MIDDLE + 2355))
+    path = write_cell(tmp_path / "cell_wide.gds", [wide])
+    assert railclear.CLEARANCE == 385
+    assert railclear.intrusions(path) != []

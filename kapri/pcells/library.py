@@ -38,7 +38,6 @@ def tap_pieces(width, gaps):
         pieces.append((x, start))
         x = end
     pieces.append((x, width))
-    pieces = [(start, end) for start, end in pieces if end > start]
     for start, end in pieces:
         if (end - start) * template.TAP_HEIGHT < rules.ACT_AREA:
             raise ValueError(f"tap piece {start}..{end} nm is under the Activ area rule")

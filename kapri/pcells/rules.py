@@ -50,6 +50,7 @@ V1_M1_ENC = 10             # V1.c
 V1_M1_ENDCAP = 50          # V1.c1
 M2_WIDTH = 200             # M2.a
 M2_SPACE = 210             # M2.b
+M2_WIDE_SPACE = 240        # M2.e, beside a line wider than 0.39 um over 1 um
 V1_M2_ENC = 5              # M2.c
 V1_M2_ENDCAP = 50          # M2.c1
 
