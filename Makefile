@@ -34,8 +34,10 @@ update-views: lef
 	cp build/lef/*.lef lef/
 
 # TESTS AND OWN CHECKS
+# The kit's DRC split over several processes (--mp) costs twice the CPU on arrays this small,
+# so the abutment check and the unit tests run it whole.
 test:
-	$(PYTHON) -m pytest -q tests
+	JOBS=1 $(PYTHON) -m pytest -q tests
 
 own-checks: pinaccess railclear abut bench-mc2 bench-keeper
 
@@ -43,7 +45,7 @@ railclear: gds
 	$(PYTHON) -m kapri.railclear $(GDS)
 
 abut: gds
-	$(PYTHON) -m kapri.abut --gds build/gds --cells "$(CELLS)" --run-dir build/abut
+	$(PYTHON) -m kapri.abut --gds build/gds --cells "$(CELLS)" --run-dir build/abut --jobs 1
 
 pinaccess: gds
 	$(PYTHON) -m kapri.pinaccess --schematics cells $(GDS)
