@@ -9,7 +9,7 @@ CPU = /usr/bin/time -a -o build/cpu.txt -f "$(1) %U %S %e"
 export PYTHONPATH := $(CURDIR)
 export JOBS
 
-.PHONY: all views gds lef update-views test own-checks abut pinaccess railclear bench-mc2 bench-keeper signoff pending budget check clean
+.PHONY: all views gds lef update-views test own-checks pinaccess railclear bench-mc2 bench-keeper signoff pending budget check clean
 
 all: views
 
@@ -34,18 +34,13 @@ update-views: lef
 	cp build/lef/*.lef lef/
 
 # TESTS AND OWN CHECKS
-# The kit's DRC split over several processes (--mp) costs twice the CPU on arrays this small,
-# so the abutment check and the unit tests run it whole.
 test:
-	JOBS=1 $(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
-own-checks: pinaccess railclear abut bench-mc2 bench-keeper
+own-checks: pinaccess railclear bench-mc2 bench-keeper
 
 railclear: gds
 	$(PYTHON) -m kapri.railclear $(GDS)
-
-abut: gds
-	$(PYTHON) -m kapri.abut --gds build/gds --cells "$(CELLS)" --run-dir build/abut --jobs 1
 
 pinaccess: gds
 	$(PYTHON) -m kapri.pinaccess --schematics cells $(GDS)

@@ -308,12 +308,16 @@ OpenROAD and ngspice probes where a case needed one.
      - Not built yet (the HQNUT latch).
    * - F6
      - ``make abut`` had no rule and the keeper bench was not in
-       ``make check``.
+       ``make check``, so the own abutment check beside kit cells, which stood
+       in for signoff's, never ran in CI.
      - serious
-     - Already handled. The reviewer's copy predated both make rules, which
-       ``make check`` now runs with ``signoff extract`` before the keeper
-       bench.
-     - ``make check`` in CI.
+     - The keeper bench runs in ``make check`` after ``signoff extract``. The
+       own abutment check was withdrawn. It rested on a wrong reading: without
+       LEF files signoff could not tell our cells' height and reported no kit
+       cell of that height, but with them its abutment array holds
+       sg13g2_nand2_1, sg13g2_dfrbpq_1 and sg13g2_fill_1 in half rows beside
+       our cells, so an own check would repeat sign-off.
+     - ``make check`` in CI, and signoff's abutment check.
    * - F7
      - The plan's CI table uses the whole budget, while S1, S3 and S4 add a
        third corner, CLK = 1 runs and larger node sets.
