@@ -410,7 +410,7 @@ extraction stays adequate.
      - None needed.
    * - G4
      - ``make check`` printed the budget with ``cat`` of a file that only the
-       CI script writes, so it exited 2 in a fresh clone run by hand.
+       CI script writes, so it exited 2 when run on its own in a fresh clone.
      - minor
      - Fixed. The budget step prints the files that exist.
      - ``make check`` in a fresh clone.

@@ -78,3 +78,20 @@ def test_bridges_open_the_vdd_tap(built, cell):
 def test_unknown_cell_is_refused(tmp_path):
     with pytest.raises(SystemExit):
         cells_main.main(["-o", str(tmp_path), "nokit_inv_1"])
+
+
+def test_antenna_areas_against_the_device_sizes(tmp_path):
+    from kapri import lef
+
+    folder = tmp_path / "one"
+    assert cells_main.main(["-o", str(folder), "kapri_isinv_1", "kapri_c2_1"]) == 0
+    isinv = lef.cell_lef(folder / "kapri_isinv_1.gds", ROOT / "cells" / "kapri_isinv_1.spice")
+    c2 = lef.cell_lef(folder / "kapri_c2_1.gds", ROOT / "cells" / "kapri_c2_1.spice")
+
+    # gate of A in kapri_c2_1: one NMOS of 0.74 um and one PMOS of 1.12 um, L = 0.13 um
+    gate = (0.74 + 1.12) * 0.13
+    assert f"ANTENNAGATEAREA {gate:.3f} LAYER Metal1" in c2
+
+    # drain of Y in kapri_isinv_1: 0.11 + 0.26 + 0.16 + 0.07 um of diffusion past the gate on both devices
+    drain = (0.11 + 0.26 + 0.16 + 0.07) * (0.74 + 1.12)
+    assert f"ANTENNADIFFAREA {drain:.3f} LAYER Metal1" in isinv
