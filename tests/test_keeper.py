@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from support import stand_in_ngspice
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -379,25 +380,13 @@ def test_table_lists_every_run():
 
 # RUNNER WITH A STAND-IN NGSPICE
 @pytest.fixture
-def fake_kit(tmp_path, monkeypatch):
-    spiceinit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    spiceinit.parent.mkdir(parents=True)
-    spiceinit.write_text("* stand-in\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+def fake_kit(stand_in_kit, tmp_path, monkeypatch):
     monkeypatch.delenv("JOBS", raising=False)
     netlists = tmp_path / "extracted"
     netlists.mkdir()
     for name in keeper.CELLS:
         (netlists / f"{name}.spice").write_text(f".subckt {name} A B Y VDD VSS\n.ends {name}\n")
     return tmp_path
-
-
-def stand_in_ngspice(folder, output, status=0):
-    path = folder / "ngspice_stand_in"
-    (folder / "stand_in.out").write_text(output)
-    path.write_text(f"#!/bin/sh\ncat '{folder / 'stand_in.out'}'\nexit {status}\n")
-    path.chmod(0o755)
-    return str(path)
 
 
 def run_main(folder, ngspice, *extra):

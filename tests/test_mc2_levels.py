@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from support import stand_in_ngspice
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -191,20 +192,8 @@ def test_corner_deck_without_temp_line_fails():
 
 # RUNNER WITH A STAND-IN NGSPICE
 @pytest.fixture
-def fake_kit(tmp_path, monkeypatch):
-    spiceinit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    spiceinit.parent.mkdir(parents=True)
-    spiceinit.write_text("* stand-in\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+def fake_kit(stand_in_kit, tmp_path):
     return tmp_path
-
-
-def stand_in_ngspice(folder, output, status=0):
-    path = folder / "ngspice_stand_in"
-    (folder / "stand_in.out").write_text(output)
-    path.write_text(f"#!/bin/sh\ncat '{folder / 'stand_in.out'}'\nexit {status}\n")
-    path.chmod(0o755)
-    return str(path)
 
 
 def run_main(folder, ngspice, *extra):

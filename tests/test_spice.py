@@ -152,12 +152,8 @@ def test_every_problem_is_reported():
 
 # RUNS WITH A STAND-IN NGSPICE
 @pytest.fixture
-def kit(tmp_path, monkeypatch):
-    spiceinit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    spiceinit.parent.mkdir(parents=True)
-    spiceinit.write_text("* stand-in\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return spiceinit
+def kit(stand_in_kit):
+    return stand_in_kit
 
 
 def stand_in(folder, script, mode=0o755):
