@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from kapri import lef
 from kapri.pcells import rules, template
 
 # The platform's power grid joins the Metal1 rails to the TopMetal1 straps with a via stack at every
@@ -21,16 +22,11 @@ class RailError(Exception):
 
 def read(path):
     path = Path(path)
-    if not path.is_file():
-        raise RailError(f"{path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RailError(f"{path} cannot be read: {str(error).split(' in Layout.read')[0]}") from None
-    top = layout.cell(path.stem)
-    if top is None:
-        raise RailError(f"{path} holds no cell named {path.stem}")
+        drawing = lef.Drawing(path, path.stem)
+    except lef.LefError as error:
+        raise RailError(str(error)) from None
+    layout, top = drawing.layout, drawing.top
     boundary = layout.find_layer(*rules.PR_BOUNDARY)
     if boundary is None or top.bbox_per_layer(boundary).empty():
         raise RailError(f"{path}: {path.stem} has no prBoundary")
