@@ -9,9 +9,9 @@ and prints the figures last, so every CI log carries its own budget.
 Measured steps
 --------------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 0f107fd,
+The figures below come from ``bash .ci/run`` on a clean clone of commit 3743640,
 with an empty HOME, restricted to two cores (``taskset -c 0,1``), on
-2026-12-19. The whole run took 3 min 15 s of wall time and 4.4 CPU minutes.
+2026-12-19. The whole run took 1 min 40 s of wall time and 2.8 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -26,30 +26,26 @@ with an empty HOME, restricted to two cores (``taskset -c 0,1``), on
      - 0.02
      - 0.02
    * - unit tests
-     - 353 tests, two of which run the kit's DRC on an abutment array and two
-       of which run ngspice
-     - 1.05
-     - 1.05
+     - 335 tests, two of which run ngspice
+     - 0.30
+     - 0.30
    * - views
      - GDS of the three cells and their LEF
-     - 0.02
-     - 0.02
+     - 0.03
+     - 0.03
    * - own checks
-     - pin access, rail clearance, abutment beside kit cells (one kit DRC run
-       of 144 groups, 52 s), the modified C-element bench (3 corners), and
-       ``signoff extract`` with the keeper bench (63 ngspice runs)
-     - 2.74
-     - 1.83
+     - pin access, rail clearance, the modified C-element bench (3 corners),
+       and ``signoff extract`` with the keeper bench (63 ngspice runs, 45 s
+       on two workers)
+     - 1.87
+     - 0.96
    * - sign-off
      - ``signoff run signoff/kapri.toml`` whole, including the
        mce_input_swap fault
-     - 0.55
-     - 0.33
+     - 0.59
+     - 0.35
 
-Install on a machine that lacks pytest adds the download of one wheel. The
-kit's DRC is run as one process (``--jobs 1``). Split over two processes with
-``--mp`` it took about 2.5 times the CPU on the abutment array and was slower on the
-wall clock too.
+Install on a machine that lacks pytest adds the download of one wheel.
 
 Against the plan
 ----------------
@@ -68,19 +64,19 @@ only these are exercised so far.
      - 0.02
    * - unit tests
      - 2
-     - 1.05
+     - 0.30
    * - layouts, LEF, extraction
      - 3
      - 0.04 (extraction runs inside the keeper bench step)
    * - signoff checks
      - 20
-     - 0.55
+     - 0.59
    * - faults
      - 7
      - under 0.05, inside the sign-off step
    * - own checks
      - no line
-     - 2.74
+     - 1.87
 
 Characterisation, the upset benches, the strike benches and the routed block
 are not built yet. The own checks have no line in the plan. They are small
