@@ -45,7 +45,7 @@ with an empty HOME, restricted to two cores (``taskset -c 0,1``), on
      - 0.59
      - 0.35
 
-Install on a machine that lacks pytest adds the download of one wheel.
+Install on a machine that lacks pytest adds the download of pytest and its few dependencies.
 
 Against the plan
 ----------------
