@@ -70,8 +70,8 @@ check:
 	$(call CPU,unit-tests) $(MAKE) --no-print-directory test
 	$(call CPU,views) $(MAKE) --no-print-directory -B views
 	$(call CPU,own-checks) $(MAKE) --no-print-directory own-checks
-	$(call CPU,signoff) signoff run signoff/kapri.toml
 	@$(MAKE) --no-print-directory pending
+	$(call CPU,signoff) signoff run signoff/kapri.toml
 	@$(MAKE) --no-print-directory budget
 
 clean:
