@@ -6,9 +6,9 @@ import shlex
 import string
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from datetime import date
+from functools import partial
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
@@ -398,21 +398,12 @@ def main(argv: list[str] | None = None) -> int:
 
     # SIMULATION
     start = time.monotonic()
-    results: dict[tuple[str, str], dict[str, float]] = {}
-    errors = []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {
-            (cell.name, corner.name): pool.submit(
-                run_case, cell, corner, template, netlists[cell.name], args.build_dir, ngspice
-            )
-            for cell in cells
-            for corner in corners
-        }
-        for key, future in futures.items():
-            try:
-                results[key] = future.result()
-            except BenchError as error:
-                errors.append(str(error))
+    runs = {
+        (cell.name, corner.name): partial(run_case, cell, corner, template, netlists[cell.name], args.build_dir, ngspice)
+        for cell in cells
+        for corner in corners
+    }
+    results, errors = spice.run_pool(runs, jobs)
     elapsed = time.monotonic() - start
     if errors:
         for error in errors:

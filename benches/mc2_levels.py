@@ -3,9 +3,9 @@ import argparse
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from datetime import date
+from functools import partial
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
@@ -157,18 +157,8 @@ def main(argv: list[str] | None = None) -> int:
 
     # SIMULATION
     start = time.monotonic()
-    results: dict[str, dict[str, float]] = {}
-    errors = []
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = {
-            corner.name: pool.submit(run_corner, corner, template, args.build_dir, ngspice)
-            for corner in corners
-        }
-        for name, future in futures.items():
-            try:
-                results[name] = future.result()
-            except BenchError as error:
-                errors.append(str(error))
+    runs = {corner.name: partial(run_corner, corner, template, args.build_dir, ngspice) for corner in corners}
+    results, errors = spice.run_pool(runs, args.jobs)
     elapsed = time.monotonic() - start
     if errors:
         for error in errors:

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -117,3 +118,20 @@ def find_ngspice(program: str, timeout: float) -> Ngspice:
     if not spiceinit.is_file():
         raise SpiceError(f"{spiceinit} not found, is {KIT} installed under PDK_ROOT?")
     return Ngspice(found, spiceinit, timeout)
+
+
+def run_pool(runs, jobs):
+    """Run each zero-argument callable of {key: run} on a pool of jobs workers.
+
+    Returns the results by key and the messages of the runs that raised SpiceError, in key order.
+    """
+    results, errors = {}, []
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {key: pool.submit(run) for key, run in runs.items()}
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+            except SpiceError as error:
+                errors.append(str(error))
+    return results, errors
+

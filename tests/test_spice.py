@@ -268,3 +268,24 @@ def test_real_ngspice_run(tmp_path):
     values = spice.find_ngspice("ngspice", 60).measure(deck + "\n", tmp_path / "rc" / "rc.sp", measurements, "rc")
     assert values["rc_delay"] == pytest.approx(math.log(2) * 1e-9, rel=0.02)
     assert values["rc_end"] == pytest.approx(1 - math.exp(-5), rel=0.01)
+
+
+# WORKER POOL
+def test_pool_keeps_results_and_errors_in_key_order():
+    def fails(message):
+        def run():
+            raise spice.SpiceError(message)
+        return run
+
+    runs = {"b": lambda: 2, "a": fails("a broke"), "c": fails("c broke"), "d": lambda: 4}
+    results, errors = spice.run_pool(runs, 2)
+    assert results == {"b": 2, "d": 4}
+    assert errors == ["a broke", "c broke"]
+
+
+def test_pool_lets_other_exceptions_through():
+    def crash():
+        raise ValueError("not a simulation error")
+
+    with pytest.raises(ValueError):
+        spice.run_pool({"x": crash}, 1)
