@@ -3,21 +3,31 @@ JOBS ?= $(shell nproc)
 CELLS := kapri_c2_1 kapri_mc2_1 kapri_isinv_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/kapri_double.lef
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+LIB := $(CORNERS:%=build/lib/kapri_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard kapri/pcells/*.py kapri/cells/*.py)
+CHARACTERISE := $(wildcard kapri/characterise/*.py) kapri/spice.py
 CPU = /usr/bin/time -a -o build/cpu.txt -f "$(1) %U %S %e"
 
 export PYTHONPATH := $(CURDIR)
 export JOBS
 
-.PHONY: all views gds lef update-views test own-checks pinaccess railclear bench-mc2 bench-keeper signoff pending budget check clean
+.PHONY: all views gds lef extract lib verilog update-views test own-checks pinaccess railclear bench-mc2 bench-keeper characterise-check signoff pending budget check clean
 
 all: views
 
-views: gds lef
+views: gds lef lib verilog
 
 gds: $(GDS)
 
 lef: $(LEF)
+
+extract: build/extracted/.done
+
+lib: $(LIB)
+
+verilog: $(VERILOG)
 
 build/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m kapri.cells -o build/gds $*
@@ -30,14 +40,34 @@ build/lef/kapri_double.lef: kapri/lef.py
 	@mkdir -p build/lef
 	$(PYTHON) -m kapri.lef --site -o $@
 
-update-views: lef
+# One extraction serves every cell, and one characterisation run every
+# corner, so each writes a stamp that the files depend on.
+build/extracted/.done: $(GDS) $(CELLS:%=cells/%.spice) signoff/kapri.toml
+	signoff extract signoff/kapri.toml
+	@touch $@
+
+$(LIB): build/lib/.done
+
+build/lib/.done: build/extracted/.done $(LEF) $(CHARACTERISE)
+	$(PYTHON) -m kapri.characterise --lef build/lef -o build/lib
+	@touch $@
+
+$(VERILOG): build/verilog/.done
+
+build/verilog/.done: build/lib/kapri_typ_1p20V_25C.lib kapri/verilog.py
+	$(PYTHON) -m kapri.verilog $< -o build/verilog
+	@touch $@
+
+update-views: views
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # TESTS AND OWN CHECKS
 test:
 	$(PYTHON) -m pytest -q tests
 
-own-checks: pinaccess railclear bench-mc2 bench-keeper
+own-checks: pinaccess railclear bench-mc2 bench-keeper characterise-check
 
 railclear: gds
 	$(PYTHON) -m kapri.railclear $(GDS)
@@ -48,9 +78,11 @@ pinaccess: gds
 bench-mc2:
 	$(PYTHON) benches/mc2_levels.py
 
-bench-keeper: views
-	signoff extract signoff/kapri.toml
+bench-keeper: extract
 	$(PYTHON) benches/keeper.py
+
+characterise-check: lib
+	$(PYTHON) benches/characterise_check.py
 
 # SIGN-OFF
 signoff: views

@@ -33,9 +33,11 @@ part that will bring it.
      - serious
      - A constraint point passes only when Q reaches the new value and never
        returns to within 10% of the swing toward the old one.
-     - Not built yet. A characteriser unit test on a waveform with this glitch
-       comes with characterisation of the central cells, and the setup of
-       kapri_hqlat_1 at the slow corner with the HQNUT latch.
+     - tests/test_constraint.py runs the criterion of
+       kapri.characterise.constraint on a synthetic output that reaches the
+       new level and falls back, which must fail, and on fall-backs of 9.5% and
+       10.5% of the swing. The setup of kapri_hqlat_1 at the slow corner is not
+       built yet and comes with the latch's characterisation.
    * - R3
      - Grouping the extracted latch by channel connection merges the D buffer,
        seven transmission gates, six C-element stacks and the Q inverter into
@@ -86,9 +88,9 @@ part that will bring it.
        seeded bisection steps. One ngspice process serves a cell, corner and
        arc group and loops with alterparam from ``.ic`` states. Slews reach
        1.263 ns, and the drive variants wait.
-     - Not built yet. The characterisation time of each cell goes into the CI
-       budget note from the CI run, first with characterisation of the central
-       cells and then with the storage cells.
+     - The characterisation time of each of the three central cells is in
+       the CI budget note, from the CI run. The storage cells add theirs when
+       they are characterised.
    * - B2
      - The strike bench on kapri_hqlat_1 alone (960 critical-charge runs, 260
        set runs and 128 runs of sg13g2_dfrbp_1) takes 4,400 CPU seconds, or 37
@@ -154,8 +156,10 @@ part that will bring it.
      - No change to the circuit. The cell has no keeper by design, so Liberty
        will describe its output as three-state, with the output capacitance
        measured while the driver is off.
-     - The LEF gives Y as OUTPUT TRISTATE. The Liberty view is not built yet
-       and comes with characterisation of the central cells. The keeper bench
+     - The LEF gives Y as OUTPUT TRISTATE, and the Liberty gives
+       ``three_state : "A&!B"`` with the capacitance of Y measured while the
+       cell is off, which ``benches/characterise_check.py`` compares with a
+       constant-current run. The keeper bench
        shows a faster drift at ff (0.33 V in 200 ns at 1.32 V, 125 C), which
        the three-state description covers as well.
    * - M4
@@ -414,4 +418,47 @@ extraction stays adequate.
      - minor
      - Fixed. The budget step prints the files that exist.
      - ``make check`` in a fresh clone.
+
+Characterisation of the central cells
+-------------------------------------
+
+These cases came up while the Liberty and Verilog views of the three central
+cells were built and signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - C1
+     - ``signoff run`` does not simulate the disable arcs of kapri_isinv_1,
+       its output energy or the capacitance of its three-state output, so an
+       error in those figures would pass sign-off.
+     - minor
+     - Our own comparison covers them, at one point each, with a second deck
+       or a hand calculation.
+     - ``benches/characterise_check.py`` in ``make check``.
+   * - C2
+     - kapri_isinv_1 switches on or off before its input reaches 50% when the
+       input is slow, so some enable and disable delays are negative, which a
+       Verilog specify block cannot hold.
+     - minor
+     - Liberty keeps the negative entries. The Verilog delay of such an arc is
+       the largest entry of its table instead of the entry at the Verilog
+       point.
+     - tests/test_verilog.py (delay picker), signoff's liberty check (each
+       specify delay within its table).
+   * - C3
+     - The first Verilog writer kept the last of two timing groups of one arc
+       rather than the slower, turned a statetable N in an input column into
+       a primitive row that does not compile, and stopped with a traceback on
+       an attribute written in the complex form.
+     - minor
+     - Fixed. The writer keeps the largest delay, accepts N only as a next
+       state and refuses complex-form attributes with a message.
+     - tests/test_verilog.py.
 

@@ -11,7 +11,7 @@ KIT = "ihp-sg13g2"
 
 # OUTPUT LINES
 PLAIN_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")  # the value runs to the end of the line
-MEASURE_LINE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S*)((?:\s+(?:targ|trig|at)=\s*\S+)*)\s*$", re.IGNORECASE)
+MEASURE_LINE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S*)((?:\s+(?:targ|trig|at|from|to)=\s*\S+)*)\s*$", re.IGNORECASE)
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FAILURE_LINE = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|singular matrix", re.IGNORECASE)
 

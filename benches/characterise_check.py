@@ -1,0 +1,732 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from functools import partial
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))  # the bench runs as a script, outside the package path
+
+from kapri import spice
+from kapri.characterise import decks
+from kapri.characterise.cells import CELLS, CORNERS, LOADS, SLEWS
+from kapri.characterise.liberty import when_state
+
+RESULTS = REPO / "build" / "characterise" / "results.json"
+NETLISTS = REPO / "build" / "extracted"
+BUILD = REPO / "build" / "benches" / "characterise_check"
+KIT_CELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell"
+KIT_INVERTER = ("sg13g2_inv_1", "A")
+
+# Gate-drain overlap a metre of width, epsroxo * eps0 / toxovo * lov of the
+# kit's post-layout sg13_lv models. The kit inverter's pin capacitance counts
+# its drain overlaps twice (its output swings against the input), while the
+# devices on a C-element input have no drain on Y.
+EPS_OXIDE = 3.9 * 8.854e-12
+OVERLAP = {
+    "sg13_lv_nmos": EPS_OXIDE / 2.2404e-9 * 2.9423e-8,
+    "sg13_lv_pmos": EPS_OXIDE / 1.9704e-9 * 2.5254e-8,
+}
+PORTS = ("A", "B", "Y", "VDD", "VSS")
+DONE = "characterise_check done"
+TIMEOUT = 600  # seconds, a hang guard only
+
+# CHECKED POINTS
+C2, MC2, ISINV = (CELLS[name] for name in ("kapri_c2_1", "kapri_mc2_1", "kapri_isinv_1"))
+PIN = "A"
+HELD = {"A": 0, "B": 1, "Y": 1}  # state of the leakage check, with yk at 0
+TIMING_ARC = "A_fall_y_rise"  # of kapri_mc2_1
+TIMING_POINT = (2, 2)  # slew and load index
+RISE_ARC, FALL_ARC = "A_fall_y_rise", "A_rise_y_fall"  # of kapri_c2_1
+ENERGY_SLEW = 1
+DISABLE_ARC = "A_rise_y_fall_disable"  # of kapri_isinv_1
+DISABLE_POINT = (2, 2)
+ENABLE_ARC = "A_fall_y_rise_enable"  # of kapri_isinv_1, whose energy signoff does not simulate
+
+# OWN DECKS
+RAMP_PER_SLEW = 1 / 0.6  # the slew is the 20% to 80% time of a straight ramp
+MOVE = 0.2e-9  # the non-switching input moves into the arc's start state
+MOVE_RAMP = 50e-12
+EDGE = 3e-9  # the arc's edge starts, after the keeper has settled
+TAIL = 2e-9  # after the edge, plus 100 kohm times the load
+TAIL_RESISTANCE = 100e3
+OWN_OPTIONS = ".option method=gear reltol=1e-4"
+FORCE_CURRENT = 1e-6  # into the disabled output
+FORCE_START = 0.5e-9
+FORCE_TIME = 1e-9
+FORCE_RAMP = 10e-12
+FORCE_FROM = 0.3  # fraction of VDD where Y is held before the current starts
+INSIDE = 0.1  # the forced Y must stay this fraction of VDD inside the rails
+SETTLED = 0.01  # fraction of VDD from the rail at the end of an energy run
+STARTED = 0.1  # fraction of VDD from the rail before an edge
+REFINE = 10  # time step division of the disable deck
+LAST = 20e-12  # before the stop time, where the last level is read
+
+UNITS = {"fF": 1e15, "pW": 1e12, "ps": 1e12, "fJ": 1e15}
+
+
+class CheckError(spice.SpiceError):
+    pass
+
+
+# LIMITS
+@dataclass(frozen=True)
+class Limit:
+    low: float  # on the ratio of characterised to check value
+    high: float
+    floor: float = 0.0  # a difference this small passes whatever the ratio
+
+    def passes(self, characterised: float, check: float) -> bool:
+        if abs(characterised - check) <= self.floor:
+            return True
+        if check == 0:
+            return False
+        return self.low <= characterised / check <= self.high
+
+    def text(self, unit: str) -> str:
+        text = f"{self.low:g}..{self.high:g}"
+        if self.floor:
+            text += f" or {self.floor * UNITS[unit]:g} {unit}"
+        return text
+
+
+PIN_LIMIT = Limit(0.75, 1.33)
+LEAKAGE_LIMIT = Limit(0.95, 1.05)
+TIMING_LIMIT = Limit(0.97, 1.03)
+LOAD_ENERGY_LIMIT = Limit(0.9, 1.1)
+# A falling output draws little from the supply, and a swapped edge would
+# leave about -1 here, so the limit is on the magnitude.
+FALL_ENERGY_LIMIT = Limit(-0.25, 0.25)
+OUTPUT_LIMIT = Limit(0.85, 1.15)
+DISABLE_LIMIT = Limit(0.95, 1.05, floor=2e-12)
+
+
+@dataclass(frozen=True)
+class Comparison:
+    figure: str
+    cell: str
+    corner: str
+    point: str
+    characterised: float  # SI units
+    check: float
+    limit: Limit
+    unit: str
+
+    @property
+    def ratio(self) -> float:
+        return self.characterised / self.check if self.check else math.inf
+
+    @property
+    def passed(self) -> bool:
+        return self.limit.passes(self.characterised, self.check)
+
+
+def largest_index(values) -> int:
+    return max(range(len(values)), key=lambda index: values[index])
+
+
+# RESULTS FILE
+def load_results(path: Path) -> dict:
+    if not path.is_file():
+        raise CheckError(f"{path} not found, run python3 -m kapri.characterise first")
+    try:
+        results = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path} is not valid JSON ({error})") from None
+    if not isinstance(results, dict):
+        raise CheckError(f"{path} does not hold an object of corners")
+    return results
+
+
+def lookup(results, *keys):
+    value = results
+    for depth, key in enumerate(keys):
+        found = isinstance(value, dict) and key in value
+        if isinstance(key, int):
+            found = isinstance(value, list) and 0 <= key < len(value)
+        if not found:
+            raise CheckError(f"results.json has no {path_text(keys[: depth + 1])}")
+        value = value[key]
+    return value
+
+
+def path_text(keys) -> str:
+    return "/".join(str(key) for key in keys)
+
+
+def figure(results, *keys) -> float:
+    value = lookup(results, *keys)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CheckError(f"results.json {path_text(keys)} is not a number ({value!r})")
+    return float(value)
+
+
+def table_point(results, corner, cell, arc, kind, slew, load) -> float:
+    keys = (corner, cell, "arcs", arc, kind)
+    table = lookup(results, *keys)
+    shaped = isinstance(table, list) and len(table) == len(SLEWS)
+    if not shaped or not all(isinstance(row, list) and len(row) == len(LOADS) for row in table):
+        raise CheckError(f"results.json {path_text(keys)} is not a {len(SLEWS)} by {len(LOADS)} table")
+    return figure(results, *keys, slew, load)
+
+
+# NETLISTS
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3}
+SCALES.update({"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18})
+
+
+def spice_number(text: str) -> float:
+    match = SPICE_NUMBER.fullmatch(text)
+    if not match:
+        raise CheckError(f"{text!r} is not a SPICE number")
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def subckt(text: str, name: str, source: str):
+    """The ports and the element lines of one .subckt, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+
+    found, ports, elements, inside = 0, [], [], False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            found += 1
+            ports, inside = words[2:], True
+        elif head == ".ends":
+            inside = False
+        elif inside:
+            elements.append(words)
+    if found != 1:
+        raise CheckError(f"{source}: expected one .subckt {name}, found {found}")
+    return ports, elements
+
+
+def read_netlist(path: Path, cell: str):
+    if not path.is_file():
+        raise CheckError(f"{path} not found, run signoff extract signoff/kapri.toml")
+    ports, elements = subckt(path.read_text(), cell, str(path))
+    if tuple(port.upper() for port in ports) != PORTS:
+        raise CheckError(f"{path}: ports of {cell} are {' '.join(ports)}, expected {' '.join(PORTS)}")
+    return elements
+
+
+def gate_width(elements, net=None) -> float:
+    """Total gate width in metres of the transistors, or of those whose gate is net."""
+    total = 0.0
+    for words in elements:
+        if words[0][0].lower() not in "xm" or len(words) < 6 or "mos" not in words[5].lower():
+            continue
+        if net is not None and words[2].lower() != net.lower():
+            continue
+        parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in parameters:
+            raise CheckError(f"transistor {words[0]} has no width")
+        total += spice_number(parameters["w"]) * spice_number(parameters.get("m", "1"))
+    return total
+
+
+def wiring_capacitance(elements, net) -> float:
+    total = 0.0
+    for words in elements:
+        if not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4:
+            raise CheckError(f"capacitor {words[0]} has no value")
+        ends = {words[1].lower(), words[2].lower()}
+        if net.lower() in ends and len(ends) == 2:
+            total += spice_number(words[3])
+    return total
+
+
+# LIBERTY
+def liberty_group(text: str, kind: str, name: str, source: str) -> str:
+    match = re.search(rf"\b{kind}\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*\{{", text)
+    if not match:
+        raise CheckError(f"{source}: no {kind} ({name})")
+    depth, index = 1, match.end()
+    while depth:
+        index = min((found for found in (text.find("{", index), text.find("}", index)) if found >= 0), default=-1)
+        if index < 0:
+            raise CheckError(f"{source}: {kind} ({name}) is not closed")
+        depth += 1 if text[index] == "{" else -1
+        index += 1
+    return text[match.end() : index - 1]
+
+
+def liberty_pin_capacitance(text: str, cell: str, pin: str, source: str) -> float:
+    """Pin capacitance in farads."""
+    if not re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)", text, re.IGNORECASE):
+        raise CheckError(f"{source}: capacitive_load_unit is not (1,pf)")
+    body = liberty_group(liberty_group(text, "cell", cell, source), "pin", pin, source)
+    match = re.search(r"^\s*capacitance\s*:\s*([^;]+);", body, re.MULTILINE)
+    if not match:
+        raise CheckError(f"{source}: {cell} pin {pin} has no capacitance")
+    try:
+        return float(match.group(1)) * 1e-12
+    except ValueError:
+        raise CheckError(f"{source}: {cell} pin {pin} capacitance {match.group(1)!r} is not a number") from None
+
+
+def overlap_capacitance(elements) -> float:
+    """Gate-drain overlap capacitance of every transistor, in farads."""
+    total = 0.0
+    for words in elements:
+        if words[0][0].lower() not in "xm" or len(words) < 6 or "mos" not in words[5].lower():
+            continue
+        model = words[5].lower()
+        if model not in OVERLAP:
+            raise CheckError(f"transistor {words[0]} is a {words[5]}, which has no overlap figure")
+        parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in parameters:
+            raise CheckError(f"transistor {words[0]} has no width")
+        total += OVERLAP[model] * spice_number(parameters["w"]) * spice_number(parameters.get("m", "1"))
+    return total
+
+
+def hand_pin_capacitance(elements, pin, kit_capacitance, kit_width) -> float:
+    if kit_width <= 0:
+        raise CheckError("the kit inverter has no gate width")
+    width = gate_width(elements, pin)
+    if width <= 0:
+        raise CheckError(f"no transistor has its gate on {pin}")
+    return kit_capacitance / kit_width * width + wiring_capacitance(elements, pin)
+
+
+def kit_gate_capacitance(kit: Path, corner: str):
+    """The capacitance of the kit's own inverter without its Miller share, and its total gate width."""
+    cell, pin = KIT_INVERTER
+    library = kit / "lib" / f"sg13g2_stdcell_{corner}.lib"
+    netlist = kit / "spice" / "sg13g2_stdcell.spice"
+    for path in (library, netlist):
+        if not path.is_file():
+            raise CheckError(f"{path} not found, is the kit installed under PDK_ROOT?")
+    capacitance = liberty_pin_capacitance(library.read_text(), cell, pin, str(library))
+    _, elements = subckt(netlist.read_text(), cell, str(netlist))
+    return capacitance - overlap_capacitance(elements), gate_width(elements)
+
+
+# DECKS
+def number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def ramp(slew_ns: float) -> float:
+    return slew_ns * 1e-9 * RAMP_PER_SLEW
+
+
+def header(title, corner, netlist, options=OWN_OPTIONS):
+    return [
+        f"* {title} at {corner.name}",
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".temp {number(corner.temp)}",
+        f".include {netlist}",
+        options,
+        f"vvdd vdd 0 {number(corner.vdd)}",
+        "vvss vss 0 0",
+    ]
+
+
+def ending(control=()):
+    return [".control", *control, f"echo {DONE}", "quit", ".endc", ".end"]
+
+
+def pwl(points, vdd) -> str:
+    return "pwl(" + " ".join(f"{number(time)} {number(level * vdd)}" for time, level in points) + ")"
+
+
+def approach(cell, arc):
+    """A driven input state one input away from the arc's start state, and that input."""
+    before = {pin: arc.before[pin] for pin in cell.inputs}
+    for pin in cell.inputs:
+        if pin == arc.pin:
+            continue
+        start = dict(before, **{pin: 1 - before[pin]})
+        if cell.is_legal(start) and cell.stored(start) == [arc.before["Y"]]:
+            return start, pin
+    raise CheckError(f"{cell.name} {arc.name}: no driven state leads into the start state")
+
+
+def sequence_lines(cell, arc, corner, slew_ns, load_pf):
+    """The cell driven into the arc's start state, held, then the arc's edge."""
+    start, moved = approach(cell, arc)
+    lines = []
+    for pin in cell.inputs:
+        points = [(0, start[pin])]
+        if pin == moved:
+            points += [(MOVE, start[pin]), (MOVE + MOVE_RAMP, 1 - start[pin])]
+        elif pin == arc.pin:
+            points += [(EDGE, start[pin]), (EDGE + ramp(slew_ns), 1 - start[pin])]
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {pwl(points, corner.vdd)}")
+    lines += [f"xcell a b y vdd vss {cell.name}", f"cload y 0 {number(load_pf * 1e-12)}"]
+    return lines
+
+
+def sequence_stop(slew_ns, load_pf) -> float:
+    return EDGE + ramp(slew_ns) + TAIL + TAIL_RESISTANCE * load_pf * 1e-12
+
+
+def timing_deck(cell, arc, corner, netlist, slew_ns, load_pf) -> str:
+    stop = sequence_stop(slew_ns, load_pf)
+    half = number(corner.vdd / 2)
+    first, second = (0.2, 0.8) if arc.output == "rise" else (0.8, 0.2)
+    edge = f"td={number(EDGE)}"
+    trig = f"trig v({arc.pin.lower()}) val={half} {arc.edge}=1 {edge}"
+    lines = header(f"delay and slew check: {cell.name} {arc.name}", corner, netlist)
+    lines += sequence_lines(cell, arc, corner, slew_ns, load_pf)
+    lines += [
+        f".tran 1p {number(stop)} 0 5p",
+        f".meas tran level find v(y) at={number(EDGE)}",
+        f".meas tran delay {trig} targ v(y) val={half} {arc.output}=1 {edge}",
+        f".meas tran slew trig v(y) val={number(first * corner.vdd)} {arc.output}=1 {edge}"
+        f" targ v(y) val={number(second * corner.vdd)} {arc.output}=1 {edge}",
+        f".meas tran final find v(y) at={number(stop - LAST)}",
+    ]
+    return "\n".join(lines + ending(["run"])) + "\n"
+
+
+def energy_deck(cell, arc, corner, netlist, slew_ns, load_pf) -> str:
+    # Leakage over the window is below 0.01% of the load's CV2 and is left in.
+    stop = sequence_stop(slew_ns, load_pf)
+    lines = header(f"supply energy check: {cell.name} {arc.name}", corner, netlist)
+    lines += sequence_lines(cell, arc, corner, slew_ns, load_pf)
+    lines += [
+        f".tran 2p {number(stop)} 0 10p",
+        f".meas tran level find v(y) at={number(EDGE)}",
+        f".meas tran charge integ i(vvdd) from={number(EDGE)} to={number(stop)}",
+        f".meas tran final find v(y) at={number(stop - LAST)}",
+    ]
+    return "\n".join(lines + ending(["run"])) + "\n"
+
+
+def leakage_deck(cell, corner, netlist, state) -> str:
+    lines = header(f"leakage check: {cell.name} {when_state(cell, state, state['Y'])}", corner, netlist)
+    lines += [f"v{pin.lower()} {pin.lower()} 0 {number(state[pin] * corner.vdd)}" for pin in cell.inputs]
+    lines += [f"xcell a b y vdd vss {cell.name}"]
+    levels = {"y": state["Y"]} | {f"xcell.{net}": rule(state["Y"]) for net, rule in cell.internal.items()}
+    lines.append(".nodeset " + " ".join(f"v({net})={number(value * corner.vdd)}" for net, value in levels.items()))
+    sources = ["vvdd", "vvss"] + [f"v{pin.lower()}" for pin in cell.inputs]
+    node = {"vvdd": "vdd", "vvss": "vss"}
+    power = " + ".join(f"v({node.get(source, source[1:])}) * i({source})" for source in sources)
+    control = ["op", f"let power = -({power})", "let level = v(y)", "print power", "print level"]
+    return "\n".join(lines + ending(control)) + "\n"
+
+
+def output_deck(cell, corner, netlist) -> str:
+    state = cell.off_state()
+    stop = FORCE_START + FORCE_TIME + FORCE_RAMP + 100e-12
+    points = [
+        (0, 0),
+        (FORCE_START, 0),
+        (FORCE_START + FORCE_RAMP, FORCE_CURRENT),
+        (FORCE_START + FORCE_TIME, FORCE_CURRENT),
+        (FORCE_START + FORCE_TIME + FORCE_RAMP, 0),
+    ]
+    lines = header(f"output capacitance check: {cell.name} off", corner, netlist)
+    lines += [f"v{pin.lower()} {pin.lower()} 0 {number(state[pin] * corner.vdd)}" for pin in cell.inputs]
+    lines += [
+        f"xcell a b y vdd vss {cell.name}",
+        "iforce 0 y pwl(" + " ".join(f"{number(time)} {number(current)}" for time, current in points) + ")",
+        f".ic v(y)={number(FORCE_FROM * corner.vdd)}",
+        f".tran 1p {number(stop)} 0 5p",
+        f".meas tran low find v(y) at={number(FORCE_START)}",
+        f".meas tran high find v(y) at={number(stop - LAST)}",
+    ]
+    return "\n".join(lines + ending(["run"])) + "\n"
+
+
+def characterised_step(slew_ns, load_pf, stop):
+    """The time step and largest step of the characterised run of one point."""
+    words = decks.run_lines(slew_ns, load_pf, stop)[-1].split()
+    if len(words) != 5 or words[0] != "tran":
+        raise CheckError(f"unexpected characterise run line {' '.join(words)!r}")
+    return float(words[1]), float(words[4])
+
+
+def disable_deck(cell, arc, corner, netlist, slew_ns, load_pf) -> str:
+    """The characterised disable run of one point, with a finer time step."""
+    stop = decks.stop_time(corner, slew_ns, load_pf)
+    step, largest = characterised_step(slew_ns, load_pf, stop)
+    before = arc.before
+    rail, far = ("vvdd", "vss") if before["Y"] else ("vvss", "vdd")
+    points = [(0, before[arc.pin]), (decks.START, before[arc.pin]), (decks.START + ramp(slew_ns), 1 - before[arc.pin])]
+    lines = header(f"disable delay check: {cell.name} {arc.name}", corner, netlist, decks.OPTIONS)
+    for pin in cell.inputs:
+        wave = pwl(points, corner.vdd) if pin == arc.pin else number(before[pin] * corner.vdd)
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {wave}")
+    lines += [
+        f"xcell a b y vdd vss {cell.name}",
+        f"cload y 0 {number(load_pf * 1e-12)}",
+        f"rpull y {far} {number(decks.PULL)}",
+    ]
+    trig = f"trig v({arc.pin.lower()}) val={number(corner.vdd / 2)} {arc.edge}=1"
+    control = [
+        f"tran {number(step / REFINE)} {number(stop)} 0 {number(largest / REFINE)}",
+        f"meas tran on find i({rail}) at={number(decks.START)}",
+        "let off = 0.1 * on",
+        f"meas tran delay {trig} targ i({rail}) val=$&off cross=1",
+    ]
+    return "\n".join(lines + ending(control)) + "\n"
+
+
+# RUNS
+def run_deck(ngspice, deck, folder, names, label):
+    return ngspice.measure(deck, folder / "deck.sp", spice.Measurements(tuple(names), DONE), label)
+
+
+def arc_of(cell, name):
+    for arc in cell.arcs:
+        if arc.name == name:
+            return arc
+    raise CheckError(f"{cell.name} has no arc {name}")
+
+
+def simulations(corner, netlists, build, ngspice):
+    slew, load = TIMING_POINT
+    disable_slew, disable_load = DISABLE_POINT
+    energy_load = LOADS[largest_index(LOADS)]
+    disable = arc_of(ISINV, DISABLE_ARC)
+    decks_by_name = {
+        "leakage": (leakage_deck(C2, corner, netlists[C2.name], HELD), ("power", "level")),
+        "timing": (
+            timing_deck(MC2, arc_of(MC2, TIMING_ARC), corner, netlists[MC2.name], SLEWS[slew], LOADS[load]),
+            ("level", "delay", "slew", "final"),
+        ),
+        "energy": (
+            energy_deck(C2, arc_of(C2, RISE_ARC), corner, netlists[C2.name], SLEWS[ENERGY_SLEW], energy_load),
+            ("level", "charge", "final"),
+        ),
+        "enable_energy": (
+            energy_deck(ISINV, arc_of(ISINV, ENABLE_ARC), corner, netlists[ISINV.name], SLEWS[ENERGY_SLEW], energy_load),
+            ("level", "charge", "final"),
+        ),
+        "output": (output_deck(ISINV, corner, netlists[ISINV.name]), ("low", "high")),
+        "disable": (
+            disable_deck(ISINV, disable, corner, netlists[ISINV.name], SLEWS[disable_slew], LOADS[disable_load]),
+            ("on", "delay"),
+        ),
+    }
+    runs = {}
+    for name, (deck, names) in decks_by_name.items():
+        label = f"{corner.name} {name}"
+        runs[(corner.name, name)] = partial(run_deck, ngspice, deck, build / corner.name / name, names, label)
+    return runs
+
+
+# COMPARISONS
+def near_rail(level, value, vdd, fraction) -> bool:
+    return abs(level - value * vdd) <= fraction * vdd
+
+
+def pin_rows(results, corner, elements, kit):
+    kit_capacitance, kit_width = kit_gate_capacitance(kit, corner.name)
+    hand = hand_pin_capacitance(elements, PIN, kit_capacitance, kit_width)
+    return [
+        Comparison("pin capacitance", C2.name, corner.name, f"{PIN} {edge}",
+                   figure(results, corner.name, C2.name, "pins", PIN, edge) * 1e-12, hand, PIN_LIMIT, "fF")
+        for edge in ("rise", "fall")
+    ]
+
+
+def leakage_rows(results, corner, values):
+    if not near_rail(values["level"], HELD["Y"], corner.vdd, STARTED):
+        raise CheckError(f"the operating point left Y at {values['level']:.3f} V")
+    when = when_state(C2, HELD, HELD["Y"])
+    characterised = figure(results, corner.name, C2.name, "leakage", when) * 1e-12
+    return [Comparison("leakage", C2.name, corner.name, when, characterised, values["power"], LEAKAGE_LIMIT, "pW")]
+
+
+def timing_rows(results, corner, values):
+    arc = arc_of(MC2, TIMING_ARC)
+    if not near_rail(values["level"], arc.before["Y"], corner.vdd, STARTED):
+        raise CheckError(f"Y was at {values['level']:.3f} V before the edge")
+    if not near_rail(values["final"], 1 if arc.output == "rise" else 0, corner.vdd, STARTED):
+        raise CheckError(f"Y ended at {values['final']:.3f} V")
+    point = f"{arc.name} [{TIMING_POINT[0]}][{TIMING_POINT[1]}]"
+    rows = []
+    for kind in ("delay", "slew"):
+        characterised = table_point(results, corner.name, MC2.name, arc.name, kind, *TIMING_POINT) * 1e-9
+        rows.append(Comparison(kind, MC2.name, corner.name, point, characterised, values[kind], TIMING_LIMIT, "ps"))
+    return rows
+
+
+def load_energy_row(corner, point, total, internal, load, cell=C2):
+    """The supply energy of a rising output less its internal energy, against the load's CV2."""
+    return Comparison("load energy", cell.name, corner.name, point, total - internal, load * corner.vdd**2,
+                      LOAD_ENERGY_LIMIT, "fJ")
+
+
+def energy_rows(results, corner, values):
+    load_index = largest_index(LOADS)
+    load = LOADS[load_index] * 1e-12
+    if not near_rail(values["level"], 0, corner.vdd, STARTED):
+        raise CheckError(f"Y was at {values['level']:.3f} V before the edge")
+    if not near_rail(values["final"], 1, corner.vdd, SETTLED):
+        raise CheckError(f"Y only reached {values['final']:.3f} V by the end of the run")
+    point = f"[{ENERGY_SLEW}][{load_index}]"
+    internal = table_point(results, corner.name, C2.name, RISE_ARC, "energy", ENERGY_SLEW, load_index) * 1e-12
+    fall = table_point(results, corner.name, C2.name, FALL_ARC, "energy", ENERGY_SLEW, load_index) * 1e-12
+    total = -corner.vdd * values["charge"]
+    return [
+        load_energy_row(corner, f"{RISE_ARC} {point}", total, internal, load),
+        Comparison("fall energy", C2.name, corner.name, f"{FALL_ARC} {point}", fall, load * corner.vdd**2,
+                   FALL_ENERGY_LIMIT, "fJ"),
+    ]
+
+
+def enable_energy_rows(results, corner, values):
+    load_index = largest_index(LOADS)
+    load = LOADS[load_index] * 1e-12
+    if not near_rail(values["level"], 0, corner.vdd, STARTED):
+        raise CheckError(f"Y was at {values['level']:.3f} V before the edge")
+    if not near_rail(values["final"], 1, corner.vdd, SETTLED):
+        raise CheckError(f"Y only reached {values['final']:.3f} V by the end of the run")
+    internal = table_point(results, corner.name, ISINV.name, ENABLE_ARC, "energy", ENERGY_SLEW, load_index) * 1e-12
+    point = f"{ENABLE_ARC} [{ENERGY_SLEW}][{load_index}]"
+    return [load_energy_row(corner, point, -corner.vdd * values["charge"], internal, load, ISINV)]
+
+
+def forced_capacitance(low, high, vdd) -> float:
+    swing = high - low
+    if not (INSIDE * vdd <= low < high <= (1 - INSIDE) * vdd):
+        raise CheckError(f"the forced output went from {low:.3f} V to {high:.3f} V, not well inside the rails")
+    return FORCE_CURRENT * FORCE_TIME / swing
+
+
+def output_rows(results, corner, values):
+    check = forced_capacitance(values["low"], values["high"], corner.vdd)
+    state = ISINV.off_state()
+    characterised = figure(results, corner.name, ISINV.name, "output_capacitance") * 1e-12
+    point = " ".join(f"{pin}={state[pin]}" for pin in ISINV.inputs)
+    return [Comparison("output capacitance", ISINV.name, corner.name, point, characterised, check, OUTPUT_LIMIT, "fF")]
+
+
+def disable_rows(results, corner, values):
+    characterised = table_point(results, corner.name, ISINV.name, DISABLE_ARC, "delay", *DISABLE_POINT) * 1e-9
+    point = f"{DISABLE_ARC} [{DISABLE_POINT[0]}][{DISABLE_POINT[1]}]"
+    delay = values["delay"]
+    return [Comparison("disable delay", ISINV.name, corner.name, point, characterised, delay, DISABLE_LIMIT, "ps")]
+
+
+def compare(results, corner, values, elements, kit):
+    """Rows of one corner, and the reason of every comparison that could not be made."""
+    rows, problems = [], []
+    try:
+        rows += pin_rows(results, corner, elements, kit)
+    except CheckError as error:
+        problems.append(f"{corner.name} pin capacitance: {error}")
+
+    builders = {
+        "leakage": leakage_rows,
+        "timing": timing_rows,
+        "energy": energy_rows,
+        "enable_energy": enable_energy_rows,
+        "output": output_rows,
+        "disable": disable_rows,
+    }
+    for name, build in builders.items():
+        if name not in values:
+            problems.append(f"{corner.name} {name}: its ngspice run failed")
+            continue
+        try:
+            rows += build(results, corner, values[name])
+        except CheckError as error:
+            problems.append(f"{corner.name} {name}: {error}")
+    return rows, problems
+
+
+# TABLE
+def format_table(rows) -> str:
+    heading = ("figure", "cell", "corner", "point", "characterised", "check", "ratio", "limit", "verdict")
+    lines = []
+    for row in rows:
+        scale = UNITS[row.unit]
+        lines.append((
+            row.figure, row.cell, row.corner, row.point,
+            f"{row.characterised * scale:.4g} {row.unit}", f"{row.check * scale:.4g} {row.unit}",
+            f"{row.ratio:.3f}", row.limit.text(row.unit), "pass" if row.passed else "FAIL",
+        ))
+    widths = [max(len(line[column]) for line in [heading, *lines]) for column in range(len(heading))]
+    text = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in [heading, *lines]]
+    notes = [
+        "",
+        "load energy: own supply energy of the rising edge less the characterised internal energy, against C*VDD^2",
+        "fall energy: characterised internal energy of the falling edge, against C*VDD^2 of the same load",
+    ]
+    return "\n".join(text + notes) + "\n"
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Spot checks of the characterised figures.")
+    parser.add_argument("--results", type=Path, default=RESULTS)
+    parser.add_argument("--netlists", type=Path, default=NETLISTS, help="folder of the extracted CELL.spice")
+    parser.add_argument("--build-dir", type=Path, default=BUILD)
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="default: every locked corner")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--ngspice", default="ngspice")
+    args = parser.parse_args(argv)
+    corners = [CORNERS[name] for name in dict.fromkeys(args.corner or CORNERS)]
+
+    # SETUP
+    try:
+        results = load_results(args.results)
+        netlists = {name: (args.netlists / f"{name}.spice").resolve() for name in (C2.name, MC2.name, ISINV.name)}
+        elements = {name: read_netlist(path, name) for name, path in netlists.items()}
+        ngspice = spice.find_ngspice(args.ngspice, TIMEOUT)
+        runs = {}
+        for corner in corners:
+            runs.update(simulations(corner, netlists, args.build_dir, ngspice))
+    except spice.SpiceError as error:
+        print(f"characterise_check: {error}", file=sys.stderr)
+        return 1
+    kit = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+
+    # SIMULATION
+    started = time.monotonic()
+    values, errors = spice.run_pool(runs, args.jobs)
+    elapsed = time.monotonic() - started
+
+    # COMPARISON
+    rows, problems = [], []
+    for corner in corners:
+        corner_values = {name: found for (corner_name, name), found in values.items() if corner_name == corner.name}
+        found, reasons = compare(results, corner, corner_values, elements[C2.name], kit)
+        rows += found
+        problems += reasons
+
+    # REPORT
+    table = format_table(rows)
+    args.build_dir.mkdir(parents=True, exist_ok=True)
+    table_path = args.build_dir / "characterise_check.txt"
+    table_path.write_text(table)
+    print(table, end="")
+    usage = os.times()
+    cpu = usage.user + usage.system + usage.children_user + usage.children_system
+    print(f"\n{len(runs)} runs in {elapsed:.1f} s, {cpu:.1f} s of CPU, table in {table_path}")
+
+    failed = [row for row in rows if not row.passed]
+    for row in failed:
+        print(f"characterise_check: {row.figure} of {row.cell} at {row.corner} {row.point} is out of its limit",
+              file=sys.stderr)
+    for error in errors:
+        print(f"characterise_check: {error}", file=sys.stderr)
+    for problem in problems:
+        print(f"characterise_check: cannot check {problem}", file=sys.stderr)
+    return 1 if failed or errors or problems or not rows else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

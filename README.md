@@ -16,7 +16,7 @@ Every cell also has VDD and VSS. The rest of the plan (the HQNUT latch, flip-flo
 
 The project needs the machine's EDA tools (KLayout with its Python module, Magic, Netgen, ngspice), the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`. `.ci/run` installs pytest and the Debian packages it uses.
 
-    make          # builds the library: GDS in build/gds, LEF in build/lef
+    make          # builds the library: GDS, LEF, extracted netlists, Liberty and Verilog under build/
     make check    # runs the unit tests, rebuilds every view, runs the own checks and `signoff run signoff/kapri.toml`, and prints signoff/pending
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list, which is the state of this library until every row of `signoff/pending` is gone.
@@ -28,10 +28,12 @@ The project needs the machine's EDA tools (KLayout with its Python module, Magic
 | kapri/pcells | own PCells (library KAPRI): rails and taps, wells and implants, transistor stacks, gate contacts, vias |
 | kapri/cells | one layout generator a cell; `python3 -m kapri.cells` writes build/gds |
 | kapri/lef.py | LEF writer that reads the GDS; `lef/` holds the committed LEF |
+| kapri/characterise | ngspice characterisation on the extracted netlists and the Liberty writer; `lib/` holds the committed Liberty of each locked corner |
+| kapri/verilog.py | Verilog writer that reads the typical Liberty; `verilog/` holds the committed models |
 | cells | schematics, written apart from the layouts |
 | benches | ngspice benches and their runners |
 | signoff | kapri.toml, the locked limits copy, the pending list |
 | tests | unit tests; tests/cases for own inputs, tests/faults for fault patches |
 | doc | design notes, the review table, the CI budget |
 
-The locked limits are copied in with `rsync -rl --exclude pending ../shared/lock/ .` and are never edited here. After a change to a generator, `make update-views` copies the rebuilt LEF into `lef/`, and the committed files are compared with the rebuilt ones in sign-off.
+The locked limits are copied in with `rsync -rl --exclude pending ../shared/lock/ .` and are never edited here. After a change to a generator, a schematic or the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the committed files are compared with the rebuilt ones in sign-off. `make` runs `signoff extract` for the netlists that the characterisation simulates, and takes about two CPU minutes, most of it in ngspice.
