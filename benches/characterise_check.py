@@ -17,6 +17,7 @@ from kapri import spice
 from kapri.characterise import decks
 from kapri.characterise.cells import CELLS, CORNERS, LOADS, SLEWS
 from kapri.characterise.liberty import when_state
+from kapri.verilog import VerilogError, parse
 
 RESULTS = REPO / "build" / "characterise" / "results.json"
 NETLISTS = REPO / "build" / "extracted"
@@ -253,32 +254,25 @@ def wiring_capacitance(elements, net) -> float:
 
 
 # LIBERTY
-def liberty_group(text: str, kind: str, name: str, source: str) -> str:
-    match = re.search(rf"\b{kind}\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*\{{", text)
-    if not match:
-        raise CheckError(f"{source}: no {kind} ({name})")
-    depth, index = 1, match.end()
-    while depth:
-        index = min((found for found in (text.find("{", index), text.find("}", index)) if found >= 0), default=-1)
-        if index < 0:
-            raise CheckError(f"{source}: {kind} ({name}) is not closed")
-        depth += 1 if text[index] == "{" else -1
-        index += 1
-    return text[match.end() : index - 1]
-
-
 def liberty_pin_capacitance(text: str, cell: str, pin: str, source: str) -> float:
     """Pin capacitance in farads."""
-    if not re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)", text, re.IGNORECASE):
-        raise CheckError(f"{source}: capacitive_load_unit is not (1,pf)")
-    body = liberty_group(liberty_group(text, "cell", cell, source), "pin", pin, source)
-    match = re.search(r"^\s*capacitance\s*:\s*([^;]+);", body, re.MULTILINE)
-    if not match:
-        raise CheckError(f"{source}: {cell} pin {pin} has no capacitance")
     try:
-        return float(match.group(1)) * 1e-12
+        library = parse(text)
+        if [value.lower() for value in library.attributes.get("capacitive_load_unit", [])] != ["1", "pf"]:
+            raise CheckError(f"{source}: capacitive_load_unit is not (1,pf)")
+        group = library
+        for kind, name in (("cell", cell), ("pin", pin)):
+            found = [child for child in group.find(kind) if child.args[:1] == [name]]
+            if not found:
+                raise CheckError(f"{source}: no {kind} ({name})")
+            group = found[0]
+        value = group.text("capacitance")
+    except VerilogError as error:
+        raise CheckError(f"{source}: {error}") from None
+    try:
+        return float(value) * 1e-12
     except ValueError:
-        raise CheckError(f"{source}: {cell} pin {pin} capacitance {match.group(1)!r} is not a number") from None
+        raise CheckError(f"{source}: {cell} pin {pin} capacitance {value!r} is not a number") from None
 
 
 def overlap_capacitance(elements) -> float:
@@ -563,40 +557,30 @@ def timing_rows(results, corner, values):
     return rows
 
 
-def load_energy_row(corner, point, total, internal, load, cell=C2):
+def load_energy_row(results, corner, values, cell, arc):
     """The supply energy of a rising output less its internal energy, against the load's CV2."""
-    return Comparison("load energy", cell.name, corner.name, point, total - internal, load * corner.vdd**2,
-                      LOAD_ENERGY_LIMIT, "fJ")
+    load_index = largest_index(LOADS)
+    load = LOADS[load_index] * 1e-12
+    if not near_rail(values["level"], 0, corner.vdd, STARTED):
+        raise CheckError(f"Y was at {values['level']:.3f} V before the edge")
+    if not near_rail(values["final"], 1, corner.vdd, SETTLED):
+        raise CheckError(f"Y only reached {values['final']:.3f} V by the end of the run")
+    internal = table_point(results, corner.name, cell.name, arc, "energy", ENERGY_SLEW, load_index) * 1e-12
+    total = -corner.vdd * values["charge"]
+    return Comparison("load energy", cell.name, corner.name, f"{arc} [{ENERGY_SLEW}][{load_index}]",
+                      total - internal, load * corner.vdd**2, LOAD_ENERGY_LIMIT, "fJ")
 
 
 def energy_rows(results, corner, values):
+    row = load_energy_row(results, corner, values, C2, RISE_ARC)
     load_index = largest_index(LOADS)
-    load = LOADS[load_index] * 1e-12
-    if not near_rail(values["level"], 0, corner.vdd, STARTED):
-        raise CheckError(f"Y was at {values['level']:.3f} V before the edge")
-    if not near_rail(values["final"], 1, corner.vdd, SETTLED):
-        raise CheckError(f"Y only reached {values['final']:.3f} V by the end of the run")
-    point = f"[{ENERGY_SLEW}][{load_index}]"
-    internal = table_point(results, corner.name, C2.name, RISE_ARC, "energy", ENERGY_SLEW, load_index) * 1e-12
     fall = table_point(results, corner.name, C2.name, FALL_ARC, "energy", ENERGY_SLEW, load_index) * 1e-12
-    total = -corner.vdd * values["charge"]
-    return [
-        load_energy_row(corner, f"{RISE_ARC} {point}", total, internal, load),
-        Comparison("fall energy", C2.name, corner.name, f"{FALL_ARC} {point}", fall, load * corner.vdd**2,
-                   FALL_ENERGY_LIMIT, "fJ"),
-    ]
+    point = f"{FALL_ARC} [{ENERGY_SLEW}][{load_index}]"
+    return [row, Comparison("fall energy", C2.name, corner.name, point, fall, row.check, FALL_ENERGY_LIMIT, "fJ")]
 
 
 def enable_energy_rows(results, corner, values):
-    load_index = largest_index(LOADS)
-    load = LOADS[load_index] * 1e-12
-    if not near_rail(values["level"], 0, corner.vdd, STARTED):
-        raise CheckError(f"Y was at {values['level']:.3f} V before the edge")
-    if not near_rail(values["final"], 1, corner.vdd, SETTLED):
-        raise CheckError(f"Y only reached {values['final']:.3f} V by the end of the run")
-    internal = table_point(results, corner.name, ISINV.name, ENABLE_ARC, "energy", ENERGY_SLEW, load_index) * 1e-12
-    point = f"{ENABLE_ARC} [{ENERGY_SLEW}][{load_index}]"
-    return [load_energy_row(corner, point, -corner.vdd * values["charge"], internal, load, ISINV)]
+    return [load_energy_row(results, corner, values, ISINV, ENABLE_ARC)]
 
 
 def forced_capacitance(low, high, vdd) -> float:

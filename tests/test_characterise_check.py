@@ -69,11 +69,26 @@ def test_disable_limit_floor_in_both_directions():
     assert limit.passes(1e-12, 0.0) and not check.LEAKAGE_LIMIT.passes(1e-12, 0.0)
 
 
+def load_energy(internal, total, level=0.0, final=1.2):
+    """The load-energy row of kapri_c2_1 for a table entry and a supply energy, in joules."""
+    table = [[internal * 1e12] * 4 for _ in range(4)]
+    results = {TYP.name: {check.C2.name: {"arcs": {check.RISE_ARC: {"energy": table}}}}}
+    values = {"level": level, "final": final, "charge": -total / TYP.vdd}
+    return check.load_energy_row(results, TYP, values, check.C2, check.RISE_ARC)
+
+
 def test_load_energy_catches_a_swapped_edge():
-    load = 0.3e-12
-    energy = load * TYP.vdd**2
-    assert check.load_energy_row(TYP, "", 1.2 * energy, 0.2 * energy, load).passed
-    assert not check.load_energy_row(TYP, "", 1.2 * energy, 1.2 * energy, load).passed
+    energy = 0.3e-12 * TYP.vdd**2
+    assert load_energy(0.2 * energy, 1.2 * energy).passed
+    assert not load_energy(1.2 * energy, 1.2 * energy).passed
+
+
+def test_load_energy_needs_a_full_rising_edge():
+    energy = 0.3e-12 * TYP.vdd**2
+    with pytest.raises(check.CheckError, match="before the edge"):
+        load_energy(0.2 * energy, 1.2 * energy, level=0.2)
+    with pytest.raises(check.CheckError, match="only reached"):
+        load_energy(0.2 * energy, 1.2 * energy, final=1.18)
 
 
 def test_forced_capacitance():
