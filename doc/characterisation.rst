@@ -61,6 +61,24 @@ Checks
 ``signoff run`` simulates again each delay and slew table at grid points and bends, pin capacitance, three leakage states and the energy of each pin, and it runs the logic of the Liberty and Verilog against the transistors.
 It does not simulate the disable arcs of kapri_isinv_1 or its output energy and three-state capacitance.
 ``benches/characterise_check.py`` (``make characterise-check``) compares one point of each kind of figure with a hand calculation or a second deck built another way, those that sign-off leaves out included.
+The typical-corner rows below come from ``make check`` on the tree of commit 8f9acb4, and the slow corner agrees as closely.
+
+==================  ==============  ===============================  ==============  ==============  ==========
+Figure              Cell            Check                            Characterised   Check value     Limit
+==================  ==============  ===============================  ==============  ==============  ==========
+pin capacitance     kapri_c2_1      kit inverter per um, less its    2.584 fF        2.578 fF        0.75..1.33
+                                    Miller overlap, plus wiring
+leakage             kapri_c2_1      own operating point, !A&B&Y      78.24 pW        78.24 pW        5%
+delay               kapri_mc2_1     own deck, PWL and .meas          1299 ps         1299 ps         3%
+slew                kapri_mc2_1     the same deck                    1241 ps         1241 ps         3%
+load energy         kapri_c2_1      supply less the table, 300 fF    432.0 fJ        432.0 fJ (CV2)  10%
+load energy         kapri_isinv_1   the same, enable from A          432.7 fJ        432.0 fJ (CV2)  10%
+fall energy         kapri_c2_1      falling edge against CV2         55.5 fJ         432.0 fJ        below 0.25
+output capacitance  kapri_isinv_1   1 uA into the off output         2.136 fF        2.121 fF        15%
+disable delay       kapri_isinv_1   ten times finer time step        17.76 ps        17.28 ps        5% or 2 ps
+==================  ==============  ===============================  ==============  ==============  ==========
+
+The hand pin capacitance takes the kit's sg13g2_inv_1 (2.867 fF over 1.86 um of gate), removes one gate-drain overlap of each device (about 0.45 fF/um from the model's overlap length and oxide), because that inverter's output swings against its input while the devices on A of kapri_c2_1 have no drain on Y, and adds the 0.54 fF of extracted wiring on A.
 
 The constraint measurement for the storage cells is in kapri.characterise.constraint and has no user yet.
 A point passes only if the output comes within 10% of the swing of its new level and never returns more than 10% of the swing toward the old one, because close to the clock edge a latch output can follow D through the input gate and then fall back (design review R2).
@@ -69,7 +87,7 @@ The bisection takes at most six steps after checking both bounds, and can start 
 Results
 -------
 
-The figures below are read from lib/kapri_typ_1p20V_25C.lib as built by ``make lib`` at commit COMMIT, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at a slew of 0.174 ns and a load of 23.4 fF.
+The figures below are read from lib/kapri_typ_1p20V_25C.lib as built by ``make lib`` at commit 8f9acb4, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at a slew of 0.174 ns and a load of 23.4 fF.
 For kapri_isinv_1 the delays are those of the enables (Z to 1 from A, Z to 0 from B).
 
 ==============  ====  ===========  =========  =========  ==============  ============
