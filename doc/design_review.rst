@@ -245,8 +245,9 @@ part that will bring it.
        the fast Liberty of the kit (fast_1p32V_m40C, which is ff, 1.32 V and
        -40 C). Only that file is passed as ADDITIONAL_FAST_LIBS, and its CPU
        time gets a line in the budget.
-     - Not built yet. It comes with characterisation of the central cells and
-       with the routed block.
+     - Not built yet. kapri.characterise runs the two locked corners only, so
+       the fast Liberty and its own configuration come with the routed block
+       (pending row library:view:liberty_fast).
 
 Fresh review of the plan changes and the first cells
 ----------------------------------------------------
@@ -283,7 +284,7 @@ OpenROAD and ngspice probes where a case needed one.
      - serious
      - The block sets CORNERS, and the fast Liberty is checked in a
        configuration of its own. Added to the S4 row of the pending list.
-     - Not built yet (characterisation and the routed block).
+     - Not built yet (the fast Liberty and the routed block).
    * - F3
      - signoff's arcs check judges outputs only, so a constraint point set by
        the S2 criterion is called too pessimistic. Several nodes also hold the
