@@ -659,13 +659,15 @@ def main(argv=None) -> int:
     parser.add_argument("--netlists", type=Path, default=NETLISTS, help="folder of the extracted CELL.spice")
     parser.add_argument("--build-dir", type=Path, default=BUILD)
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="default: every locked corner")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, help="ngspice processes at once (default JOBS or one a core)")
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
     corners = [CORNERS[name] for name in dict.fromkeys(args.corner or CORNERS)]
 
     # SETUP
     try:
+        if args.jobs is None:
+            args.jobs = spice.jobs_from_environment(os.cpu_count() or 1)
         results = load_results(args.results)
         netlists = {name: (args.netlists / f"{name}.spice").resolve() for name in (C2.name, MC2.name, ISINV.name)}
         elements = {name: read_netlist(path, name) for name, path in netlists.items()}

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
 import shlex
 import string
@@ -363,10 +362,7 @@ def format_details(results: dict[tuple[str, str], dict[str, float]]) -> str:
 
 
 def default_jobs() -> int:
-    text = os.environ.get("JOBS", "1")
-    if not text.isdigit() or int(text) < 1:
-        raise BenchError(f"JOBS must be a positive whole number, not {text!r}")
-    return int(text)
+    return spice.jobs_from_environment(1)
 
 
 def main(argv: list[str] | None = None) -> int:

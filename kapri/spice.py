@@ -120,6 +120,16 @@ def find_ngspice(program: str, timeout: float) -> Ngspice:
     return Ngspice(found, spiceinit, timeout)
 
 
+def jobs_from_environment(default: int) -> int:
+    """Worker count from JOBS, or default where it is unset."""
+    text = os.environ.get("JOBS")
+    if text is None:
+        return default
+    if not text.isdigit() or int(text) < 1:
+        raise SpiceError(f"JOBS must be a positive whole number, not {text!r}")
+    return int(text)
+
+
 def run_pool(runs, jobs):
     """Run each zero-argument callable of {key: run} on a pool of jobs workers.
 

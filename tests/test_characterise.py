@@ -318,3 +318,11 @@ def test_time_table_sums_each_cell_and_corner():
     assert table[1].split() == ["kapri_c2_1", "slow", "1", "1.0"]
     assert table[2].split() == ["kapri_c2_1", "typ", "2", "5.5"]
     assert table[-1].split() == ["total", "3", "6.5"]
+
+
+def test_main_fails_on_garbled_jobs(monkeypatch, tmp_path, capsys):
+    from kapri.characterise.__main__ import main
+
+    monkeypatch.setenv("JOBS", "many")
+    assert main(["--build", str(tmp_path / "b")]) == 1
+    assert "JOBS must be a positive whole number" in capsys.readouterr().err

@@ -289,3 +289,18 @@ def test_pool_lets_other_exceptions_through():
 
     with pytest.raises(ValueError):
         spice.run_pool({"x": crash}, 1)
+
+
+# WORKER COUNT
+def test_jobs_from_environment(monkeypatch):
+    monkeypatch.delenv("JOBS", raising=False)
+    assert spice.jobs_from_environment(4) == 4
+    monkeypatch.setenv("JOBS", "2")
+    assert spice.jobs_from_environment(4) == 2
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "two", "", "1.5"])
+def test_garbled_jobs_fails(monkeypatch, text):
+    monkeypatch.setenv("JOBS", text)
+    with pytest.raises(spice.SpiceError, match="JOBS must be a positive whole number"):
+        spice.jobs_from_environment(4)

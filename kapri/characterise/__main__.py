@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -16,7 +17,7 @@ def main(argv=None) -> int:
     parser.add_argument("--lef", type=Path, default=Path("lef"))
     parser.add_argument("--build", type=Path, default=Path("build/characterise"))
     parser.add_argument("-o", "--output", type=Path, default=Path("build/lib"))
-    parser.add_argument("--jobs", type=int, default=run.default_jobs())
+    parser.add_argument("--jobs", type=int, help="ngspice processes at once (default JOBS or one a core)")
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
 
@@ -25,6 +26,8 @@ def main(argv=None) -> int:
     started = time.monotonic()
     seconds = {}
     try:
+        if args.jobs is None:
+            args.jobs = spice.jobs_from_environment(os.cpu_count() or 1)
         ngspice = spice.find_ngspice(args.ngspice, run.TIMEOUT)
         libraries = run.characterise(cells, corners, args.netlists, args.lef, args.build, ngspice, args.jobs, seconds)
     except spice.SpiceError as error:

@@ -1,5 +1,4 @@
 import json
-import os
 import time
 from functools import partial
 from pathlib import Path
@@ -138,11 +137,6 @@ def characterise(names, corner_names, netlists: Path, lef: Path, build: Path, ng
             cells[name] = entry
         libraries[corner_name] = cells
     return libraries
-
-
-def default_jobs() -> int:
-    value = os.environ.get("JOBS", "")
-    return int(value) if value.isdigit() and int(value) > 0 else (os.cpu_count() or 1)
 
 
 def time_table(seconds) -> str:
