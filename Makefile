@@ -3,17 +3,20 @@ JOBS ?= $(shell nproc)
 CELLS := kapri_c2_1 kapri_mc2_1 kapri_isinv_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/kapri_double.lef
-CORNERS := typ_1p20V_25C slow_1p08V_125C
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 LIB := $(CORNERS:%=build/lib/kapri_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard kapri/pcells/*.py kapri/cells/*.py)
 CHARACTERISE := $(wildcard kapri/characterise/*.py) kapri/spice.py
+BLOCK_SOURCES := $(wildcard block/*.v block/*.sdc block/*.mk block/*.tcl)
+BLOCK_RESULTS := build/block/flow/results/ihp-sg13g2/kapri_block/base
+COMMA := ,
 CPU = /usr/bin/time -a -o build/cpu.txt -f "$(1) %U %S %e"
 
 export PYTHONPATH := $(CURDIR)
 export JOBS
 
-.PHONY: all views gds lef extract lib verilog update-views test own-checks pinaccess railclear bench-mc2 bench-keeper characterise-check signoff pending budget check clean
+.PHONY: all views gds lef extract lib verilog block block-report update-views test own-checks pinaccess railclear bench-mc2 bench-keeper characterise-check signoff pending budget check clean
 
 all: views
 
@@ -58,6 +61,26 @@ build/verilog/.done: build/lib/kapri_typ_1p20V_25C.lib kapri/verilog.py
 	$(PYTHON) -m kapri.verilog $< -o build/verilog
 	@touch $@
 
+# THE ROUTED BLOCK
+# ORFS runs in its own make, with none of this one's flags, in build/block/flow;
+# the final views are copied to build/block. NUM_CORES is the machine's (nproc
+# follows taskset), and the configuration fixes OR_SEED.
+block: build/block/6_final.gds
+
+build/block/6_final.gds: $(GDS) $(LEF) $(LIB) $(BLOCK_SOURCES)
+	rm -rf build/block
+	mkdir -p build/block/flow
+	cd build/block/flow && env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS $(notdir $(MAKE)) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/block/config.mk KAPRI=$(CURDIR) NUM_CORES=$$(nproc) > ../flow.log 2>&1 \
+		|| { tail -40 ../flow.log; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.v build/block/
+	cp $(BLOCK_RESULTS)/6_final.gds build/block/6_final.gds
+
+# rows, orientations, Metal2 track offsets and neighbours of the row cells
+block-report: block
+	$(PYTHON) -m kapri.blockplace build/block/6_final.def --cells $(subst $(eval) ,$(COMMA),$(CELLS)) \
+		--lef $(LEF) $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef -o build/block/placement.txt
+
 update-views: views
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
@@ -85,8 +108,11 @@ characterise-check: lib
 	$(PYTHON) benches/characterise_check.py
 
 # SIGN-OFF
-signoff: views
+# kapri.toml signs off the library at the two locked corners; kapri_fast.toml
+# checks the fast Liberty, which no locked corner covers (fresh review F2).
+signoff: views block
 	signoff run signoff/kapri.toml
+	signoff run signoff/kapri_fast.toml
 
 pending:
 	@echo "signoff/pending:"
@@ -101,9 +127,11 @@ check:
 	@rm -f build/cpu.txt
 	$(call CPU,unit-tests) $(MAKE) --no-print-directory test
 	$(call CPU,views) $(MAKE) --no-print-directory -B views
-	$(call CPU,own-checks) $(MAKE) --no-print-directory own-checks
+	$(call CPU,block) $(MAKE) --no-print-directory block
+	$(call CPU,own-checks) $(MAKE) --no-print-directory own-checks block-report
 	@$(MAKE) --no-print-directory pending
 	$(call CPU,signoff) signoff run signoff/kapri.toml
+	$(call CPU,signoff-fast) signoff run signoff/kapri_fast.toml
 	@$(MAKE) --no-print-directory budget
 
 clean:

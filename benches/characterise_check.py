@@ -658,7 +658,7 @@ def main(argv=None) -> int:
     parser.add_argument("--results", type=Path, default=RESULTS)
     parser.add_argument("--netlists", type=Path, default=NETLISTS, help="folder of the extracted CELL.spice")
     parser.add_argument("--build-dir", type=Path, default=BUILD)
-    parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="default: every locked corner")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="default: every corner")
     parser.add_argument("--jobs", type=int, help="ngspice processes at once (default JOBS or one a core)")
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)

@@ -11,7 +11,7 @@ from .cells import CELLS, CORNERS
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m kapri.characterise")
-    parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="default: every locked corner")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="default: every corner")
     parser.add_argument("--cell", action="append", choices=sorted(CELLS), help="default: every cell")
     parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
     parser.add_argument("--lef", type=Path, default=Path("lef"))

@@ -152,8 +152,14 @@ class Corner:
     temp: float
 
 
-# the locked corners of the specification, named as the kit names its libraries
+# The two locked corners of the specification, and the fast corner of the
+# kit's fast library, which a block needs for its hold checks. Each is named
+# as the kit names its library.
 CORNERS = {
     corner.name: corner
-    for corner in (Corner("typ_1p20V_25C", "tt", 1.2, 25), Corner("slow_1p08V_125C", "ss", 1.08, 125))
+    for corner in (
+        Corner("typ_1p20V_25C", "tt", 1.2, 25),
+        Corner("slow_1p08V_125C", "ss", 1.08, 125),
+        Corner("fast_1p32V_m40C", "ff", 1.32, -40),
+    )
 }

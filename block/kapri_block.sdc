@@ -1,0 +1,10 @@
+# Constraints of the routed block. The period is loose: the block exists to
+# place and route every row cell beside kit cells, not to meet a speed.
+current_design kapri_block
+
+set clk_period 10.0
+set io_share 0.2
+
+create_clock -name clk -period $clk_period [get_ports clk]
+set_input_delay [expr {$clk_period * $io_share}] -clock clk [delete_from_list [all_inputs] [get_ports clk]]
+set_output_delay [expr {$clk_period * $io_share}] -clock clk [all_outputs]
