@@ -9,9 +9,10 @@ and prints the figures last, so every CI log carries its own budget.
 Measured steps
 --------------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 8f9acb4,
+The figures below come from ``bash .ci/run`` on a clean clone of commit 02bc272,
 with an empty HOME, restricted to two cores (``taskset -c 0,1``), on
-2026-12-19. The whole run took 4 min 39 s of wall time and 8.3 CPU minutes.
+2026-12-20. The whole run took 7 min 54 s of wall time and 13.5 CPU minutes
+(user and system).
 
 .. list-table::
    :header-rows: 1
@@ -23,28 +24,41 @@ with an empty HOME, restricted to two cores (``taskset -c 0,1``), on
    * - install
      - pytest from PyPI (already present on this machine), Debian packages
        only where a tool is missing
-     - 0.03
+     - 0.04
      - 0.04
    * - unit tests
-     - 517 tests, a few of which run ngspice
-     - 0.57
-     - 0.58
+     - 550 tests, a few of which run ngspice
+     - 0.59
+     - 0.60
    * - views
      - GDS and LEF of the three cells, ``signoff extract``, characterisation
-       at both corners (30 ngspice processes on two workers) and the Verilog
-     - 2.12
-     - 1.12
+       at three corners (45 ngspice processes on two workers) and the Verilog
+     - 2.87
+     - 1.48
+   * - routed block
+     - ``make block``: ORFS from synthesis to the final GDS, 2,475 instances
+       with the fill cells, NUM_CORES = 2
+     - 3.99
+     - 2.70
    * - own checks
      - pin access, rail clearance, the modified C-element bench (3 corners),
-       the keeper bench (63 ngspice runs, 99 s on two workers) and the
-       characterisation cross-check (12 runs, 9 s of CPU)
-     - 4.13
-     - 2.11
+       the keeper bench (63 ngspice runs), the characterisation cross-check
+       at three corners and the block's placement report
+     - 3.64
+     - 1.86
    * - sign-off
-     - ``signoff run signoff/kapri.toml`` whole, including the logic, Liberty
-       and arc checks and the mce_input_swap fault
-     - 1.49
-     - 0.80
+     - ``signoff run signoff/kapri.toml`` whole, including the logic, Liberty,
+       arc and routed checks and the mce_input_swap fault
+     - 2.10
+     - 1.10
+   * - sign-off, fast Liberty
+     - ``signoff run signoff/kapri_fast.toml``: logic, Liberty and arcs at
+       fast_1p32V_m40C
+     - 0.21
+     - 0.12
+
+The routed check, inside the sign-off step, took 60 s of that step's wall
+time: the kit's KLayout DRC and the LVS of the block's GDS.
 
 Install on a machine that lacks pytest adds the download of pytest and its few dependencies.
 
@@ -58,14 +72,20 @@ time. These are the figures of the same CI run.
 =============  ===============  =========  =======
 cell           corner           processes  seconds
 =============  ===============  =========  =======
-kapri_c2_1     typ_1p20V_25C    5          23.6
+kapri_c2_1     typ_1p20V_25C    5          22.2
 kapri_c2_1     slow_1p08V_125C  5          22.9
-kapri_mc2_1    typ_1p20V_25C    5          33.5
-kapri_mc2_1    slow_1p08V_125C  5          29.0
-kapri_isinv_1  typ_1p20V_25C    5          5.6
-kapri_isinv_1  slow_1p08V_125C  5          6.6
-total                           30         121.3
+kapri_c2_1     fast_1p32V_m40C  5          21.3
+kapri_mc2_1    typ_1p20V_25C    5          26.6
+kapri_mc2_1    slow_1p08V_125C  5          29.2
+kapri_mc2_1    fast_1p32V_m40C  5          28.2
+kapri_isinv_1  typ_1p20V_25C    5          4.9
+kapri_isinv_1  slow_1p08V_125C  5          5.5
+kapri_isinv_1  fast_1p32V_m40C  5          4.6
+total                           45         165.5
 =============  ===============  =========  =======
+
+The fast corner (design review S4) adds 54 ngspice-seconds for the three
+cells, about a third of the total.
 
 A C-element takes about 25 to 35 s a corner: four arcs of 16 points each, and
 one process for pin capacitance, input-edge energy and leakage. Most of it is
@@ -78,7 +98,7 @@ Against the plan
 ----------------
 
 The plan's table gives CPU minutes for the finished library. Of its lines,
-only these are exercised so far.
+only these are exercised so far, with the figures of the run above.
 
 .. list-table::
    :header-rows: 1
@@ -88,28 +108,32 @@ only these are exercised so far.
      - now
    * - clone and install
      - 3
-     - 0.03
+     - 0.04
    * - unit tests
      - 2
-     - 0.57
+     - 0.59
    * - layouts, LEF, extraction
      - 3
-     - 0.10 (GDS, LEF, extraction and Verilog, from the views step)
+     - about 0.1 (the views step less the characterisation)
    * - characterisation, eight cells, two corners
      - 40
-     - 2.02 for three cells
+     - 2.76 for three cells at three corners
+   * - routed block
+     - 12
+     - 3.99 for ORFS; its DRC and LVS are in the sign-off step
    * - signoff checks
      - 20
-     - 1.49
+     - 2.31 (both configurations)
    * - faults
      - 7
      - under 0.1, inside the sign-off step
    * - own checks
      - no line
-     - 4.13
+     - 3.64
 
-The upset benches, the strike benches and the routed block are not built
-yet. The own checks have no line in the plan, and the keeper bench is most of
-them. The plan has to be drawn up again before the storage cells, because the
-fast-corner Liberty, the upset and sets benches at CLK = 1 and the keepers on
+The upset and strike benches are not built yet. The own checks have no line
+in the plan, and the keeper bench is most of them. The routed block will grow
+with each new cell, by about one lane's worth of instances a cell. The plan
+has to be drawn up again before the storage cells, because the fast corner of
+every storage cell, the upset and sets benches at CLK = 1 and the keepers on
 n10 to n15 all add time (listed in signoff/pending).

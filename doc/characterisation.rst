@@ -2,16 +2,19 @@ Characterisation
 ================
 
 The Liberty and Verilog views of kapri_c2_1, kapri_mc2_1 and kapri_isinv_1 are measured with ngspice on the netlists that ``signoff extract`` writes from the layouts, so they carry the wiring capacitance of the drawn cells.
-``python3 -m kapri.characterise`` (``make lib``) writes one Liberty file for each locked corner, and ``python3 -m kapri.verilog`` (``make verilog``) writes a Verilog model of each cell from the typical one.
+``python3 -m kapri.characterise`` (``make lib``) writes one Liberty file for each locked corner and one for the kit's fast corner, and ``python3 -m kapri.verilog`` (``make verilog``) writes a Verilog model of each cell from the typical one.
 
 =================  =======  =====  ===========  =================================
 Corner             Process  VDD    Temperature  Liberty
 =================  =======  =====  ===========  =================================
 typ_1p20V_25C      tt       1.20V  25 C         lib/kapri_typ_1p20V_25C.lib
 slow_1p08V_125C    ss       1.08V  125 C        lib/kapri_slow_1p08V_125C.lib
+fast_1p32V_m40C    ff       1.32V  -40 C        lib/kapri_fast_1p32V_m40C.lib
 =================  =======  =====  ===========  =================================
 
-Both files are committed and compared with the rebuilt ones by sign-off (``[[rebuilt]]``, figures within 1%), as are the Verilog models.
+The first two are the locked corners of the specification. The fast one is the corner of the kit's fast library; a block passes it to ORFS as ADDITIONAL_FAST_LIBS for its hold checks (design review S4).
+All three files are committed and compared with the rebuilt ones by sign-off (``[[rebuilt]]``, figures within 1%), as are the Verilog models.
+signoff/kapri.toml judges the two locked corners. No locked corner is fast, and a configuration of kind cells judges every corner it lists, so signoff/kapri_fast.toml, of kind models, runs the logic, Liberty and arc checks on the fast file alone, with the same extracted netlists (fresh review F2).
 
 Method
 ------
@@ -62,6 +65,7 @@ Checks
 It does not simulate the disable arcs of kapri_isinv_1 or its output energy and three-state capacitance.
 ``benches/characterise_check.py`` (``make characterise-check``) compares one point of each kind of figure with a hand calculation or a second deck built another way, those that sign-off leaves out included.
 The typical-corner rows below come from ``make check`` on the tree of commit 8f9acb4, and the slow corner agrees as closely.
+The check runs at the fast corner as well since commit 02bc272, where its rows pass by the same limits (pin capacitance ratio 0.977, leakage 1.000, delay 1.000, output capacitance 1.007, disable delay 1.002 in ``make check`` on that tree).
 
 ==================  ==============  ===============================  ==============  ==============  ==========
 Figure              Cell            Check                            Characterised   Check value     Limit

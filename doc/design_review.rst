@@ -141,14 +141,17 @@ part that will bring it.
        block places each cell several times.
      - tests/test_pin_access.py checks every signal pin in the GDS of each
        built cell for a Via1 landing under a Metal2 track at each of the seven
-       offsets. The routed block (not built yet) adds real routes later.
+       offsets. The routed block (``make block``, signoff's routed check)
+       routes 12 instances of each cell; kapri_c2_1 and kapri_isinv_1 met all
+       seven offsets there and kapri_mc2_1 six (row K3).
    * - M2
      - On the ihp-sg13g2 platform ADDITIONAL_LIBS never reaches synthesis, and
        Yosys stops with "is not part of the design".
      - minor
      - The block passes our Liberty as ADDITIONAL_TYP_LIBS,
        ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS (the fast file as in S4).
-     - Not built yet (the routed block).
+     - block/config.mk; ``make block`` synthesises the block with the row
+       cells from the typical file.
    * - M3
      - kapri_isinv_1 with A = 1 and B = 0 leaves a stored 0 floating, and it
        drifts to mid-rail in 1.9 us (tt, 125 C).
@@ -245,9 +248,10 @@ part that will bring it.
        the fast Liberty of the kit (fast_1p32V_m40C, which is ff, 1.32 V and
        -40 C). Only that file is passed as ADDITIONAL_FAST_LIBS, and its CPU
        time gets a line in the budget.
-     - Not built yet. kapri.characterise runs the two locked corners only, so
-       the fast Liberty and its own configuration come with the routed block
-       (pending row library:view:liberty_fast).
+     - Fixed for the three cells. kapri.characterise writes
+       lib/kapri_fast_1p32V_m40C.lib, which alone is the block's
+       ADDITIONAL_FAST_LIBS; ``signoff run signoff/kapri_fast.toml`` checks it
+       (F2), and the CI budget note (Characterisation) gives its CPU time.
 
 Fresh review of the plan changes and the first cells
 ----------------------------------------------------
@@ -275,16 +279,20 @@ OpenROAD and ngspice probes where a case needed one.
        VDD tap, and no Metal2 or Via1 comes within 0.385 um of a rail centre.
        kapri_c2_1 grew to 6 sites and kapri_mc2_1 to 8. The Y pin sits beside
        the main drains, so the output current does not pass a bridge.
-     - ``make railclear`` (kapri.railclear and its tests), and the routed
-       block when it is built.
+     - ``make railclear`` (kapri.railclear and its tests), and signoff's
+       routed check on the block, whose power grid crosses the rails of the
+       36 row-cell instances (DRC clean, LVS matched).
    * - F2
      - On this platform ORFS reads FAST_LIB_FILES only when CORNERS is set, so
        ADDITIONAL_FAST_LIBS alone never reaches a hold check, and no locked
        corner checks a fast Liberty.
      - serious
-     - The block sets CORNERS, and the fast Liberty is checked in a
-       configuration of its own. Added to the S4 row of the pending list.
-     - Not built yet (the fast Liberty and the routed block).
+     - The block sets CORNERS = slow fast, and the fast Liberty is checked in a
+       configuration of its own.
+     - block/config.mk; the floorplan log of ``make block`` shows the fast
+       file read with ``-corner fast``, and ORFS's final report has hold
+       paths at the fast corner. ``signoff run signoff/kapri_fast.toml`` (kind
+       models) passes logic, liberty and arcs on the fast file.
    * - F3
      - signoff's arcs check judges outputs only, so a constraint point set by
        the S2 criterion is called too pessimistic. Several nodes also hold the
@@ -463,3 +471,47 @@ cells were built and signed off.
        state and refuses complex-form attributes with a message.
      - tests/test_verilog.py.
 
+Routed block
+------------
+
+These cases came up while the routed block was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - K1
+     - OpenROAD 26Q2's ``eliminate_dead_logic`` takes the inout pin of
+       sg13g2_sighold as the driver of the net it holds, and removed 73 of 89
+       instances of the first block, every input-split inverter among them.
+       The flow went on and routed a block without them.
+     - serious
+     - ``dont_touch`` on the held nets over the floorplan step
+       (block/pre_floorplan.tcl, block/post_floorplan.tcl). A library user who
+       holds a three-state net with the kit's bus holder meets the same pass,
+       which the routed block note (Flow) describes.
+     - signoff's routed check fails when a row cell is missing from the block,
+       and ``make block-report`` fails when a cell of the library has no
+       instance.
+   * - K2
+     - In the block, the OR and AND gates that drive kapri_isinv_1 switch at
+       different times, so A = 0 with B = 1, the input that Liberty excludes,
+       can last for a gate delay during an edge of the lane's data, with
+       both devices on.
+     - minor
+     - None. No steady state reaches it, and the overlap lasts about one gate
+       delay. A user who must avoid it drives A and B so that their edges come
+       in order.
+     - Not tested. Listed here and in the routed block note (Netlist).
+   * - K3
+     - kapri_mc2_1 met six of the seven Metal2 offsets in the block, not
+       0.00 um, so its routes at that offset are not shown in a real block.
+     - minor
+     - None in the block, whose placement the fixed seed decides. Pin access
+       at every offset is checked on the layout.
+     - ``make pinaccess``; ``make block-report`` prints the offsets met.

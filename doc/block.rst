@@ -1,0 +1,136 @@
+The routed block
+================
+
+``make block`` has OpenROAD-flow-scripts (ORFS) place and route a small block on
+the ihp-sg13g2 platform, with every row cell of the library beside kit cells.
+signoff's routed check then runs the kit's DRC and LVS on its GDS. The block
+exists to show that the cells place, abut, route and pass DRC and LVS in a real
+block, at every Metal2 track offset they can meet (design review M1).
+
+Netlist
+-------
+
+``python3 block/netlist.py`` writes block/kapri_block.v, which is committed with
+it and checked against it by tests/test_blockplace.py. A shift register of 24
+sg13g2_dfrbpq_1 feeds 12 lanes. Each lane i runs
+
+===============  ===================================================================
+instance         inputs
+===============  ===================================================================
+sg13g2_buf_1     s<2i>
+sg13g2_inv_1     s<2i+1>
+kapri_c2_1       the buffer and the inverter
+kapri_mc2_1      A from kapri_c2_1, B from s<2i+2>
+sg13g2_or2_1     kapri_mc2_1 and hold
+sg13g2_and2_1    kapri_mc2_1 and the inverted hold
+kapri_isinv_1    A from the OR gate, B from the AND gate
+sg13g2_sighold   the output of kapri_isinv_1
+sg13g2_dfrbpq_1  the output of kapri_isinv_1, to the output port q<i>
+===============  ===================================================================
+
+so every row cell has 12 instances. The input-split inverter is driven so that
+A = 0 with B = 1, the input its Liberty excludes, cannot occur in a steady state:
+while hold = 0 it inverts, and while hold = 1 it is off and the kit's bus holder
+keeps its output. When the inverter's input rises, the AND gate may switch
+before the OR gate, so a short overlap of A = 0 and B = 1 can still occur
+during an edge. Names are flat, with no buses or escaped names. A new row cell
+joins each lane, and a test fails while a cell of the library is missing from
+the netlist, block/config.mk or the Makefile.
+
+Flow
+----
+
+block/config.mk is read by ORFS from its own make in build/block/flow, and the
+final views are copied to build/block.
+
+==========================  ====================================================
+setting                     value
+==========================  ====================================================
+ADDITIONAL_LEFS, _GDS       build/lef and build/gds, the views as now drawn
+ADDITIONAL_TYP_LIBS         lib of typ_1p20V_25C (synthesis reads it)
+ADDITIONAL_SLOW_LIBS        lib of slow_1p08V_125C
+ADDITIONAL_FAST_LIBS        lib of fast_1p32V_m40C
+CORNERS                     slow fast, without which OpenROAD reads the typical
+                            files alone (fresh review F2)
+ADDITIONAL_SITES            kapri_double
+DIE_AREA, CORE_AREA         150 by 150 um, core from 20 to 130 um, room for the
+                            platform's TopMetal power ring
+PLACE_DENSITY               0.8
+FILL_CELLS                  sg13g2_fill_1 and sg13g2_fill_2: the kit's decap
+                            cells break rule M1.b in KLayout's DRC
+OR_SEED                     1
+NUM_CORES                   ``nproc``, set by the Makefile
+clock                       10 ns, 20% of it as input and output delay
+==========================  ====================================================
+
+The platform ignores ADDITIONAL_LIBS (design review M2), so the three corner
+files go in by their own keys.
+
+OpenROAD 26Q2's ``eliminate_dead_logic``, which ORFS runs first in its
+floorplan step, takes the inout pin of sg13g2_sighold as the driver of the net
+it holds. Walking back from the outputs it stops there and removed 73 of the 89
+instances of a first eight-lane netlist: every input-split inverter, its
+fan-in and the shift register. block/pre_floorplan.tcl sets ``dont_touch`` on
+the held nets before that pass and block/post_floorplan.tcl takes it off after
+the floorplan, so that the later steps may buffer and resize those nets as any
+other. No cell or check was changed for it.
+
+Placement
+---------
+
+``make block-report`` runs ``python3 -m kapri.blockplace`` on the final DEF and
+writes build/block/placement.txt. It fails where it cannot read the DEF or the
+LEF sizes, where a cell of the library has no instance, and where a row cell
+sits on a pair of kit rows whose lower row is not upright. The figures below are
+from the run named at the end of this section.
+
+``initialize_floorplan`` made 28 CoreSite rows, alternately N and FS, from the
+core's lower edge at y = 22.68 um, and 14 kapri_double rows of 7.56 um from the
+same edge, also alternately N and FS. Each kapri_double row therefore starts on
+an upright kit row, with VSS on both of its edges and VDD in its middle. The
+detailed placer put every row cell in a kapri_double row with that row's
+orientation, N or FS (mirrored about the x axis); none was mirrored about the
+y axis.
+
+The Metal2 offset of an instance is the distance from its left edge to the
+first Metal2 track at or right of it. The tracks start at x = 0.42 um with a
+pitch of 0.42 um, and the cells sit on the 0.48 um site grid, so seven offsets
+are possible, 0 to 0.36 um in steps of 0.06 um. A side is counted once for
+each neighbour that touches it: a kit cell covers one half of the side, a
+kapri cell the whole side, and "none" is a side that nothing touches.
+
+==============  =========  ============  ====================================  ============================================
+cell            instances  orientations  Metal2 offsets (um)                   neighbours, by sides
+==============  =========  ============  ====================================  ============================================
+kapri_c2_1      12         FS 8, N 4     0.00 0.06 0.12 0.18 0.24 0.30 0.36    kit logic 16, kit fill 26, kapri 3
+kapri_mc2_1     12         FS 6, N 6     0.06 0.12 0.18 0.24 0.30 0.36         kit logic 7, kit fill 31, kapri 5
+kapri_isinv_1   12         FS 6, N 6     0.00 0.06 0.12 0.18 0.24 0.30 0.36    kit logic 9, kit fill 31, kapri 4
+==============  =========  ============  ====================================  ============================================
+
+kapri_c2_1 and kapri_isinv_1 met all seven offsets. kapri_mc2_1 met six, and
+not 0.00 um; ``make pinaccess`` checks every pin at all seven offsets on the
+layout, so the routed block is not the only evidence for that offset. The kit
+logic cells beside the row cells include sg13g2_dfrbpq_1, sg13g2_inv_1,
+sg13g2_buf_1, sg13g2_buf_4, sg13g2_or2_1, sg13g2_and2_1 and sg13g2_sighold.
+Three kapri_c2_1 abut the kapri_mc2_1 of their own lane, and one pair of
+kapri_mc2_1 and two pairs of kapri_isinv_1 abut each other. The core is large
+for its cells because of the power ring, so most of the other sides face fill
+cells.
+
+These figures come from ``make check`` on the tree of commit 02bc272 on this
+machine, with eight cores. The placement report of ``bash .ci/run`` on a clean
+clone of that commit, restricted to two cores (NUM_CORES = 2), was identical,
+as was that of an earlier ``make block`` on the same tree with eight cores.
+
+Sign-off
+--------
+
+signoff's routed check passed in ``make check`` on that tree and in the
+clean-clone run: each of the three cells is used as now drawn, the kit's
+KLayout DRC found no violation in the block's GDS, and its LVS matched 1794
+devices (the device count is from ``signoff run --only routed -v`` on the
+same tree). The check does not judge the block's timing, antennas or density.
+ORFS's own final report of the ``make check`` run gives a worst setup slack of
+7.07 ns against the 10 ns clock and a worst hold slack of 0.13 ns at the fast
+corner, on a path between two shift-register flip-flops; neither is a signoff
+figure.

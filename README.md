@@ -14,12 +14,14 @@ Every cell also has VDD and VSS. The rest of the plan (the HQNUT latch, flip-flo
 
 ## Set-up on a fresh machine
 
-The project needs the machine's EDA tools (KLayout with its Python module, Magic, Netgen, ngspice), the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`. `.ci/run` installs pytest and the Debian packages it uses.
+The project needs the machine's EDA tools (KLayout with its Python module, Magic, Netgen, ngspice, OpenROAD and Yosys), OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`. `.ci/run` installs pytest and the Debian packages it uses.
 
     make          # builds the library: GDS, LEF, extracted netlists, Liberty and Verilog under build/
-    make check    # runs the unit tests, rebuilds every view, runs the own checks and `signoff run signoff/kapri.toml`, and prints signoff/pending
+    make check    # runs the unit tests, rebuilds every view and the routed block, runs the own checks, `signoff run signoff/kapri.toml` and `signoff run signoff/kapri_fast.toml`, and prints signoff/pending
 
-`signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list, which is the state of this library until every row of `signoff/pending` is gone.
+`make block` has OpenROAD-flow-scripts place and route block/, a small block with every row cell beside kit cells, into build/block (about two minutes); `make check` builds it too, and signoff's routed check runs the kit's DRC and LVS on it.
+
+`signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. signoff/kapri.toml signs off the library at the two locked corners, and signoff/kapri_fast.toml the fast-corner Liberty, which no locked corner covers. `SIGNOFF OPEN` means that every failing item stands on the pending list, which is the state of this library until every row of `signoff/pending` is gone.
 
 ## Layout
 
@@ -28,11 +30,12 @@ The project needs the machine's EDA tools (KLayout with its Python module, Magic
 | kapri/pcells | own PCells (library KAPRI): rails and taps, wells and implants, transistor stacks, gate contacts, vias |
 | kapri/cells | one layout generator a cell; `python3 -m kapri.cells` writes build/gds |
 | kapri/lef.py | LEF writer that reads the GDS; `lef/` holds the committed LEF |
-| kapri/characterise | ngspice characterisation on the extracted netlists and the Liberty writer; `lib/` holds the committed Liberty of each locked corner |
+| kapri/characterise | ngspice characterisation on the extracted netlists and the Liberty writer; `lib/` holds the committed Liberty of each locked corner and of the kit's fast corner |
 | kapri/verilog.py | Verilog writer that reads the typical Liberty; `verilog/` holds the committed models |
 | cells | schematics, written apart from the layouts |
+| block | the routed block: its netlist generator and netlist, constraints and ORFS configuration; kapri/blockplace.py reports its placement |
 | benches | ngspice benches and their runners |
-| signoff | kapri.toml, the locked limits copy, the pending list |
+| signoff | kapri.toml, kapri_fast.toml, the locked limits copy, the pending list |
 | tests | unit tests; tests/cases for own inputs, tests/faults for fault patches |
 | doc | design notes, the review table, the CI budget |
 
