@@ -64,7 +64,7 @@ build/verilog/.done: build/lib/kapri_typ_1p20V_25C.lib kapri/verilog.py
 # THE ROUTED BLOCK
 # ORFS runs in its own make, with none of this one's flags, in build/block/flow;
 # the final views are copied to build/block. NUM_CORES is the machine's (nproc
-# follows taskset), and the configuration fixes OR_SEED.
+# follows taskset), and the configuration fixes the router's seed, OR_SEED.
 block: build/block/6_final.gds
 
 build/block/6_final.gds: $(GDS) $(LEF) $(LIB) $(BLOCK_SOURCES)

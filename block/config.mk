@@ -28,7 +28,10 @@ export PLACE_DENSITY = 0.8
 # fill cells alone: the kit's decap cells break rule M1.b in KLayout's DRC
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# the flow's only seed, fixed so that each run places the same way
+# dense TopMetal1 straps, so that the rails' via stacks meet the row cells
+export PDN_TCL = $(KAPRI)/block/pdn.tcl
+
+# the detailed router's seed; placement has none and repeats without it
 export OR_SEED = 1
 
 # OpenROAD's dead-logic pass misreads the bus holders (see pre_floorplan.tcl)

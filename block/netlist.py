@@ -1,24 +1,4 @@
-"""Write the routed block's structural netlist, block/kapri_block.v.
-
-The block exercises every row cell of the library in a real place and route:
-a shift register of kit flip-flops feeds LANES lanes, and each lane passes
-its bits through kit gates and one instance of every row cell into a kit
-flip-flop that drives an output. As cells are drawn they join each lane.
-
-Each lane i, with s<k> the shift register's bits:
-
-    c   = kapri_c2_1(buf(s<2i>), inv(s<2i+1>))
-    m   = kapri_mc2_1(c, s<2i+2>)
-    y   = kapri_isinv_1(A = m | hold, B = m & !hold), held by sg13g2_sighold
-    q<i> = flip-flop(y)
-
-The input-split inverter is driven so that A = 0 with B = 1, the input its
-Liberty excludes, cannot occur in a steady state: while hold = 0 it inverts
-m, and while hold = 1 its output is off and the kit's bus holder keeps the
-level. Instance, net and port names are flat, with no buses and no escaped names.
-
-    python3 block/netlist.py [--lanes N] [-o block/kapri_block.v]
-"""
+"""Structural netlist of the routed block, block/kapri_block.v."""
 
 import argparse
 import sys
@@ -34,6 +14,8 @@ def instance(master, name, **pins):
 
 
 def netlist(lanes=LANES):
+    # The OR and AND gates keep kapri_isinv_1 out of A = 0, B = 1 in every
+    # steady state. While hold = 1 it is off and sg13g2_sighold keeps its output.
     if lanes < 1:
         raise ValueError(f"the block needs at least one lane, not {lanes}")
     bits = 2 * lanes
