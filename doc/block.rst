@@ -5,7 +5,8 @@ The routed block
 the ihp-sg13g2 platform, with every row cell of the library beside kit cells.
 signoff's routed check then runs the kit's DRC and LVS on its GDS. The block
 exists to show that the cells place, abut, route and pass DRC and LVS in a real
-block, at every Metal2 track offset they can meet (design review M1).
+block, at every Metal2 track offset they can meet (design review M1) and under
+the via stacks that the power grid drops on the rails (fresh review F1).
 
 Netlist
 -------
@@ -58,13 +59,23 @@ DIE_AREA, CORE_AREA         150 by 150 um, core from 20 to 130 um, room for the
 PLACE_DENSITY               0.8
 FILL_CELLS                  sg13g2_fill_1 and sg13g2_fill_2: the kit's decap
                             cells break rule M1.b in KLayout's DRC
-OR_SEED                     1
+PDN_TCL                     block/pdn.tcl, the platform's grid with TopMetal1
+                            straps every 7.56 um instead of every 37.8 um
+OR_SEED                     1, the detailed router's seed
 NUM_CORES                   ``nproc``, set by the Makefile
 clock                       10 ns, 20% of it as input and output delay
 ==========================  ====================================================
 
 The platform ignores ADDITIONAL_LIBS (design review M2), so the three corner
-files go in by their own keys.
+files go in by their own keys. Placement in this flow takes no seed and came
+out the same in every run, and OR_SEED fixes the router.
+
+Where a TopMetal1 strap crosses a rail, the grid drops a via stack whose
+Metal2 pad (1.84 by 0.29 um) sits on the rail whatever the cell holds there.
+With the platform's straps only the two kapri_c2_1 under one strap met such a
+stack. block/pdn.tcl sources the platform's grid and adds straps every 7.56 um,
+alternately VDD and VSS, which fall on the platform's own where they meet, so
+that each cell meets stacks on both its VDD and its VSS rails.
 
 OpenROAD 26Q2's ``eliminate_dead_logic``, which ORFS runs first in its
 floorplan step, takes the inout pin of sg13g2_sighold as the driver of the net
@@ -80,8 +91,9 @@ Placement
 
 ``make block-report`` runs ``python3 -m kapri.blockplace`` on the final DEF and
 writes build/block/placement.txt. It fails where it cannot read the DEF or the
-LEF sizes, where a cell of the library has no instance, and where a row cell
-sits on a pair of kit rows whose lower row is not upright. The figures below are
+LEF sizes, where a cell of the library has no instance, where a row cell sits
+on a pair of kit rows whose lower row is not upright, and where no instance of
+a cell meets a via stack on a VDD rail, or none on a VSS rail. The figures below are
 from the run named at the end of this section.
 
 ``initialize_floorplan`` made 28 CoreSite rows, alternately N and FS, from the
@@ -93,19 +105,22 @@ orientation, N or FS (mirrored about the x axis); none was mirrored about the
 y axis.
 
 The Metal2 offset of an instance is the distance from its left edge to the
-first Metal2 track at or right of it. The tracks start at x = 0.42 um with a
+next line of the Metal2 track grid at or right of it. The tracks start at x = 0.42 um with a
 pitch of 0.42 um, and the cells sit on the 0.48 um site grid, so seven offsets
 are possible, 0 to 0.36 um in steps of 0.06 um. A side is counted once for
 each neighbour that touches it: a kit cell covers one half of the side, a
 kapri cell the whole side, and "none" is a side that nothing touches.
 
-==============  =========  ============  ====================================  ============================================
-cell            instances  orientations  Metal2 offsets (um)                   neighbours, by sides
-==============  =========  ============  ====================================  ============================================
-kapri_c2_1      12         FS 8, N 4     0.00 0.06 0.12 0.18 0.24 0.30 0.36    kit logic 16, kit fill 26, kapri 3
-kapri_mc2_1     12         FS 6, N 6     0.06 0.12 0.18 0.24 0.30 0.36         kit logic 7, kit fill 31, kapri 5
-kapri_isinv_1   12         FS 6, N 6     0.00 0.06 0.12 0.18 0.24 0.30 0.36    kit logic 9, kit fill 31, kapri 4
-==============  =========  ============  ====================================  ============================================
+==============  =========  ============  ====================================  ==========  ==========  ============================================
+cell            instances  orientations  Metal2 offsets (um)                   VDD stack   VSS stack   neighbours, by sides
+==============  =========  ============  ====================================  ==========  ==========  ============================================
+kapri_c2_1      12         FS 8, N 4     0.00 0.06 0.12 0.18 0.24 0.30 0.36    8           2           kit logic 16, kit fill 26, kapri 3
+kapri_mc2_1     12         FS 6, N 6     0.06 0.12 0.18 0.24 0.30 0.36         2           7           kit logic 7, kit fill 31, kapri 5
+kapri_isinv_1   12         FS 6, N 6     0.00 0.06 0.12 0.18 0.24 0.30 0.36    8           1           kit logic 9, kit fill 31, kapri 4
+==============  =========  ============  ====================================  ==========  ==========  ============================================
+
+The stack columns count the instances with a power-grid via stack on a VDD
+rail and on a VSS rail.
 
 kapri_c2_1 and kapri_isinv_1 met all seven offsets. kapri_mc2_1 met six, and
 not 0.00 um; ``make pinaccess`` checks every pin at all seven offsets on the
@@ -117,20 +132,20 @@ kapri_mc2_1 and two pairs of kapri_isinv_1 abut each other. The core is large
 for its cells because of the power ring, so most of the other sides face fill
 cells.
 
-These figures come from ``make check`` on the tree of commit 02bc272 on this
-machine, with eight cores. The placement report of ``bash .ci/run`` on a clean
-clone of that commit, restricted to two cores (NUM_CORES = 2), was identical,
-as was that of an earlier ``make block`` on the same tree with eight cores.
+These figures come from ``make block-report`` on the tree of commit
+f981243 on this machine, with eight cores. Placement was the same as
+in ``bash .ci/run`` on a clean clone of commit 02bc272, before the denser grid,
+restricted to two cores (NUM_CORES = 2), and in two ``make block`` runs with
+eight cores on that tree.
 
 Sign-off
 --------
 
-signoff's routed check passed in ``make check`` on that tree and in the
-clean-clone run: each of the three cells is used as now drawn, the kit's
-KLayout DRC found no violation in the block's GDS, and its LVS matched 1794
-devices (the device count is from ``signoff run --only routed -v`` on the
-same tree). The check does not judge the block's timing, antennas or density.
-ORFS's own final report of the ``make check`` run gives a worst setup slack of
-7.07 ns against the 10 ns clock and a worst hold slack of 0.13 ns at the fast
-corner, on a path between two shift-register flip-flops; neither is a signoff
+signoff's routed check passed on the block with the denser grid (``signoff run
+--only routed -v`` on the same tree): each of the three cells is used as now
+drawn, the kit's KLayout DRC found no violation in the block's GDS, and its LVS
+matched 1794 devices. The check does not judge the block's timing, antennas or
+density. ORFS's own final report of that block gives a worst setup slack of
+7.06 ns against the 10 ns clock and a worst hold slack of 0.13 ns at the fast
+corner, on a path between two shift-register flip-flops. Neither is a signoff
 figure.

@@ -279,9 +279,11 @@ OpenROAD and ngspice probes where a case needed one.
        VDD tap, and no Metal2 or Via1 comes within 0.385 um of a rail centre.
        kapri_c2_1 grew to 6 sites and kapri_mc2_1 to 8. The Y pin sits beside
        the main drains, so the output current does not pass a bridge.
-     - ``make railclear`` (kapri.railclear and its tests), and signoff's
-       routed check on the block, whose power grid crosses the rails of the
-       36 row-cell instances (DRC clean, LVS matched).
+     - ``make railclear`` (kapri.railclear and its tests) at any x, and
+       signoff's routed check on the block (DRC clean, LVS matched), whose
+       denser TopMetal1 straps put via stacks on the VDD and VSS rails of
+       every cell (row K4). ``make block-report`` fails when a cell meets no
+       stack on either supply.
    * - F2
      - On this platform ORFS reads FAST_LIB_FILES only when CORNERS is set, so
        ADDITIONAL_FAST_LIBS alone never reaches a hold check, and no locked
@@ -512,6 +514,49 @@ These cases came up while the routed block was built.
      - kapri_mc2_1 met six of the seven Metal2 offsets in the block, not
        0.00 um, so its routes at that offset are not shown in a real block.
      - minor
-     - None in the block, whose placement the fixed seed decides. Pin access
+     - None in the block, whose placement repeats from run to run. Pin access
        at every offset is checked on the layout.
      - ``make pinaccess``; ``make block-report`` prints the offsets met.
+   * - K4
+     - A fresh review of the block found that the platform's TopMetal1
+       straps, 37.8 um apart, dropped via stacks on two kapri_c2_1 instances
+       only, so the routed block gave no evidence on F1 for kapri_mc2_1 and
+       kapri_isinv_1, while the F1 row claimed it for all 36.
+     - serious
+     - Fixed. block/pdn.tcl adds TopMetal1 straps every 7.56 um to the
+       platform's grid, kapri.blockplace reads the grid's Via1 stacks from
+       the DEF and reports, for each instance, the rails that meet one, and
+       it fails when a cell meets none on VDD or none on VSS. Every cell now
+       meets both, and the block stays DRC and LVS clean.
+     - ``make block-report`` and tests/test_blockplace.py (a pad that only
+       touches the cell's edge, a stack off the rail, stacks of one net only),
+       and signoff's routed check.
+   * - K5
+     - block/config.mk, the Makefile and row K3 said that OR_SEED fixes the
+       placement. In this flow it seeds only the detailed router, and
+       placement takes no seed.
+     - minor
+     - Fixed in the comments and in the routed block note. Placement
+       repeated in every run, on two and on eight cores.
+     - The placement reports of the runs named in the routed block note.
+   * - K6
+     - block/pre_floorplan.tcl gave the count of removed instances of the
+       first eight-lane netlist, not of the committed one (109 of 133).
+     - minor
+     - Fixed. The comment no longer gives a count.
+     - Not tested.
+   * - K7
+     - kapri.blockplace kept the last of two Metal2 TRACKS lines and the
+       last of two kit rows at one height, with no error, so a doubled line
+       changed the offsets. Several error paths had no test.
+     - minor
+     - Fixed. A second TRACKS line for a layer and direction, and kit rows at
+       one height with different orientations, now fail.
+     - tests/test_blockplace.py (garbled UNITS, TRACKS, section and via lines,
+       missing sections, rows and kit rows).
+   * - K8
+     - The test that every library cell is in the block did not read the
+       cell list of signoff/kapri_fast.toml.
+     - minor
+     - Fixed. The test compares that list too.
+     - tests/test_blockplace.py.
