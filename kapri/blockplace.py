@@ -192,8 +192,14 @@ def read_def(path):
     for number, text in parsed["SPECIALNETS"]:
         net = text.split()[1]
         for piece in re.split(r"\s(?=\+ ROUTED|\+ FIXED|\+ COVER|\+ SHIELD|NEW\s)", text):
-            match = VIA_PLACED.search(piece.rstrip(" ;"))
-            if not match or not re.match(r"^(\+ (ROUTED|FIXED|COVER|SHIELD)|NEW)\s", piece):
+            piece = piece.rstrip(" ;")
+            if not re.match(r"^(\+ (ROUTED|FIXED|COVER|SHIELD)|NEW)\s", piece):
+                continue
+            match = VIA_PLACED.search(piece)
+            if not match:
+                # a stack placed at the end of a wire path, as ( * y ) via, is not read
+                if piece.split()[-1] in pads:
+                    raise PlaceError(f"{path}:{number}: a {STACK_CUT} via placement that is not read: {piece!r}")
                 continue
             x, y, via = match.groups()
             if via in pads:

@@ -159,6 +159,11 @@ def test_listed_cell_with_no_instance_fails(tmp_path):
         ("+ LAYERS Metal1 Via1 Metal2  + CUTSPACING", "+ LAYERS Metal1 Via1 Metal2  + CUTSPACE", "Via1 via that is not read"),
         ("( 6000 7560 ) via1_2_2200_440_1_5_410_410", "( 6000 7560 ) via1_2_2200_440_1_6_410_410", "does not define"),
         (
+            "NEW Metal1 0 + SHAPE STRIPE ( 6000 7560 ) via1_2_2200_440_1_5_410_410",
+            "NEW Metal1 0 + SHAPE STRIPE ( 6000 7000 ) ( * 7560 ) via1_2_2200_440_1_5_410_410",
+            "Via1 via placement that is not read",
+        ),
+        (
             "( 6000 7560 ) via1_2_2200_440_1_5_410_410 ;\nEND SPECIALNETS",
             "( 6000 7560 ) via1_2_2200_440_1_5_410_410\nEND SPECIALNETS",
             "entry with no ';'",
