@@ -9,10 +9,13 @@ and prints the figures last, so every CI log carries its own budget.
 Measured steps
 --------------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 02bc272,
+The figures below come from ``bash .ci/run`` on a clean clone of commit 89665d2,
 with an empty HOME, restricted to two cores (``taskset -c 0,1``), on
-2026-12-20. The whole run took 7 min 54 s of wall time and 13.5 CPU minutes
-(user and system).
+2026-12-20. The whole run took 8 min 45 s of wall time and 15.2 CPU minutes
+(user and system). The same run on commit 02bc272, before the block's denser
+power grid, took 7 min 54 s and 13.5 CPU minutes. The same ngspice decks ran
+about 14% longer in the later run, so the spread from run to run on this
+machine is of that order.
 
 .. list-table::
    :header-rows: 1
@@ -24,41 +27,41 @@ with an empty HOME, restricted to two cores (``taskset -c 0,1``), on
    * - install
      - pytest from PyPI (already present on this machine), Debian packages
        only where a tool is missing
-     - 0.04
-     - 0.04
+     - 0.05
+     - 0.05
    * - unit tests
-     - 550 tests, a few of which run ngspice
-     - 0.59
-     - 0.60
+     - 573 tests, a few of which run ngspice
+     - 0.62
+     - 0.63
    * - views
      - GDS and LEF of the three cells, ``signoff extract``, characterisation
        at three corners (45 ngspice processes on two workers) and the Verilog
-     - 2.87
-     - 1.48
+     - 3.26
+     - 1.69
    * - routed block
      - ``make block``: ORFS from synthesis to the final GDS, 2,475 instances
        with the fill cells, NUM_CORES = 2
-     - 3.99
-     - 2.70
+     - 3.82
+     - 2.52
    * - own checks
      - pin access, rail clearance, the modified C-element bench (3 corners),
        the keeper bench (63 ngspice runs), the characterisation cross-check
        at three corners and the block's placement report
-     - 3.64
-     - 1.86
+     - 4.44
+     - 2.27
    * - sign-off
      - ``signoff run signoff/kapri.toml`` whole, including the logic, Liberty,
        arc and routed checks and the mce_input_swap fault
-     - 2.10
-     - 1.10
+     - 2.77
+     - 1.45
    * - sign-off, fast Liberty
      - ``signoff run signoff/kapri_fast.toml``: logic, Liberty and arcs at
        fast_1p32V_m40C
-     - 0.21
-     - 0.12
+     - 0.25
+     - 0.14
 
-The routed check, inside the sign-off step, took 60 s of that step's wall
-time: the kit's KLayout DRC and the LVS of the block's GDS.
+The routed check, inside the sign-off step, took 79 s of that step's wall
+time for the kit's KLayout DRC and the LVS of the block's GDS.
 
 Install on a machine that lacks pytest adds the download of pytest and its few dependencies.
 
@@ -72,20 +75,20 @@ time. These are the figures of the same CI run.
 =============  ===============  =========  =======
 cell           corner           processes  seconds
 =============  ===============  =========  =======
-kapri_c2_1     typ_1p20V_25C    5          22.2
-kapri_c2_1     slow_1p08V_125C  5          22.9
-kapri_c2_1     fast_1p32V_m40C  5          21.3
-kapri_mc2_1    typ_1p20V_25C    5          26.6
-kapri_mc2_1    slow_1p08V_125C  5          29.2
-kapri_mc2_1    fast_1p32V_m40C  5          28.2
-kapri_isinv_1  typ_1p20V_25C    5          4.9
-kapri_isinv_1  slow_1p08V_125C  5          5.5
-kapri_isinv_1  fast_1p32V_m40C  5          4.6
-total                           45         165.5
+kapri_c2_1     typ_1p20V_25C    5          27.5
+kapri_c2_1     slow_1p08V_125C  5          26.6
+kapri_c2_1     fast_1p32V_m40C  5          23.6
+kapri_mc2_1    typ_1p20V_25C    5          34.0
+kapri_mc2_1    slow_1p08V_125C  5          34.1
+kapri_mc2_1    fast_1p32V_m40C  5          25.9
+kapri_isinv_1  typ_1p20V_25C    5          6.7
+kapri_isinv_1  slow_1p08V_125C  5          6.4
+kapri_isinv_1  fast_1p32V_m40C  5          4.2
+total                           45         189.0
 =============  ===============  =========  =======
 
 The fast corner (design review S4) adds 54 ngspice-seconds for the three
-cells, about a third of the total.
+cells, under a third of the total.
 
 A C-element takes about 25 to 35 s a corner: four arcs of 16 points each, and
 one process for pin capacitance, input-edge energy and leakage. Most of it is
@@ -108,28 +111,28 @@ only these are exercised so far, with the figures of the run above.
      - now
    * - clone and install
      - 3
-     - 0.04
+     - 0.05
    * - unit tests
      - 2
-     - 0.59
+     - 0.62
    * - layouts, LEF, extraction
      - 3
      - about 0.1 (the views step less the characterisation)
    * - characterisation, eight cells, two corners
      - 40
-     - 2.76 for three cells at three corners
+     - 3.15 for three cells at three corners
    * - routed block
      - 12
-     - 3.99 for ORFS; its DRC and LVS are in the sign-off step
+     - 3.82 for ORFS; its DRC and LVS are in the sign-off step
    * - signoff checks
      - 20
-     - 2.31 (both configurations)
+     - 3.02 (both configurations)
    * - faults
      - 7
      - under 0.1, inside the sign-off step
    * - own checks
      - no line
-     - 3.64
+     - 4.44
 
 The upset and strike benches are not built yet. The own checks have no line
 in the plan, and the keeper bench is most of them. The routed block will grow

@@ -550,8 +550,9 @@ These cases came up while the routed block was built.
        last of two kit rows at one height, with no error, so a doubled line
        changed the offsets. Several error paths had no test.
      - minor
-     - Fixed. A second TRACKS line for a layer and direction, and kit rows at
-       one height with different orientations, now fail.
+     - Fixed. A second TRACKS line for a layer and direction, kit rows at
+       one height with different orientations, and a Via1 stack placed in a
+       form the reader does not take (at the end of a wire path) now fail.
      - tests/test_blockplace.py (garbled UNITS, TRACKS, section and via lines,
        missing sections, rows and kit rows).
    * - K8
