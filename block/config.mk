@@ -25,9 +25,6 @@ export DIE_AREA  = 0 0 150 150
 export CORE_AREA = 20 20 130 130
 export PLACE_DENSITY = 0.8
 
-# fill cells alone: the kit's decap cells break rule M1.b in KLayout's DRC
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-
 # dense TopMetal1 straps, so that the rails' via stacks meet the row cells
 export PDN_TCL = $(KAPRI)/block/pdn.tcl
 
