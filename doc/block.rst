@@ -57,8 +57,8 @@ ADDITIONAL_SITES            kapri_double
 DIE_AREA, CORE_AREA         150 by 150 um, core from 20 to 130 um, room for the
                             platform's TopMetal power ring
 PLACE_DENSITY               0.8
-FILL_CELLS                  sg13g2_fill_1 and sg13g2_fill_2: the kit's decap
-                            cells break rule M1.b in KLayout's DRC
+FILL_CELLS                  the platform's, sg13g2_fill_1, sg13g2_fill_2,
+                            sg13g2_decap_4 and sg13g2_decap_8
 PDN_TCL                     block/pdn.tcl, the platform's grid with TopMetal1
                             straps every 7.56 um instead of every 37.8 um
 OR_SEED                     1, the detailed router's seed
@@ -120,7 +120,7 @@ kapri_isinv_1   12         FS 6, N 6     0.00 0.06 0.12 0.18 0.24 0.30 0.36    8
 ==============  =========  ============  ====================================  ==========  ==========  ============================================
 
 The stack columns count the instances with a power-grid via stack on a VDD
-rail and on a VSS rail.
+rail and on a VSS rail, and "kit fill" counts fill and decap cells.
 
 kapri_c2_1 and kapri_isinv_1 met all seven offsets. kapri_mc2_1 met six, and
 not 0.00 um; ``make pinaccess`` checks every pin at all seven offsets on the
@@ -130,10 +130,10 @@ sg13g2_buf_1, sg13g2_buf_4, sg13g2_or2_1, sg13g2_and2_1 and sg13g2_sighold.
 Three kapri_c2_1 abut the kapri_mc2_1 of their own lane, and one pair of
 kapri_mc2_1 and two pairs of kapri_isinv_1 abut each other. The core is large
 for its cells because of the power ring, so most of the other sides face fill
-cells.
+or decap cells.
 
-These figures come from ``make block-report`` on the tree of commit
-f981243 on this machine, with eight cores. Placement was the same as
+These figures come from ``make block-report`` at commit 0c643aa on this
+machine, with eight cores. Placement was the same as
 in ``bash .ci/run`` on a clean clone of commit 02bc272, before the denser grid,
 restricted to two cores (NUM_CORES = 2), and in two ``make block`` runs with
 eight cores on that tree.
@@ -141,10 +141,10 @@ eight cores on that tree.
 Sign-off
 --------
 
-signoff's routed check passed on the block with the denser grid (``signoff run
---only routed -v`` on the same tree): each of the three cells is used as now
-drawn, the kit's KLayout DRC found no violation in the block's GDS, and its LVS
-matched 1794 devices. The check does not judge the block's timing, antennas or
+signoff's routed check passed on the same block (``signoff run --only routed
+-v`` at commit 0c643aa): each of the three cells is used as now drawn, the
+kit's KLayout DRC found no violation in the block's GDS, and its LVS matched
+3086 devices, decap cells included. The check does not judge the block's timing, antennas or
 density. ORFS's own final report of that block gives a worst setup slack of
 7.06 ns against the 10 ns clock and a worst hold slack of 0.13 ns at the fast
 corner, on a path between two shift-register flip-flops. Neither is a signoff

@@ -39,8 +39,7 @@ machine is of that order.
      - 3.26
      - 1.69
    * - routed block
-     - ``make block``: ORFS from synthesis to the final GDS, 2,475 instances
-       with the fill cells, NUM_CORES = 2
+     - ``make block``: ORFS from synthesis to the final GDS, NUM_CORES = 2
      - 3.82
      - 2.52
    * - own checks

@@ -561,3 +561,12 @@ These cases came up while the routed block was built.
      - minor
      - Fixed. The test compares that list too.
      - tests/test_blockplace.py.
+   * - K9
+     - The first block filled its rows with sg13g2_fill_1 and sg13g2_fill_2
+       alone, on a note that the kit's decap cells break rule M1.b, so no row
+       cell met a decap cell. That note did not hold here. With the
+       platform's fill list, decap cells included, the routed check was DRC
+       clean with 3086 devices matched.
+     - minor
+     - Fixed. The block takes the platform's fill list.
+     - signoff's routed check in ``make check``.
