@@ -76,7 +76,7 @@ build/block/6_final.gds: $(GDS) $(LEF) $(LIB) $(BLOCK_SOURCES)
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.v build/block/
 	cp $(BLOCK_RESULTS)/6_final.gds build/block/6_final.gds
 
-# rows, orientations, Metal2 track offsets and neighbours of the row cells
+# rows, orientations, Metal2 track offsets, via stacks and neighbours of the row cells
 block-report: block
 	$(PYTHON) -m kapri.blockplace build/block/6_final.def --cells $(subst $(eval) ,$(COMMA),$(CELLS)) \
 		--lef $(LEF) $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef -o build/block/placement.txt
