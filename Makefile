@@ -16,11 +16,35 @@ CPU = /usr/bin/time -a -o build/cpu.txt -f "$(1) %U %S %e"
 export PYTHONPATH := $(CURDIR)
 export JOBS
 
-.PHONY: all views gds lef extract lib verilog block block-report update-views test own-checks pinaccess railclear bench-mc2 bench-keeper characterise-check upset-models upset-benchmark signoff pending budget check clean
+.PHONY: all setup setup-build views gds lef extract lib verilog block block-report update-views test own-checks pinaccess railclear bench-mc2 bench-keeper characterise-check upset-models upset-benchmark signoff pending budget check clean
 
-all: views
+all: setup-build
+	@$(MAKE) --no-print-directory views
 
 views: gds lef lib verilog
+
+# SET-UP
+# The machine brings the EDA tools, the PDK, ORFS and signoff, so those are only
+# looked for. Missing Debian commands (package named as the command) and the
+# PyPI packages of requirements.txt are installed, which needs root for apt-get.
+BUILD_TOOLS := signoff ngspice
+CHECK_TOOLS := klayout magic netgen openroad yosys
+DEBIAN_COMMANDS := patch /usr/bin/time
+
+setup-build:
+	@for tool in $(BUILD_TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@[ -d "$${PDK_ROOT:-/nonexistent}/ihp-sg13g2" ] || { echo "PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
+	@$(PYTHON) -c "import klayout.db" || { echo "$(PYTHON) has no klayout module" >&2; exit 1; }
+
+setup: setup-build
+	@for tool in $(CHECK_TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@[ -f "$${FLOW_HOME:-/nonexistent}/Makefile" ] || { echo "FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
+	@missing=""; for tool in $(DEBIAN_COMMANDS); do command -v $$tool >/dev/null || missing="$$missing $${tool##*/}"; done; \
+	if [ -n "$$missing" ]; then \
+		echo "installing Debian packages:$$missing"; \
+		apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 gds: $(GDS)
 
@@ -107,9 +131,10 @@ bench-keeper: extract
 characterise-check: lib
 	$(PYTHON) benches/characterise_check.py
 
-# signoff drops this bench's figures (see signoff/pending), so the locked rows are judged here
+# The paper models are logic with no netlist, and signoff's spec table reads
+# figures of extracted cells, so their locked rows are judged here.
 upset-models:
-	$(PYTHON) -m kapri.upset models --limits signoff/kapri.limits.toml
+	$(PYTHON) -m kapri.upset models --limits tests/fixtures/hqnut_paper_results.toml
 
 upset-benchmark:
 	$(PYTHON) -m kapri.upset benchmark
@@ -129,7 +154,7 @@ budget:
 	@echo "CPU seconds of each step (step user system wall):"
 	@for file in build/install.txt build/cpu.txt; do if [ -f $$file ]; then cat $$file; fi; done
 
-check:
+check: setup
 	@mkdir -p build
 	@rm -f build/cpu.txt
 	$(call CPU,unit-tests) $(MAKE) --no-print-directory test

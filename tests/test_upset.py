@@ -598,9 +598,11 @@ def test_models_bench_figures_follow_the_stored_state_as_written(tmp_path, capsy
                       contention=shlr.contention)
     (tmp_path / "shlr.txt").write_text(format_model(flipped))
     (tmp_path / "hqnut.txt").write_text((CASES / "hqnut.txt").read_text())
-    assert main(["models", "--models", str(tmp_path)]) == 0
-    found = figures(capsys.readouterr().out)
+    assert main(["models", "--models", str(tmp_path)]) == 1
+    output = capsys.readouterr().out
+    found = figures(output)
     assert (found["shlr_snu_failures"], found["shlr_dnu_failures"]) == (1, 8)
+    assert "  shlr_snu: shlr_snu_failures 1, max 0, not met" in output
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "unsettled"])
@@ -649,9 +651,9 @@ def test_synthetic_circuit():
     assert sets == 60
 
 
-# STAND-IN FOR THE SPEC ROWS
+# THE LOCKED TABLE OF PAPER RESULTS
 
-LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "kapri.limits.toml"
+LIMITS = Path(__file__).resolve().parents[1] / "tests" / "fixtures" / "hqnut_paper_results.toml"
 MET = {"shlr_snu_failures": 0, "shlr_dnu_failures": 1, "hqnut_failures": 0, "hqnut_five_node_example_fails": 1}
 
 
@@ -682,12 +684,12 @@ def test_a_figure_not_printed_is_not_met():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("[[spec]\nname = 1", "kapri.limits.toml: "),
+    ("[[spec]\nname = 1", "hqnut_paper_results.toml: "),
     ("[[spec]]\nname = \"a\"\nfigure = \"other.x\"\nmax = 0\n", "no spec row reads a figure of bench upset_models"),
     ("[[spec]]\nname = \"a\"\nfigure = \"upset_models.x\"\n", "spec row a has neither min nor max"),
 ])
 def test_bad_limits_file_fails(tmp_path, text, message):
-    path = tmp_path / "kapri.limits.toml"
+    path = tmp_path / "hqnut_paper_results.toml"
     path.write_text(text)
     with pytest.raises(ModelError, match=re.escape(message)):
         judge.read_rows(path, "upset_models")
@@ -698,7 +700,7 @@ def test_bad_limits_file_fails(tmp_path, text, message):
 def test_models_command_judges_the_locked_rows(tmp_path, capsys):
     assert main(["models", "--limits", str(LIMITS)]) == 0
     assert "  shlr_dnu: shlr_dnu_failures 1, min 1, met" in capsys.readouterr().out
-    tighter = tmp_path / "kapri.limits.toml"
+    tighter = tmp_path / "hqnut_paper_results.toml"
     tighter.write_text(LIMITS.read_text().replace("min = 1\nunit = \"node sets\"", "min = 2\nunit = \"node sets\""))
     assert main(["models", "--limits", str(tighter)]) == 1
     assert "  shlr_dnu: shlr_dnu_failures 1, min 2, not met" in capsys.readouterr().out
@@ -710,3 +712,23 @@ def test_benchmark_command(capsys):
     assert main(["benchmark", "--modules", "3", "--sets", "100"]) == 0
     output = capsys.readouterr().out
     assert "size 4: 100 of 495 sets" in output and "projected" in output
+
+
+def test_models_command_judges_the_locked_table_by_default(capsys):
+    assert main(["models"]) == 0
+    output = capsys.readouterr().out
+    assert f"locked rows of {LIMITS}" in output
+    assert sum(line.endswith(", met") for line in output.splitlines()) == 4
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "other bench"])
+def test_models_command_fails_without_a_readable_table(tmp_path, capsys, damage):
+    path = tmp_path / "hqnut_paper_results.toml"
+    if damage == "garbled":
+        path.write_text(LIMITS.read_text().replace("[[spec]]", "[[spec]", 1))
+    elif damage == "other bench":
+        path.write_text(LIMITS.read_text().replace("upset_models.", "upset_hqlat."))
+    assert main(["models", "--limits", str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith(f"error: {path}: ")

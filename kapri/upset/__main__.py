@@ -1,4 +1,4 @@
-"""Command line of the node-upset checker: one model, the paper models bench, or the benchmark."""
+"""Command line of the node-upset checker: one model, the paper models against the paper's results, or the benchmark."""
 
 import argparse
 import resource
@@ -13,7 +13,9 @@ from .circuit import ModelError
 from .judge import judge, read_rows
 from .modelfile import read
 
-MODELS = Path(__file__).resolve().parents[2] / "tests" / "cases" / "upset"
+ROOT = Path(__file__).resolve().parents[2]
+MODELS = ROOT / "tests" / "cases" / "upset"
+PAPER_RESULTS = ROOT / "tests" / "fixtures" / "hqnut_paper_results.toml"
 FIVE_NODE_EXAMPLE = ("n1", "n2", "n8", "n11", "n12")   # HQNUT paper Section 3.2
 
 
@@ -47,7 +49,7 @@ def model_figures(shlr_results, hqnut_results, example):
 
 def command_models(arguments):
     sizes = (1, 2, 3, 4)
-    rows = read_rows(arguments.limits, "upset_models") if arguments.limits else None
+    rows = read_rows(arguments.limits, "upset_models")
     shlr_path = arguments.models / "shlr.txt"
     hqnut_path = arguments.models / "hqnut.txt"
     shlr, shlr_results = load(shlr_path, sizes)
@@ -59,15 +61,13 @@ def command_models(arguments):
     lines += report.summary(hqnut, hqnut_results, hqnut_path) + [""] + reverse_lines(hqnut, sizes) + [""]
     lines.append(f"five-node set {report.brackets(FIVE_NODE_EXAMPLE)}: {example.verdict} with stored "
                  f"{hqnut_results[0].stored}, {other.verdict} with stored {hqnut_results[1].stored}")
-    # signoff takes every "name = number" line for a figure, so the report carries no "="
+    # the figures are the only "name = number" lines, so scripts can pick them out
     print("\n".join(line.replace("=", ":") for line in lines))
     print()
 
     figures = model_figures(shlr_results, hqnut_results, example)
     for name, value in figures.items():
         print(f"{name} = {value}")
-    if rows is None:
-        return 0
     lines, met = judge(figures, rows)
     print()
     print(f"locked rows of {arguments.limits}")
@@ -111,9 +111,10 @@ def command_benchmark(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kapri.upset")
     commands = parser.add_subparsers(dest="command", required=True)
-    models = commands.add_parser("models", help="SHLR and HQNUT models, figures for signoff")
+    models = commands.add_parser("models", help="SHLR and HQNUT models judged on the paper's results")
     models.add_argument("--models", type=Path, default=MODELS)
-    models.add_argument("--limits", type=Path, help="judge the figures on this limits file's spec rows")
+    models.add_argument("--limits", type=Path, default=PAPER_RESULTS,
+                        help="spec rows that judge the figures (default: the locked table of paper results)")
     one = commands.add_parser("check", help="every set of one model")
     one.add_argument("model", type=Path)
     one.add_argument("--largest", type=int, default=4, choices=(1, 2, 3, 4, 5), help="largest set size")

@@ -1,4 +1,4 @@
-"""The locked spec rows of one bench, judged on its printed figures where signoff can't run the bench."""
+"""Spec rows of one bench, judged on the figures it prints outside signoff's spec table."""
 
 import tomllib
 from pathlib import Path
