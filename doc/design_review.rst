@@ -2,7 +2,8 @@ Design review table
 ===================
 
 This table follows every finding of the design review of the KAPRI plan (rows
-R, B, M and N) and four cases raised by a second review of the plan (S1 to S4).
+R, B, M and N, and the later change L1) and four cases raised by a second
+review of the plan (S1 to S4).
 For each one we give the severity, the fix or the reason there is none, and the
 test or run that checks it. We keep the table up to date as the design moves.
 Where the check does not exist yet, the row says "not built yet" and names the
@@ -214,6 +215,22 @@ part that will bring it.
        pending file or a locked tb/ folder exists.
      - ``signoff run signoff/kapri.toml`` in CI, whose lock check passes with
        our own pending rows.
+   * - L1
+     - The four paper-model rows (shlr_snu, shlr_dnu, hqnut_model and
+       hqnut_five_node_example) stood in signoff's spec table, whose figures
+       come from extracted cells. signoff dropped every figure of the bench
+       upset_models, so the rows stood in signoff/pending with 'tool:'
+       reasons and would have held back every release.
+     - serious
+     - Fixed. The rows moved, unchanged, to the locked table
+       tests/fixtures/hqnut_paper_results.toml, which ``python3 -m kapri.upset
+       models`` judges by default and ``make upset-models`` runs in ``make
+       check``. The bench left signoff/kapri.toml and the four rows left
+       signoff/pending.
+     - tests/test_upset.py (the table read by default, a case just past each
+       locked limit, a figure not printed, a missing, garbled or other-bench
+       table), ``make upset-models``, and the lock check of ``signoff run``
+       on both locked files.
    * - S1
      - After a tolerated double upset the latch holds Q only on floating
        nodes, because n10 to n15 have no keepers. With CLK low at 125 C they
@@ -611,8 +628,8 @@ These cases came up while the node-upset checker was built.
      - Every model is also run in reverse node order, and each set whose
        verdict changes is reported. No verdict of the SHLR or HQNUT model
        changes.
-     - tests/test_upset.py (tests/cases/upset/order.txt in both orders), the
-       bench upset_models.
+     - tests/test_upset.py (tests/cases/upset/order.txt in both orders),
+       ``make upset-models``.
    * - C3
      - The first complement of a stored state flipped every driven node,
        among them the local clock inverter's output, so the other stored
@@ -630,11 +647,11 @@ These cases came up while the node-upset checker was built.
        logic with no netlist. It also runs the bench at both locked corners
        although the entry sets ``no_corners``.
      - minor
-     - A tool limit, so the four rows stay in signoff/pending with reasons
-       that start with 'tool:'. ``make upset-models``, in ``make check``,
-       judges the figures against the locked rows in its place.
-     - tests/test_upset.py (a case just past each locked limit, a figure not
-       printed, a garbled limits file), ``make upset-models``.
+     - Fixed by the plan's change L1. The rows left signoff's spec table for
+       the locked table of paper results, which ``make upset-models`` judges,
+       and the bench left signoff/kapri.toml, so nothing of it is left for
+       signoff to drop or to run at a corner.
+     - As for L1.
 
 Fresh review of the node-upset checker
 --------------------------------------

@@ -283,18 +283,22 @@ paper. The model tolerates every one of these sets, as the paper does.
 Sign-off
 --------
 
-The bench upset_models in signoff/kapri.toml runs ``python3 -m kapri.upset
-models`` and prints shlr_snu_failures (single-node sets in the paper's SHLR
-state), shlr_dnu_failures (double-node sets, same state), hqnut_failures (one
-to four nodes, both stored values) and hqnut_five_node_example_fails.
+``python3 -m kapri.upset models`` prints shlr_snu_failures (single-node sets
+in the paper's SHLR state), shlr_dnu_failures (double-node sets, same state),
+hqnut_failures (one to four nodes, both stored values) and
+hqnut_five_node_example_fails. It then judges them against the four rows of
+the locked table tests/fixtures/hqnut_paper_results.toml and exits 1 when a
+row is not met, or when the table is missing, garbled or holds no row for
+these figures. ``make upset-models``, part of ``make check``, runs it. At
+commit d2f78fa it printed 0, 1, 0 and 1, and all four rows were met.
 
-signoff does not accept these figures. It drops the output of a command bench
-that never reads ``$SIGNOFF_NETLIST``, and the paper models are logic with no
-netlist to read. It also runs the bench at both locked corners although the
-entry sets ``no_corners``. The four rows therefore stand in signoff/pending
-with reasons that start with 'tool:', and ``make upset-models``, part of
-``make check``, judges the same figures against the locked rows of
-signoff/kapri.limits.toml in its place. At commit 621ddfc it prints 0, 1, 0
-and 1, and all four rows are met.
+These rows are not in signoff's spec table. That table judges figures of
+extracted cells, which a bench reads from ``$SIGNOFF_NETLIST``, and the paper
+models are logic with no netlist. The rows were first placed in
+signoff/kapri.limits.toml, where signoff dropped the bench's figures and the
+rows stood open in signoff/pending. The locked limits now hold only rows of
+drawn cells, and the bench is no longer in signoff/kapri.toml. The checker's
+figures of a drawn cell come from its extracted netlist, so those rows
+(hqlat_extracted first) are judged by signoff.
 
 The check time is in the CI budget note.

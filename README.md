@@ -17,16 +17,18 @@ Every cell also has VDD and VSS. The rest of the plan (the HQNUT latch, flip-flo
 `kapri.upset` runs the node-upset checking algorithm of the HQNUT paper (Section 3.2) on logic models of storage cells, with values 0, 1 and X. The models of the SHLR and HQNUT latches are in `tests/cases/upset`, and the design note on the checker in `doc/` gives their results.
 
     python3 -m kapri.upset check tests/cases/upset/hqnut.txt --largest 5 --reverse   # every set of one to five nodes, both stored values
-    make upset-models                                                              # the figures of the locked upset rows
+    make upset-models                                                              # the paper models against the paper's results
 
-signoff does not take the figures of this bench (see `signoff/pending`), so `make upset-models`, part of `make check`, judges them against the locked rows.
+The paper's results stand in the locked table `tests/fixtures/hqnut_paper_results.toml`, and `make upset-models`, part of `make check`, judges them. signoff's spec table takes only figures of extracted cells, which a bench reads from the cell's netlist, and the paper models are logic with no netlist.
 
 ## Set-up on a fresh machine
 
-The project needs the machine's EDA tools (KLayout with its Python module, Magic, Netgen, ngspice, OpenROAD and Yosys), OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`. `.ci/run` installs pytest and the Debian packages it uses.
+The project needs the machine's EDA tools (KLayout with its Python module, Magic, Netgen, ngspice, OpenROAD and Yosys), OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3, GNU make, and the sign-off command `signoff`. These come with the machine. Everything else is installed by the two commands below, run from a fresh clone:
 
     make          # builds the library: GDS, LEF, extracted netlists, Liberty and Verilog under build/
-    make check    # runs the unit tests, rebuilds every view and the routed block, runs the own checks, `signoff run signoff/kapri.toml` and `signoff run signoff/kapri_fast.toml`, and prints signoff/pending
+    make check    # installs what the checks use, runs the unit tests, rebuilds every view and the routed block, runs the own checks, `signoff run signoff/kapri.toml` and `signoff run signoff/kapri_fast.toml`, and prints signoff/pending
+
+`make` first looks for the tools the build needs and stops with the name of one that is missing. `make check` (through `make setup`) also looks for the tools of the checks, installs pytest from `requirements.txt` with pip, and installs the Debian packages `patch` (signoff's fault runs) and `time` (the step timings) with apt-get where they are missing, which needs root. `.ci/run` installs make where it is missing and then runs `make check`.
 
 `make block` has OpenROAD-flow-scripts place and route block/, a small block with every row cell beside kit cells, into build/block (about two minutes); `make check` builds it too, and signoff's routed check runs the kit's DRC and LVS on it.
 
@@ -46,7 +48,7 @@ The project needs the machine's EDA tools (KLayout with its Python module, Magic
 | kapri/upset | the node-upset checker: circuit model, Algorithm 1, model files, report |
 | benches | ngspice benches and their runners |
 | signoff | kapri.toml, kapri_fast.toml, the locked limits copy, the pending list |
-| tests | unit tests; tests/cases for own inputs, tests/faults for fault patches |
+| tests | unit tests; tests/cases for own inputs, tests/fixtures for files from elsewhere (the locked table of paper results), tests/faults for fault patches |
 | doc | design notes, the review table, the CI budget |
 
-The locked limits are copied in with `rsync -rl --exclude pending ../shared/lock/ .` and are never edited here. After a change to a generator, a schematic or the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the committed files are compared with the rebuilt ones in sign-off. `make` runs `signoff extract` for the netlists that the characterisation simulates, and takes about two CPU minutes, most of it in ngspice.
+The locked limits and the locked table of paper results are copied in with `rsync -rl --exclude pending ../shared/lock/ .` and are never edited here. After a change to a generator, a schematic or the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the committed files are compared with the rebuilt ones in sign-off. `make` runs `signoff extract` for the netlists that the characterisation simulates, and takes about two CPU minutes, most of it in ngspice.
