@@ -27,8 +27,8 @@ views: gds lef lib verilog
 # The machine brings the EDA tools, the PDK, ORFS and signoff, so those are only
 # looked for. Missing Debian commands (package named as the command) and the
 # PyPI packages of requirements.txt are installed, which needs root for apt-get.
-BUILD_TOOLS := signoff ngspice
-CHECK_TOOLS := klayout magic netgen openroad yosys
+BUILD_TOOLS := signoff magic netgen ngspice
+CHECK_TOOLS := klayout openroad yosys
 DEBIAN_COMMANDS := patch /usr/bin/time
 
 setup-build:
@@ -41,6 +41,7 @@ setup: setup-build
 	@[ -f "$${FLOW_HOME:-/nonexistent}/Makefile" ] || { echo "FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
 	@missing=""; for tool in $(DEBIAN_COMMANDS); do command -v $$tool >/dev/null || missing="$$missing $${tool##*/}"; done; \
 	if [ -n "$$missing" ]; then \
+		[ "$$(id -u)" = 0 ] || { echo "missing Debian packages:$$missing (apt-get needs root)" >&2; exit 1; }; \
 		echo "installing Debian packages:$$missing"; \
 		apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi

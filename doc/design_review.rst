@@ -871,3 +871,85 @@ and U2 and to change U3.
      - note
      - Recorded in U4. The shared design is not edited here.
      - None.
+
+Fresh review of the table of paper results
+------------------------------------------
+
+The plan's change L1 moved the paper-model rows to a locked table of their
+own. One fresh reviewer read the change at commit f535626 (the Makefile's
+set-up targets, .ci/run, the reader of the table, the tests and the notes),
+probed the reader with 27 crafted tables and ran ``make setup`` without root,
+with an empty HOME, with pip offline, with another pytest installed and with
+Debian's own Python. It did not run ``make check`` or ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - P1
+     - A row whose figure is not of the bench (``upset_model.hqnut_failures``,
+       ``upset_models`` with no figure name, or no figure key) was dropped
+       without a word, and a table that lacked rows still passed. Only the
+       unit test that lists the four row names would have caught it.
+     - minor
+     - Fixed. Every row must name a figure that ``python3 -m kapri.upset
+       models`` prints, and every figure it prints must have a row.
+     - tests/test_upset.py (test_bad_limits_file_fails: other bench, wrong
+       prefix, no figure name, no figure key, unknown figure, a figure with
+       no row).
+   * - P2
+     - ``max = true`` and ``max = nan`` were judged as met, a misspelt
+       ``maxi`` was ignored, a duplicate row was judged twice, and a string
+       bound, a row with no name or a ``[spec]`` table stopped with a Python
+       traceback instead of an error line.
+     - minor
+     - Fixed. Bounds must be finite numbers and not booleans, a row takes
+       only name, figure, min, max, unit and about, names are unique, and the
+       table holds only ``[[spec]]`` rows. Each case fails with a ModelError.
+     - tests/test_upset.py (test_bad_limits_file_fails, a case for each).
+   * - P3
+     - The CI budget note still said that signoff runs the bench once more
+       for each locked corner.
+     - minor
+     - Fixed in the CI budget note.
+     - None.
+   * - P4
+     - ``make`` looked for signoff and ngspice only, but ``signoff extract``
+       runs Magic and Netgen. With those off PATH the build stopped inside
+       signoff with "magic did not start".
+     - minor
+     - Fixed. ``make setup-build`` also looks for magic and netgen and names
+       the one that is missing.
+     - The reviewer's probe with magic and netgen hidden from PATH. No CI
+       test, because CI has every tool.
+   * - P5
+     - ``make setup PYTHON=/usr/bin/python3`` fails in pip with
+       "externally-managed-environment", because Debian's own Python refuses
+       pip installs. It works here because the pyenv Python comes first on
+       PATH.
+     - minor
+     - Not fixed. The README names the Python that is assumed (3.11 or newer
+       with pip and the klayout module, into which pip may install), which is
+       the one this machine kind brings. A virtual environment under build/
+       would change every recipe and every bench that calls ``python3``.
+     - None.
+   * - P6
+     - Without root, a missing Debian command ended in apt-get's "Permission
+       denied" with no hint of the cause.
+     - minor
+     - Fixed. ``make setup`` names the missing packages and says that
+       apt-get needs root.
+     - ``make setup DEBIAN_COMMANDS="patch nosuchcommand"`` as user nobody,
+       on a clone of f535626 with the new Makefile copied in, which printed
+       the message and stopped.
+
+Not confirmed by the same review: the min and max edges (equal to a bound is
+met, one past it is not), a missing, empty, garbled or other-bench table
+through the command, pip offline with pytest 9.2.0 present, an empty HOME,
+``make -j check``, and .ci/run with a failing set-up, which stops before
+``make check``.

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from kapri.upset import benchmark, judge, report
-from kapri.upset.__main__ import main, model_figures
+from kapri.upset.__main__ import FIGURES, main, model_figures
 from kapri.upset.checker import CHANGED, TOLERATED, UNDECIDED, UNKNOWN, Checker, check, check_state, order_changes
 from kapri.upset.circuit import ONE, TIE, X, ZERO, Circuit, Compiled, Enable, Gate, ModelError
 from kapri.upset.modelfile import format_model, parse, read
@@ -582,6 +582,7 @@ def test_models_bench_prints_the_four_figures(capsys):
     assert figures(output) == {
         "shlr_snu_failures": 0, "shlr_dnu_failures": 1, "hqnut_failures": 0, "hqnut_five_node_example_fails": 1,
     }
+    assert tuple(figures(output)) == FIGURES
     assert "failing sets: none" in output
     assert "size 2, stored Q 1: <Q, Qa> changed" in output
 
@@ -658,7 +659,7 @@ MET = {"shlr_snu_failures": 0, "shlr_dnu_failures": 1, "hqnut_failures": 0, "hqn
 
 
 def test_locked_rows_are_read():
-    rows = judge.read_rows(LIMITS, "upset_models")
+    rows = judge.read_rows(LIMITS, "upset_models", FIGURES)
     assert [row["name"] for row in rows] == ["shlr_snu", "shlr_dnu", "hqnut_model", "hqnut_five_node_example"]
     lines, met = judge.judge(MET, rows)
     assert met
@@ -670,7 +671,7 @@ def test_locked_rows_are_read():
     ("hqnut_five_node_example_fails", 0), ("hqnut_five_node_example_fails", 2),
 ])
 def test_just_past_each_locked_limit(figure, value):
-    lines, met = judge.judge({**MET, figure: value}, judge.read_rows(LIMITS, "upset_models"))
+    lines, met = judge.judge({**MET, figure: value}, judge.read_rows(LIMITS, "upset_models", FIGURES))
     assert not met
     assert sum(line.endswith("not met") for line in lines) == 1
 
@@ -678,23 +679,54 @@ def test_just_past_each_locked_limit(figure, value):
 def test_a_figure_not_printed_is_not_met():
     figures = dict(MET)
     del figures["hqnut_failures"]
-    lines, met = judge.judge(figures, judge.read_rows(LIMITS, "upset_models"))
+    lines, met = judge.judge(figures, judge.read_rows(LIMITS, "upset_models", FIGURES))
     assert not met
     assert "hqnut_model: hqnut_failures none, max 0, not met, no figure printed" in lines
 
 
+def row(name="a", figure="upset_models.shlr_snu_failures", extra="max = 0"):
+    return f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\n{extra}\n'
+
+
+ALL_FIGURES = "".join(row(f"row{number}", f"upset_models.{figure}") for number, figure in enumerate(FIGURES))
+
+
 @pytest.mark.parametrize("text, message", [
     ("[[spec]\nname = 1", "hqnut_paper_results.toml: "),
-    ("[[spec]]\nname = \"a\"\nfigure = \"other.x\"\nmax = 0\n", "no spec row reads a figure of bench upset_models"),
-    ("[[spec]]\nname = \"a\"\nfigure = \"upset_models.x\"\n", "spec row a has neither min nor max"),
+    ("", "no spec row reads a figure of bench upset_models"),
+    ("spec = 1\n", "spec must be an array of tables"),
+    ("[spec]\nname = \"a\"\n", "spec must be an array of tables"),
+    ("limit = 1\n" + ALL_FIGURES, "unknown key limit"),
+    (ALL_FIGURES + row(figure="other.x"), "spec row a: figure 'other.x' is not a figure of bench upset_models"),
+    (ALL_FIGURES + row(figure="upset_model.hqnut_failures"), "is not a figure of bench upset_models"),
+    (ALL_FIGURES + row(figure="upset_models"), "prints no figure ''"),
+    (ALL_FIGURES + row(figure="upset_models.x"), "spec row a: bench upset_models prints no figure 'x'"),
+    (ALL_FIGURES + '[[spec]]\nname = "a"\nmax = 0\n', "spec row a: figure None is not a figure"),
+    (ALL_FIGURES + '[[spec]]\nfigure = "upset_models.hqnut_failures"\nmax = 0\n', "spec row 5 has no name"),
+    (ALL_FIGURES + row(extra="unit = \"sets\""), "spec row a has neither min nor max"),
+    (ALL_FIGURES + row(extra="maxi = 0\nmin = 1"), "spec row a: unknown key maxi"),
+    (ALL_FIGURES + row(extra="max = true"), "spec row a: max must be a finite number, not True"),
+    (ALL_FIGURES + row(extra="max = nan"), "spec row a: max must be a finite number, not nan"),
+    (ALL_FIGURES + row(extra="min = \"0\""), "spec row a: min must be a finite number, not '0'"),
+    (ALL_FIGURES + row(extra="max = [0]"), "spec row a: max must be a finite number, not [0]"),
+    (ALL_FIGURES + row("row1"), "spec row row1 is listed twice"),
+    ("".join(row(figure, f"upset_models.{figure}") for figure in FIGURES if figure != "shlr_dnu_failures"),
+     "no spec row judges figure upset_models.shlr_dnu_failures"),
 ])
 def test_bad_limits_file_fails(tmp_path, text, message):
     path = tmp_path / "hqnut_paper_results.toml"
     path.write_text(text)
     with pytest.raises(ModelError, match=re.escape(message)):
-        judge.read_rows(path, "upset_models")
+        judge.read_rows(path, "upset_models", FIGURES)
+
+
+def test_well_formed_table_and_a_missing_one(tmp_path):
+    path = tmp_path / "hqnut_paper_results.toml"
+    path.write_text(ALL_FIGURES + row("both", extra="min = 1\nmax = 1.5\nunit = \"sets\"\nabout = \"b\""))
+    rows = judge.read_rows(path, "upset_models", FIGURES)
+    assert [entry["name"] for entry in rows] == ["row0", "row1", "row2", "row3", "both"]
     with pytest.raises(ModelError, match="No such file"):
-        judge.read_rows(tmp_path / "none.toml", "upset_models")
+        judge.read_rows(tmp_path / "none.toml", "upset_models", FIGURES)
 
 
 def test_models_command_judges_the_locked_rows(tmp_path, capsys):

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 MODELS = ROOT / "tests" / "cases" / "upset"
 PAPER_RESULTS = ROOT / "tests" / "fixtures" / "hqnut_paper_results.toml"
 FIVE_NODE_EXAMPLE = ("n1", "n2", "n8", "n11", "n12")   # HQNUT paper Section 3.2
+FIGURES = ("shlr_snu_failures", "shlr_dnu_failures", "hqnut_failures", "hqnut_five_node_example_fails")
 
 
 def load(path, sizes):
@@ -49,7 +50,7 @@ def model_figures(shlr_results, hqnut_results, example):
 
 def command_models(arguments):
     sizes = (1, 2, 3, 4)
-    rows = read_rows(arguments.limits, "upset_models")
+    rows = read_rows(arguments.limits, "upset_models", FIGURES)
     shlr_path = arguments.models / "shlr.txt"
     hqnut_path = arguments.models / "hqnut.txt"
     shlr, shlr_results = load(shlr_path, sizes)

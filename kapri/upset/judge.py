@@ -1,25 +1,66 @@
 """Spec rows of one bench, judged on the figures it prints outside signoff's spec table."""
 
+import math
 import tomllib
 from pathlib import Path
 
 from .circuit import ModelError
 
+ROW_KEYS = {"name", "figure", "min", "max", "unit", "about"}
 
-def read_rows(path, bench):
+
+def bound(row, key, where):
+    value = row[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{where}: {key} must be a finite number, not {value!r}")
+    return value
+
+
+def read_rows(path, bench, figures):
+    """The table's rows, each of which must judge one of the bench's figures, and every figure judged."""
     path = Path(path)
     try:
-        limits = tomllib.loads(path.read_text())
+        table = tomllib.loads(path.read_text())
     except OSError as error:
         raise ModelError(f"{path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise ModelError(f"{path}: {error}") from None
-    rows = [row for row in limits.get("spec", []) if str(row.get("figure", "")).startswith(bench + ".")]
+    other = sorted(set(table) - {"spec"})
+    if other:
+        raise ModelError(f"{path}: unknown key {other[0]}")
+    rows = table.get("spec", [])
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise ModelError(f"{path}: spec must be an array of tables ([[spec]])")
     if not rows:
         raise ModelError(f"{path}: no spec row reads a figure of bench {bench}")
-    for row in rows:
+
+    names = set()
+    for number, row in enumerate(rows, 1):
+        name = row.get("name")
+        where = f"{path}: spec row {name if isinstance(name, str) else number}"
+        if not isinstance(name, str) or not name:
+            raise ModelError(f"{path}: spec row {number} has no name")
+        if name in names:
+            raise ModelError(f"{where} is listed twice")
+        names.add(name)
+        unknown = sorted(set(row) - ROW_KEYS)
+        if unknown:
+            raise ModelError(f"{where}: unknown key {unknown[0]}")
+        figure = row.get("figure")
+        if not isinstance(figure, str) or figure.partition(".")[0] != bench:
+            raise ModelError(f"{where}: figure {figure!r} is not a figure of bench {bench}")
+        if figure.partition(".")[2] not in figures:
+            raise ModelError(f"{where}: bench {bench} prints no figure {figure.partition('.')[2]!r}")
         if "min" not in row and "max" not in row:
-            raise ModelError(f"{path}: spec row {row.get('name')} has neither min nor max")
+            raise ModelError(f"{where} has neither min nor max")
+        for key in ("min", "max"):
+            if key in row:
+                bound(row, key, where)
+
+    judged = {row["figure"].partition(".")[2] for row in rows}
+    for figure in figures:
+        if figure not in judged:
+            raise ModelError(f"{path}: no spec row judges figure {bench}.{figure}")
     return rows
 
 

@@ -23,7 +23,7 @@ The paper's results stand in the locked table `tests/fixtures/hqnut_paper_result
 
 ## Set-up on a fresh machine
 
-The project needs the machine's EDA tools (KLayout with its Python module, Magic, Netgen, ngspice, OpenROAD and Yosys), OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3, GNU make, and the sign-off command `signoff`. These come with the machine. Everything else is installed by the two commands below, run from a fresh clone:
+The project needs the machine's EDA tools (KLayout with its Python module, Magic, Netgen, ngspice, OpenROAD and Yosys), OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 PDK in `$PDK_ROOT`, GNU make, the sign-off command `signoff`, and a `python3` of 3.11 or newer with pip and the klayout module, into which pip may install (the machine's pyenv Python, not Debian's own `/usr/bin/python3`, which refuses pip installs). These come with the machine. Everything else is installed by the two commands below, run from a fresh clone:
 
     make          # builds the library: GDS, LEF, extracted netlists, Liberty and Verilog under build/
     make check    # installs what the checks use, runs the unit tests, rebuilds every view and the routed block, runs the own checks, `signoff run signoff/kapri.toml` and `signoff run signoff/kapri_fast.toml`, and prints signoff/pending
