@@ -1,21 +1,22 @@
 CI budget
 =========
 
-CI runs ``bash .ci/run`` on a fresh clone, which installs pytest and runs
-``make check``. It must end within 60 minutes on two cores, which leaves about
+CI runs ``bash .ci/run`` on a fresh clone, which installs make where it is
+missing and runs ``make check``, whose set-up installs pytest and any missing
+Debian package. It must end within 60 minutes on two cores, which leaves about
 110 CPU minutes. ``make check`` times each of its steps with ``/usr/bin/time``
 and prints the figures last, so every CI log carries its own budget.
 
 Measured steps
 --------------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 89665d2,
-with an empty HOME, restricted to two cores (``taskset -c 0,1``), on
-2026-12-20. The whole run took 8 min 45 s of wall time and 15.2 CPU minutes
-(user and system). The same run on commit 02bc272, before the block's denser
-power grid, took 7 min 54 s and 13.5 CPU minutes. The same ngspice decks ran
-about 14% longer in the later run, so the spread from run to run on this
-machine is of that order.
+The figures below come from ``bash .ci/run`` on a clean clone of commit 45a4fd9,
+with an empty HOME, restricted to two cores (``taskset -c 0,1``), with pytest
+uninstalled first, on 2026-12-20. The whole run took 10 min 32 s of wall time
+and 17.6 CPU minutes (user and system). The run of commit 89665d2 took 8 min
+45 s and 15.2 CPU minutes, before the node-upset checker added its tests, and
+the same ngspice decks ran about 10% longer here, so the spread from run to run
+on this machine is of that order.
 
 .. list-table::
    :header-rows: 1
@@ -25,44 +26,41 @@ machine is of that order.
      - CPU min
      - wall min
    * - install
-     - pytest from PyPI (already present on this machine), Debian packages
-       only where a tool is missing
-     - 0.05
-     - 0.05
+     - pytest 9.2.0 from PyPI, Debian packages only where a tool is missing
+     - 0.08
+     - 0.08
    * - unit tests
-     - 573 tests, a few of which run ngspice
-     - 0.62
-     - 0.63
+     - 711 tests, a few of which run ngspice
+     - 1.11
+     - 1.12
    * - views
      - GDS and LEF of the three cells, ``signoff extract``, characterisation
        at three corners (45 ngspice processes on two workers) and the Verilog
-     - 3.26
-     - 1.69
+     - 3.56
+     - 1.83
    * - routed block
      - ``make block``: ORFS from synthesis to the final GDS, NUM_CORES = 2
-     - 3.82
-     - 2.52
+     - 4.53
+     - 3.05
    * - own checks
      - pin access, rail clearance, the modified C-element bench (3 corners),
        the keeper bench (63 ngspice runs), the characterisation cross-check
-       at three corners and the block's placement report
-     - 4.44
-     - 2.27
+       at three corners, the paper models and the block's placement report
+     - 4.96
+     - 2.57
    * - sign-off
      - ``signoff run signoff/kapri.toml`` whole, including the logic, Liberty,
        arc and routed checks and the mce_input_swap fault
-     - 2.77
-     - 1.45
+     - 3.08
+     - 1.68
    * - sign-off, fast Liberty
      - ``signoff run signoff/kapri_fast.toml``: logic, Liberty and arcs at
        fast_1p32V_m40C
-     - 0.25
-     - 0.14
+     - 0.27
+     - 0.15
 
-The routed check, inside the sign-off step, took 79 s of that step's wall
+The routed check, inside the sign-off step, took 78 s of that step's wall
 time for the kit's KLayout DRC and the LVS of the block's GDS.
-
-Install on a machine that lacks pytest adds the download of pytest and its few dependencies.
 
 Characterisation
 ----------------
@@ -74,19 +72,19 @@ time. These are the figures of the same CI run.
 =============  ===============  =========  =======
 cell           corner           processes  seconds
 =============  ===============  =========  =======
-kapri_c2_1     typ_1p20V_25C    5          27.5
-kapri_c2_1     slow_1p08V_125C  5          26.6
-kapri_c2_1     fast_1p32V_m40C  5          23.6
-kapri_mc2_1    typ_1p20V_25C    5          34.0
-kapri_mc2_1    slow_1p08V_125C  5          34.1
-kapri_mc2_1    fast_1p32V_m40C  5          25.9
-kapri_isinv_1  typ_1p20V_25C    5          6.7
-kapri_isinv_1  slow_1p08V_125C  5          6.4
-kapri_isinv_1  fast_1p32V_m40C  5          4.2
-total                           45         189.0
+kapri_c2_1     typ_1p20V_25C    5          27.8
+kapri_c2_1     slow_1p08V_125C  5          30.4
+kapri_c2_1     fast_1p32V_m40C  5          25.5
+kapri_mc2_1    typ_1p20V_25C    5          36.5
+kapri_mc2_1    slow_1p08V_125C  5          32.8
+kapri_mc2_1    fast_1p32V_m40C  5          32.6
+kapri_isinv_1  typ_1p20V_25C    5          7.7
+kapri_isinv_1  slow_1p08V_125C  5          7.1
+kapri_isinv_1  fast_1p32V_m40C  5          5.8
+total                           45         206.2
 =============  ===============  =========  =======
 
-The fast corner (design review S4) adds 54 ngspice-seconds for the three
+The fast corner (design review S4) adds 64 ngspice-seconds for the three
 cells, under a third of the total.
 
 A C-element takes about 25 to 35 s a corner: four arcs of 16 points each, and
@@ -117,9 +115,9 @@ after it. ``make upset-benchmark`` runs a
 sample of 20,000 sets of each size and prints the projected time of the whole
 run.
 
-The upset_models bench, ``make upset-models``, took 1.3 CPU seconds at commit
-621ddfc, and signoff runs it once more for each locked corner. The
-checker's unit tests add about 20 s to the unit-test step.
+The paper models, ``make upset-models``, took 1.3 CPU seconds at commit
+d2f78fa. signoff does not run them (checker note, Sign-off). The checker's unit
+tests, tests/test_upset.py alone, took 32 s on one core at commit 45a4fd9.
 
 Against the plan
 ----------------
@@ -135,30 +133,30 @@ only these are exercised so far, with the figures of the run above.
      - now
    * - clone and install
      - 3
-     - 0.05
+     - 0.08
    * - unit tests
      - 2
-     - 0.62
+     - 1.11
    * - layouts, LEF, extraction
      - 3
      - about 0.1 (the views step less the characterisation)
    * - characterisation, eight cells, two corners
      - 40
-     - 3.15 for three cells at three corners
+     - 3.44 for three cells at three corners
    * - routed block
      - 12
-     - 3.82 for ORFS; its DRC and LVS are in the sign-off step
+     - 4.53 for ORFS; its DRC and LVS are in the sign-off step
    * - signoff checks
      - 20
-     - 3.02 (both configurations)
+     - 3.35 (both configurations)
    * - faults
      - 7
      - under 0.1, inside the sign-off step
    * - own checks
      - no line
-     - 4.44
+     - 4.96
 
-The upset bench of the paper models takes about a second. The upset benches
+The paper models take about a second of the own checks. The upset benches
 of the drawn cells and the strike benches are not built yet. The own checks have no line
 in the plan, and the keeper bench is most of them. The routed block will grow
 with each new cell, by about one lane's worth of instances a cell. The plan

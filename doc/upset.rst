@@ -288,9 +288,11 @@ in the paper's SHLR state), shlr_dnu_failures (double-node sets, same state),
 hqnut_failures (one to four nodes, both stored values) and
 hqnut_five_node_example_fails. It then judges them against the four rows of
 the locked table tests/fixtures/hqnut_paper_results.toml and exits 1 when a
-row is not met, or when the table is missing, garbled or holds no row for
-these figures. ``make upset-models``, part of ``make check``, runs it. At
-commit d2f78fa it printed 0, 1, 0 and 1, and all four rows were met.
+row is not met. It also fails when the table is missing or garbled, when a row
+names a figure that the command does not print or has a bound that is not a
+finite number, and when a figure has no row. ``make upset-models``, part of
+``make check``, runs it. In the clean-clone CI run of commit 45a4fd9 it
+printed 0, 1, 0 and 1, and all four rows were met.
 
 These rows are not in signoff's spec table. That table judges figures of
 extracted cells, which a bench reads from ``$SIGNOFF_NETLIST``, and the paper
