@@ -40,12 +40,12 @@ def failures(result, sizes):
 def model_figures(shlr_results, hqnut_results, example):
     """SHLR in the paper's stored state (as written), HQNUT over both stored values, the five-node set as written."""
     sizes = (1, 2, 3, 4)
-    return {
-        "shlr_snu_failures": failures(shlr_results[0], (1,)),
-        "shlr_dnu_failures": failures(shlr_results[0], (2,)),
-        "hqnut_failures": sum(failures(result, sizes) for result in hqnut_results),
-        "hqnut_five_node_example_fails": 1 if example.verdict == CHANGED else 0,
-    }
+    return dict(zip(FIGURES, (
+        failures(shlr_results[0], (1,)),
+        failures(shlr_results[0], (2,)),
+        sum(failures(result, sizes) for result in hqnut_results),
+        1 if example.verdict == CHANGED else 0,
+    ), strict=True))
 
 
 def command_models(arguments):

@@ -9,11 +9,10 @@ from .circuit import ModelError
 ROW_KEYS = {"name", "figure", "min", "max", "unit", "about"}
 
 
-def bound(row, key, where):
+def check_bound(row, key, where):
     value = row[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ModelError(f"{where}: {key} must be a finite number, not {value!r}")
-    return value
 
 
 def read_rows(path, bench, figures):
@@ -35,11 +34,12 @@ def read_rows(path, bench, figures):
         raise ModelError(f"{path}: no spec row reads a figure of bench {bench}")
 
     names = set()
+    judged = set()
     for number, row in enumerate(rows, 1):
         name = row.get("name")
-        where = f"{path}: spec row {name if isinstance(name, str) else number}"
         if not isinstance(name, str) or not name:
             raise ModelError(f"{path}: spec row {number} has no name")
+        where = f"{path}: spec row {name}"
         if name in names:
             raise ModelError(f"{where} is listed twice")
         names.add(name)
@@ -47,17 +47,18 @@ def read_rows(path, bench, figures):
         if unknown:
             raise ModelError(f"{where}: unknown key {unknown[0]}")
         figure = row.get("figure")
-        if not isinstance(figure, str) or figure.partition(".")[0] != bench:
+        prefix, _, figure_name = figure.partition(".") if isinstance(figure, str) else (None, "", "")
+        if prefix != bench:
             raise ModelError(f"{where}: figure {figure!r} is not a figure of bench {bench}")
-        if figure.partition(".")[2] not in figures:
-            raise ModelError(f"{where}: bench {bench} prints no figure {figure.partition('.')[2]!r}")
+        if figure_name not in figures:
+            raise ModelError(f"{where}: bench {bench} prints no figure {figure_name!r}")
+        judged.add(figure_name)
         if "min" not in row and "max" not in row:
             raise ModelError(f"{where} has neither min nor max")
         for key in ("min", "max"):
             if key in row:
-                bound(row, key, where)
+                check_bound(row, key, where)
 
-    judged = {row["figure"].partition(".")[2] for row in rows}
     for figure in figures:
         if figure not in judged:
             raise ModelError(f"{path}: no spec row judges figure {bench}.{figure}")
