@@ -218,12 +218,14 @@ class Result:
     greatest_failing: float | None  # greatest that did not
     times: tuple  # (CLK high time, wrote) of each run, in run order
     problems: tuple  # reasons the case fails the bench
+    failed: tuple = ()  # failed checks of each run
 
 
 def evaluate(case: Case, values: dict[str, float], search: Search = Search()) -> Result:
     """Replay the search of the deck from the levels it printed and judge the case."""
     low, high = search.low, search.high
     times = []
+    failed_checks = []
     problems = []
     for run in range(search.runs):
         if run == 0:
@@ -246,6 +248,7 @@ def evaluate(case: Case, values: dict[str, float], search: Search = Search()) ->
             )
         wrote = not failed
         times.append((thigh, wrote))
+        failed_checks.append(tuple(failed))
         if run > 1:
             if wrote:
                 high = planned
@@ -263,7 +266,7 @@ def evaluate(case: Case, values: dict[str, float], search: Search = Search()) ->
     least, greatest_failing = bracket(times)
     if least is not None and least > BOUND:
         problems.append(f"least CLK high time {least * 1e12:.1f} ps is over the {BOUND * 1e12:.0f} ps bound")
-    return Result(least, greatest_failing, tuple(times), tuple(problems))
+    return Result(least, greatest_failing, tuple(times), tuple(problems), tuple(failed_checks))
 
 
 def slowest(results: dict[str, Result]) -> tuple[float, str] | None:
@@ -318,8 +321,9 @@ def format_details(results: dict[str, Result]) -> str:
     lines = []
     for name, result in results.items():
         lines.append(name)
-        for run, (thigh, wrote) in enumerate(result.times):
-            lines.append(f"  run {run}  {thigh * 1e12:8.1f} ps  {'wrote' if wrote else 'no write'}")
+        for run, ((thigh, wrote), failed) in enumerate(zip(result.times, result.failed)):
+            verdict = "wrote" if wrote else "no write: " + ", ".join(failed)
+            lines.append(f"  run {run}  {thigh * 1e12:8.1f} ps  {verdict}")
         lines += [f"  {problem}" for problem in result.problems]
     return "\n".join(lines) + "\n"
 

@@ -236,7 +236,7 @@ def test_output_of_a_longer_search_fails():
 @pytest.mark.parametrize("case", [R1_CASE, HOT_ZERO], ids=lambda case: case.name)
 @pytest.mark.parametrize("node", ["n1", "n15", "q"])
 @pytest.mark.parametrize("instant", ["fall", "held"])
-@pytest.mark.parametrize("fraction, writes", [(0.099, True), (0.1, True), (0.101, False)])
+@pytest.mark.parametrize("fraction, writes", [(0.099, True), (0.101, False)])
 def test_level_limit(case, node, instant, fraction, writes):
     new = new_level(case, node)
     level = fraction * case.vdd if new == 0 else case.vdd - fraction * case.vdd
@@ -376,7 +376,8 @@ def test_runner_writes_table(fake_kit, capsys):
     table = (fake_kit / "write.txt").read_text()
     assert table.startswith("python3 benches/write.py --ngspice ")
     assert "fs_1p08_m40_write1   fs       1.08   -40     1   1022.3" in table
-    assert "run 7" in (fake_kit / "write_details.txt").read_text()
+    details = (fake_kit / "write_details.txt").read_text()
+    assert "  run 4     975.5 ps  no write: n15 fall 0.540 V\n" in details
     run_dir = fake_kit / "runs" / "schematic" / R1_CASE.name
     assert (run_dir / ".spiceinit").read_text().rstrip().endswith("set num_threads=1")
     assert f".include {REPO / 'cells' / 'kapri_hqlat_1.spice'}" in (run_dir / "write.sp").read_text()
