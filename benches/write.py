@@ -28,8 +28,8 @@ HOLD = 2e-9  # CLK fall to the second check
 LOAD = 5e-15  # on Q
 RAIL_LIMIT = 0.1  # fraction of VDD
 
-# Our own bound, not the kit's: a 250 MHz clock at half duty is high for 2 ns,
-# so every case must write with a CLK high time of 2 ns.
+# Our own bound, not one of the kit. A 250 MHz clock at half duty is high for
+# 2 ns, and every case must write within that CLK high time.
 BOUND = 2e-9
 
 # The search brackets the least CLK high time (VDD/2 to VDD/2) between LOW and
@@ -37,6 +37,9 @@ BOUND = 2e-9
 LOW = 150e-12
 HIGH = 3e-9
 STEPS = 6
+
+# With these steps the least time came out at most one search step short of a
+# run with --finer 4 on the schematic.
 STEP = 10e-12
 MAX_STEP = 50e-12
 TOLERANCE = 1e-4  # relative, between a printed CLK high time and its replay
@@ -184,7 +187,7 @@ def measured(values: dict[str, float], name: str) -> float:
 
 
 def run_failures(case: Case, values: dict[str, float], run: int) -> list[str]:
-    """Checks of one run that fail, as node and instant; an empty list means the run wrote."""
+    """Checks of one run that fail, as node and instant. An empty list means the run wrote."""
     limit = RAIL_LIMIT * case.vdd
     failed = []
     for node in CHECKED:
