@@ -19,8 +19,8 @@ write = importlib.util.module_from_spec(spec)
 sys.modules["write"] = write
 spec.loader.exec_module(write)
 
-# Writing a 1 at fs, 1.08 V, -40 C is the case of review row R1, so it is the
-# one that every real run here uses.
+# Review row R1 found its ratio fight writing a 1 at fs and 1.08 V, so every
+# real run here uses that case, at -40 C.
 R1_CASE = write.CASES["fs_1p08_m40_write1"]
 HOT_ZERO = write.CASES["sf_1p32_125_write0"]
 SEARCH = write.Search()
@@ -50,7 +50,7 @@ def run_times(search, least):
 
 
 def synthetic_output(case=R1_CASE, least=1.0e-9, search=SEARCH, values=None, drop=(), done=True):
-    """Output of a deck on a latch that writes once CLK is high for least; below that n15 is midway at the fall."""
+    """Output of a deck on a latch that writes once CLK is high for least. Below that, n15 is midway at the fall."""
     lines = ["Circuit: write testbench of kapri_hqlat_1", "No. of Data Rows : 171"]
     for run, (thigh, wrote) in enumerate(run_times(search, least)):
         fall = write.LEAD + write.RAMP / 2 + thigh
