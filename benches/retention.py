@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import resource
 import shlex
 import string
@@ -33,8 +32,6 @@ TIMEOUT = 900  # seconds, a hang guard only
 WATCHED = ("q",) + hqlat.KEPT
 EXTREMES = ("max", "min")
 
-# An .ic on a net the netlist lacks is only a warning in ngspice.
-FAILURES = re.compile(spice.FAILURE_LINE.pattern + r"|non-existent node", re.IGNORECASE)
 
 # START SETS
 # Each set is flipped from the held state, the rest of the named nets keep
@@ -140,7 +137,7 @@ def deck(template: str, corner: Corner, netlist: Path) -> str:
 
 # OUTPUT PARSING
 def parse_output(text: str) -> dict[str, float]:
-    return spice.Measurements(tuple(measurement_names()), DONE, failures=FAILURES).parse(text)
+    return spice.Measurements(tuple(measurement_names()), DONE).parse(text)
 
 
 # JUDGEMENT
@@ -218,7 +215,7 @@ def least_over_corners(results: dict[str, dict[str, float]]) -> tuple[Margin, st
 # RUN
 def run_corner(corner: Corner, template: str, netlist: Path, build_dir: Path, ngspice: spice.Ngspice):
     path = build_dir / corner.name / "retention.sp"
-    output = spice.Measurements(tuple(measurement_names()), DONE, failures=FAILURES)
+    output = spice.Measurements(tuple(measurement_names()), DONE)
     return ngspice.measure(deck(template, corner, netlist), path, output, corner.name)
 
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import re
 import resource
 import shlex
 import string
@@ -48,8 +47,6 @@ TIMEOUT = 600  # seconds, a hang guard only
 CHECKED = hqlat.STORAGE + ("q",)
 INSTANTS = ("start", "fall", "held")
 
-# An .ic on a net the netlist lacks is only a warning in ngspice.
-FAILURES = re.compile(spice.FAILURE_LINE.pattern + r"|non-existent node", re.IGNORECASE)
 
 
 # CASES
@@ -171,7 +168,7 @@ def deck(template: str, case: Case, netlist: Path, search: Search) -> str:
 
 # OUTPUT PARSING
 def parse_output(text: str, search: Search) -> dict[str, float]:
-    return spice.Measurements(tuple(measurement_names(search)), DONE, failures=FAILURES).parse(text)
+    return spice.Measurements(tuple(measurement_names(search)), DONE).parse(text)
 
 
 # JUDGEMENT
@@ -284,7 +281,7 @@ def slowest(results: dict[str, Result]) -> tuple[float, str] | None:
 # RUN
 def run_case(case: Case, template: str, netlist: Path, build_dir: Path, ngspice: spice.Ngspice, search: Search):
     path = build_dir / case.name / "write.sp"
-    output = spice.Measurements(tuple(measurement_names(search)), DONE, failures=FAILURES)
+    output = spice.Measurements(tuple(measurement_names(search)), DONE)
     return ngspice.measure(deck(template, case, netlist, search), path, output, case.name)
 
 

@@ -13,7 +13,10 @@ KIT = "ihp-sg13g2"
 PLAIN_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")  # the value runs to the end of the line
 MEASURE_LINE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S*)((?:\s+(?:targ|trig|at|from|to)=\s*\S+)*)\s*$", re.IGNORECASE)
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-FAILURE_LINE = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|singular matrix", re.IGNORECASE)
+# ngspice only warns of an .ic on a net the netlist lacks, and goes on from its
+# own operating point
+FAILURE_LINE = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|singular matrix|non-existent node",
+                          re.IGNORECASE)
 
 
 class SpiceError(Exception):

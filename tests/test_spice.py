@@ -110,6 +110,7 @@ FAILURES = [
     "tran simulation(s) aborted",
     "doAnalyses: TRAN:  Timestep too small; time = 8.25e-07",
     "Warning: singular matrix:  check node y",
+    "Warning : IC on non-existent node - xdut.k13, ignored",
 ]
 
 
