@@ -35,8 +35,11 @@ class Keeper:
     end: int
 
 
-def main_stack(half, x0, prefix=""):
-    """Series NMOS and PMOS of an inverting C-element, gates joined through the gap."""
+def main_stack(half, x0, prefix="", series=("n1", "p1")):
+    """Series NMOS and PMOS of an inverting C-element, gates joined through the gap.
+
+    series names the NMOS and PMOS series nodes after the prefix.
+    """
     nmos = half.stack(MAIN_PATTERN, MAIN_NMOS[0], x0, MAIN_NMOS[1])
     pmos = half.stack(MAIN_PATTERN, MAIN_PMOS[0], x0, MAIN_PMOS[1])
     nmos_top = MAIN_NMOS[1] + MAIN_NMOS[0]
@@ -59,8 +62,8 @@ def main_stack(half, x0, prefix=""):
 
     # SERIES NODES
     series_x = (first[1] + second[0]) // 2
-    half.label(prefix + "n1", series_x, MAIN_NMOS[1] + MAIN_NMOS[0] // 2, ACTIV_TEXT)
-    half.label(prefix + "p1", series_x, MAIN_PMOS[1] + MAIN_PMOS[0] // 2, ACTIV_TEXT)
+    half.label(prefix + series[0], series_x, MAIN_NMOS[1] + MAIN_NMOS[0] // 2, ACTIV_TEXT)
+    half.label(prefix + series[1], series_x, MAIN_PMOS[1] + MAIN_PMOS[0] // 2, ACTIV_TEXT)
     return Main(y=drain, end=nmos.activ[2], first=(first[1] - 20, LOWER_LEVELS[0]),
                 second=(second[0] + 150, LOWER_LEVELS[1]))
 

@@ -1,0 +1,363 @@
+"""Pieces of the hardened latch: clock-gated modified C-elements, C-elements with a keeper, bridges, Metal2 tracks.
+
+Every piece is drawn in a frame: half-local y as in celement, and x measured from the piece's left
+edge, or from its right edge when the frame is mirrored. Horizontal Metal2 runs on five tracks in
+each half; the router below keeps the runs of different nets apart on each track.
+"""
+
+from kapri.cells import celement
+from kapri.pcells import geometry, rules, template
+from kapri.pcells.rules import ACTIV_TEXT
+
+# HALF-LOCAL LEVELS
+A, B = celement.LOWER_LEVELS        # gate contacts between the main NMOS and PMOS
+T0, T1, T2, T3, T4 = 900, A, B, 2540, 2950   # Metal2 tracks
+TRACKS = (T0, T1, T2, T3, T4)
+RUN = celement.RUN
+PAD = 150                           # half side of a 0.3 um Metal1 or poly pad
+
+# DEVICE ROWS (width, Activ bottom)
+MAIN_N, MAIN_P = celement.MAIN_NMOS, celement.MAIN_PMOS
+SMALL_N, SMALL_P = celement.KEEPER_NMOS, celement.KEEPER_PMOS
+INV = "c g c"
+
+
+def strip(row):
+    """Half-local y range of the contact strips of a row."""
+    width, bottom = row
+    rows = geometry.contact_rows(width)
+    return bottom + rows[0] - rules.M1_CNT_ENDCAP, bottom + rows[-1] + rules.CNT_SIZE + rules.M1_CNT_ENDCAP
+
+
+def top(row):
+    return row[1] + row[0]
+
+
+MAIN_N_STRIP, MAIN_P_STRIP = strip(MAIN_N), strip(MAIN_P)
+SMALL_N_STRIP, SMALL_P_STRIP = strip(SMALL_N), strip(SMALL_P)
+
+
+class Frame:
+    def __init__(self, cell, half, x0, width, mirror=False):
+        self.cell = cell
+        self.half = cell.lower if half == "L" else cell.upper
+        self.name = half
+        self.x0, self.width, self.mirror = x0, width, mirror
+
+    def X(self, x):
+        return self.x0 + (self.width - x if self.mirror else x)
+
+    def span(self, a, b):
+        a, b = self.X(a), self.X(b)
+        return min(a, b), max(a, b)
+
+    def m1(self, a, y0, b, y1):
+        a, b = self.span(a, b)
+        self.half.m1(a, y0, b, y1)
+
+    def poly(self, a, y0, b, y1):
+        a, b = self.span(a, b)
+        self.half.poly(a, y0, b, y1)
+
+    def stack(self, pattern, row, x):
+        shape = geometry.stack(pattern, row[0])
+        if self.mirror:
+            pattern = " ".join(reversed(pattern.split()))
+        left, _ = self.span(x, x + shape.length)
+        self.half.stack(pattern, row[0], left, row[1])
+        return shape
+
+    def gate_contact(self, x, y, horizontal=True):
+        self.half.gate_contact(self.X(x), y, horizontal)
+
+    def pad(self, x, y, poly=False):
+        """A 0.3 um Metal1 pad, with a gate contact and poly when poly is set."""
+        if poly:
+            self.gate_contact(x, y)
+        self.m1(x - PAD, y - PAD, x + PAD, y + PAD)
+
+    def label(self, text, x, y, spec=rules.METAL1_TEXT):
+        self.half.label(text, self.X(x), y, spec)
+
+    def supply(self, x, n_strip, p_strip):
+        """VSS and VDD straps of a source column from its strips to the rails."""
+        self.m1(x - 110, 0, x + 110, n_strip[0])
+        self.m1(x - 110, p_strip[1], x + 110, template.MIDDLE)
+
+    def column(self, x, y0=SMALL_N_STRIP[0], y1=SMALL_P_STRIP[1]):
+        self.m1(x - 110, y0, x + 110, y1)
+
+
+# METAL2 ROUTER
+
+class Router:
+    """Horizontal Metal2 runs on the tracks, one net each, with Via1 at every terminal."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.runs = {}        # (half, y) -> list of [x0, x1, net]
+        self.vias = []
+
+    def via(self, half, x, y, m1_vertical=True):
+        target = self.cell.lower if half == "L" else self.cell.upper
+        self.cell.place("via1", {"m1_vertical": m1_vertical, "m2_vertical": False}, target.trans(x, y))
+
+    def net(self, half, y, terminals, net):
+        """terminals: x or (x, m1_vertical); Via1 at each and one Metal2 run across them."""
+        xs = []
+        for item in terminals:
+            x, vertical = (item, True) if isinstance(item, int) else item
+            self.via(half, x, y, vertical)
+            xs.append(x)
+        half_via = rules.V1_SIZE // 2 + rules.V1_M2_ENDCAP
+        x0, x1 = min(xs) - half_via, max(xs) + half_via
+        shortfall = -(-rules_m2_area() // rules.M2_WIDTH) - (x1 - x0)
+        if shortfall > 0:
+            x0 -= shortfall // 2 + 5
+            x1 += shortfall // 2 + 5
+        self.runs.setdefault((half, y), []).append([x0, x1, net])
+        return x0, x1
+
+    def check(self):
+        problems = []
+        for (half, y), runs in self.runs.items():
+            runs = sorted(runs)
+            for first, second in zip(runs, runs[1:]):
+                if first[2] != second[2] and second[0] - first[1] < rules.M2_SPACE:
+                    problems.append(f"{half} track {y}: {first[2]} {first[0]}..{first[1]} against "
+                                    f"{second[2]} {second[0]}..{second[1]}")
+        if problems:
+            raise ValueError("Metal2 runs too close:\n  " + "\n  ".join(problems))
+
+    def draw(self):
+        self.check()
+        for (half, y), runs in self.runs.items():
+            target = self.cell.lower if half == "L" else self.cell.upper
+            for x0, x1, _ in runs:
+                target.m2(x0, y - rules.M2_WIDTH // 2, x1, y + rules.M2_WIDTH // 2)
+
+
+def rules_m2_area():
+    return 144000
+
+
+# BRIDGES
+
+def bridge(cell, x, lower, upper, net=None):
+    """A poly bridge with a 0.3 um Metal1 pad on each gate contact."""
+    cell.bridge(x, lower, upper)
+    for half, y in ((cell.lower, lower), (cell.upper, upper)):
+        half.m1(x - PAD, y - PAD, x + PAD, y + PAD)
+    if net:
+        cell.lower.label(net, x, lower)
+
+
+def merge_gaps(cell, least=450):
+    """Join VDD tap openings that would leave a piece under the Activ area rule between them."""
+    merged = []
+    for start, end in sorted(cell.vdd_gaps):
+        if merged and start - merged[-1][1] < least:
+            merged[-1] = (merged[-1][0], max(end, merged[-1][1]))
+        else:
+            merged.append((start, end))
+    cell.vdd_gaps = merged
+
+
+# CLOCK-GATED MODIFIED C-ELEMENT
+
+MC3_PATTERN = "c g u g u s170 g s260 c"   # VSS, IN1, series, inverted IN2, series, clock, output
+MC2_PATTERN = celement.MAIN_PATTERN       # VSS, IN1, series, clock, output
+
+
+class Gated:
+    """Geometry of a clock-gated stage: input inverter (optional), main stack, transmission gate, clock inverter."""
+
+    def __init__(self, inverter=True):
+        self.inverter = inverter
+        self.m0 = 1020 if inverter else 0
+        self.pattern = MC3_PATTERN if inverter else MC2_PATTERN
+        shape = geometry.stack(self.pattern, MAIN_N[0])
+        self.gates = [(self.m0 + a, self.m0 + b) for a, b in shape.gates]
+        self.out = self.m0 + shape.length - 150
+        self.t0 = self.out + 360
+        self.k0 = self.t0 + 1020
+        self.width = self.k0 + 810
+        # terminals in frame x
+        self.g1 = self.m0 + 320                 # first input, pad on level A
+        self.clk_stub = self.gates[-1][0] + 150  # CLK of the PMOS clock gate, Via1 on T3
+        self.clkb_pad = self.out + 440
+        self.dn = self.t0 + 660
+        self.clkb = self.k0 + 150
+        self.clk_pad = self.k0 + 590
+        self.other = 220
+
+
+def gated(cell, router, half, x0, mirror, out, first, clkb, other=None, inverted=None, clkb_track=T1):
+    """Draw a gated stage. out: output net; first: IN1 net (its pad on A); other/inverted: IN2 and its inverse.
+
+    Returns (geometry, frame). Global CLK (T3) and dn (T0) Via1 are placed here; the caller routes
+    first, other and out.
+    """
+    g = Gated(inverter=other is not None)
+    f = Frame(cell, half, x0, g.width, mirror)
+
+    # INPUT INVERTER
+    if g.inverter:
+        f.stack(INV, SMALL_N, 0)
+        f.stack(INV, SMALL_P, 0)
+        f.supply(150, SMALL_N_STRIP, SMALL_P_STRIP)
+        f.column(660)
+        f.poly(340, top(SMALL_N), 470, SMALL_P[1])
+        f.gate_contact(g.other, B)
+        f.poly(70, B - PAD, 470, B + PAD)
+        f.m1(70, B - PAD, 370, B + PAD)
+        f.m1(550, B - RUN, g.m0 + 800 + 130, B + RUN)
+        f.label(inverted, 660, 1200)
+        f.gate_contact(g.m0 + 800, B)
+
+    # MAIN STACK
+    f.stack(g.pattern, MAIN_N, g.m0)
+    f.stack(g.pattern, MAIN_P, g.m0)
+    f.supply(g.m0 + 150, MAIN_N_STRIP, MAIN_P_STRIP)
+    f.column(g.out, MAIN_N_STRIP[0], MAIN_P_STRIP[1])
+    for a, b in g.gates[:-1]:
+        f.poly(a, top(MAIN_N), b, MAIN_P[1])
+    f.gate_contact(g.g1, A)
+    f.m1(g.g1 - 200, A - 105, g.g1 + 200, 1600)
+    c0, c1 = g.gates[-1]
+    f.poly(c0, top(MAIN_N), c1, 1535)                 # clkb gate of the NMOS up to its run
+    f.poly(c0, 1405, g.t0 + 470, 1535)                # clkb run under the output column
+    f.gate_contact(g.clk_stub, B)                     # CLK gate of the PMOS
+    f.m1(g.clk_stub - 105, B - 145, g.clk_stub + 105, T3 + 145)
+    f.label(out, g.out, 1700)
+    prefix = out + "_"
+    if g.inverter:
+        names = (("na", "pa"), ("nb", "pb"))
+    else:
+        names = (("n", "p"),)
+    for (a, b), (n_name, p_name) in zip(zip(g.gates, g.gates[1:]), names):
+        x = (a[1] + b[0]) // 2
+        f.label(prefix + n_name, x, MAIN_N[1] + MAIN_N[0] // 2, ACTIV_TEXT)
+        f.label(prefix + p_name, x, MAIN_P[1] + MAIN_P[0] // 2, ACTIV_TEXT)
+
+    # TRANSMISSION GATE
+    f.stack(INV, SMALL_N, g.t0)
+    f.stack(INV, SMALL_P, g.t0)
+    tg0, tg1 = g.t0 + 340, g.t0 + 470
+    f.poly(tg0, top(SMALL_N), tg1, 1215)              # CLK gate of the NMOS
+    f.poly(tg0, 1085, g.k0 + 470, 1215)               # ... to the clock inverter's gate
+    f.poly(tg0, 1405, tg1, SMALL_P[1])                # clkb gate of the PMOS
+    f.gate_contact(g.clkb_pad, 1555)
+    f.poly(g.out + 290, 1405, tg1, 1705)
+    f.m1(g.out + 290, 1320, g.out + 590, 1705)
+    f.column(g.dn)
+    f.m1(g.out + 110, MAIN_N_STRIP[0], g.t0 + 40, SMALL_N_STRIP[1])
+    f.m1(g.out + 110, SMALL_P_STRIP[0], g.t0 + 40, MAIN_P_STRIP[1])
+    f.label("dn", g.dn, 1800)
+
+    # CLOCK INVERTER
+    f.stack(INV, SMALL_N, g.k0)
+    f.stack(INV, SMALL_P, g.k0)
+    f.poly(g.k0 + 340, top(SMALL_N), g.k0 + 470, SMALL_P[1])
+    f.column(g.clkb)
+    f.supply(g.k0 + 660, SMALL_N_STRIP, SMALL_P_STRIP)
+    f.gate_contact(g.clk_pad, T3)
+    f.poly(g.k0 + 340, T3 - PAD, g.k0 + 740, T3 + PAD)
+    f.m1(g.k0 + 440, T3 - PAD, g.k0 + 740, T3 + PAD)
+    f.label(clkb, g.clkb, 1800)
+
+    # LOCAL AND GLOBAL METAL2
+    router.net(half, clkb_track, [(f.X(g.clkb_pad), False), f.X(g.clkb)], clkb)
+    return g, f
+
+
+def gated_terminals(g, f):
+    return {
+        "dn": f.X(g.dn),
+        "clk": [f.X(g.clk_stub), (f.X(g.clk_pad), False)],
+        "first": (f.X(g.g1), False),
+        "other": f.X(g.other),
+        "out": f.X(g.out),
+    }
+
+
+# C-ELEMENTS
+
+def c_mirrored(cell, half, x0, out, prefix):
+    """A main stack of celement drawn mirrored: output column on the left, first input on the right.
+
+    Returns the frame x of the output column, the second input pad (B) and the first input pad (A).
+    """
+    f = Frame(cell, half, x0, 1380, mirror=True)
+    f.stack(celement.MAIN_PATTERN, MAIN_N, 0)
+    f.stack(celement.MAIN_PATTERN, MAIN_P, 0)
+    f.supply(150, MAIN_N_STRIP, MAIN_P_STRIP)
+    f.column(1230, MAIN_N_STRIP[0], MAIN_P_STRIP[1])
+    for a, b in ((340, 470), (650, 780)):
+        f.poly(a, top(MAIN_N), b, MAIN_P[1])
+    f.gate_contact(320, A)
+    f.gate_contact(800, B)
+    f.label(prefix + "n", 560, MAIN_N[1] + MAIN_N[0] // 2, ACTIV_TEXT)
+    f.label(prefix + "p", 560, MAIN_P[1] + MAIN_P[0] // 2, ACTIV_TEXT)
+    f.label(out, 1230, 1700)
+    return f.X(1230), f.X(800), f.X(320)
+
+
+KEEPER_M = "c g u g c g c"     # Y, weak, series, weak, VSS, sense, yk
+
+
+class Keeper:
+    width = 3220
+    y_main = 1230
+    y_keeper = 1740
+    k = 3070
+    g1 = 320
+    g2 = 800
+
+
+def c_keeper(cell, half, x0, out, k, prefix):
+    """C-element with a weak keeper: the celement main stack, then the keeper mirrored so both Y columns meet.
+
+    The keeper's yk column runs through the gap on the right, so no Metal2 jumper is needed.
+    """
+    h = cell.lower if half == "L" else cell.upper
+    celement.main_stack(h, x0, prefix=prefix, series=("n", "p"))
+    kx = x0 + 1590
+    f = Frame(cell, half, kx, 1630)
+    f.stack(KEEPER_M, SMALL_N, 0)
+    f.stack(KEEPER_M, SMALL_P, 0)
+    f.column(150)
+    f.column(1480)
+    f.supply(970, SMALL_N_STRIP, SMALL_P_STRIP)
+    for a, b in ((340, 470), (650, 780), (1160, 1290)):
+        f.poly(a, top(SMALL_N), b, SMALL_P[1])
+    level_k, level_y = celement.UPPER_LEVELS[0], celement.UPPER_LEVELS[1]
+    f.poly(340, level_k - 150, 780, level_k + 150)
+    f.gate_contact(560, level_k, horizontal=False)
+    f.m1(480, level_k - RUN, 1370, level_k + RUN)
+    f.poly(960, level_y - 150, 1290, level_y + 150)
+    f.gate_contact(1110, level_y, horizontal=False)
+    h.m1(x0 + 1120, level_y - RUN, kx + 1190, level_y + RUN)
+    f.label(k, 1480, 1800)
+    f.label(prefix + "kn", 560, SMALL_N[1] + SMALL_N[0] // 2, ACTIV_TEXT)
+    f.label(prefix + "kp", 560, SMALL_P[1] + SMALL_P[0] // 2, ACTIV_TEXT)
+    h.label(out, x0 + 1230, 2300)
+    return Keeper
+
+
+def g1_up(cell, half, x):
+    """Metal1 from a main stack's first input pad (A) up to a Via1 landing on T2 at x."""
+    h = cell.lower if half == "L" else cell.upper
+    h.m1(x - 105, A - 80, x + 105, B)
+
+
+def g2_landing(cell, half, x):
+    """Metal1 under a Via1 on T2 right over a main stack's second input pad."""
+    h = cell.lower if half == "L" else cell.upper
+    h.m1(x - 105, 1640, x + 105, B + 145)
+
+
+def g2_up(cell, half, x, level=T4):
+    """Metal1 from a main stack's second input pad (B) up to a Via1 landing on T3 or T4 at x."""
+    h = cell.lower if half == "L" else cell.upper
+    h.m1(x - 105, B - 80, x + 105, level + 145)
