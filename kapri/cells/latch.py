@@ -192,11 +192,12 @@ class Gated:
         self.other = 220
 
 
-def gated(cell, router, half, x0, mirror, out, first, clkb, other=None, inverted=None, clkb_track=T1):
+def gated(cell, router, half, x0, mirror, out, first, clkb, other=None, inverted=None, clkb_track=T1,
+          other_pad=True):
     """Draw a gated stage. out: output net; first: IN1 net (its pad on A); other/inverted: IN2 and its inverse.
 
-    Returns (geometry, frame). Global CLK (T3) and dn (T0) Via1 are placed here; the caller routes
-    first, other and out.
+    Returns (geometry, frame). The caller routes first, other and out, and the global CLK (T3) and
+    dn (T0). Without other_pad the inverter's gate is left bare, for a poly run from a neighbour.
     """
     g = Gated(inverter=other is not None)
     f = Frame(cell, half, x0, g.width, mirror)
@@ -208,9 +209,10 @@ def gated(cell, router, half, x0, mirror, out, first, clkb, other=None, inverted
         f.supply(150, SMALL_N_STRIP, SMALL_P_STRIP)
         f.column(660)
         f.poly(340, top(SMALL_N), 470, SMALL_P[1])
-        f.gate_contact(g.other, B)
-        f.poly(70, B - PAD, 470, B + PAD)
-        f.m1(70, B - PAD, 370, B + PAD)
+        if other_pad:
+            f.gate_contact(g.other, B)
+            f.poly(70, B - PAD, 470, B + PAD)
+            f.m1(70, B - PAD, 370, B + PAD)
         f.m1(550, B - RUN, g.m0 + 800 + 130, B + RUN)
         f.label(inverted, 660, 1200)
         f.gate_contact(g.m0 + 800, B)
@@ -343,6 +345,12 @@ def c_keeper(cell, half, x0, out, k, prefix):
     f.label(prefix + "kp", 560, SMALL_P[1] + SMALL_P[0] // 2, ACTIV_TEXT)
     h.label(out, x0 + 1230, 2300)
     return Keeper
+
+
+def g1_landing(cell, half, x):
+    """Metal1 under a Via1 on T1 right over a main stack's first input pad."""
+    h = cell.lower if half == "L" else cell.upper
+    h.m1(x - 200, A - 105, x + 200, 1600)
 
 
 def g1_up(cell, half, x):
