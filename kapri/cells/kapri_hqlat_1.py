@@ -4,7 +4,7 @@ Floorplan, left to right (L = lower half, U = upper half):
   head   L: D inverter, pins D and CLK; bridges that take dn and CLK to the upper half
   stack  L: module n1 | n3 | n2;  U: module n4 | n6 | n5
   tree   L: C10, C12;  U: C11, C13;  bridges for n2, n10, n5, n12 between them
-  tail   L: module n7 | n9 | n8;  U: C14, C15, QN, output inverter, pin Q
+  tail   L: module n7 | n9 | n8;  U: C14, C15, QN, output inverter with pin Q
 A module lies in one half: the gated stage of its first node (mirrored), the C-element of both,
 the gated stage of its second node. The two nodes of a written pair are thus 6.36 um apart, with
 the C-element and both input inverters between their drains.
@@ -161,9 +161,9 @@ def layout(cell, dry=False):
     glob.add("U", tq)
     out_x = qn_x + gq.width + GAP
     q_col = inverter(cell, "U", out_x, B, out_x + 320)
-    U.m1(out_x + 175, 1700, out_x + 465, B + 105)
-    q_end = q_col - 110 + 800
-    U.pin("Q", q_col - 110, A - RUN, q_end, A + RUN)
+    U.m1(out_x + 120, 1780, out_x + 520, B + 105)
+    q_end = q_col + 110
+    U.pin("Q", q_end - 800, A - RUN, q_end, A + RUN)     # over the inverter, under its gate pad
 
     width = max(q_end + 200, t2 + MODULE + GAP)
     if dry:
