@@ -6,8 +6,8 @@ Floorplan, left to right (L = lower half, U = upper half):
   tree   L: C10, C12;  U: C11, C13;  bridges for n2, n10, n5, n12 between them
   tail   L: module n7 | n9 | n8;  U: C14, C15, QN, output inverter with pin Q
 A module lies in one half: the gated stage of its first node (mirrored), the C-element of both,
-the gated stage of its second node. The two nodes of a written pair are thus 6.36 um apart, with
-the C-element and both input inverters between their drains.
+the gated stage of its second node. The drains of the two nodes of a written pair are thus 5.40 um
+apart on the same rows, with the C-element and both input inverters between them.
 """
 
 from kapri.cells import latch
@@ -22,9 +22,10 @@ MARGIN = 290            # bridge line to the Activ beside it
 GAP = 210               # Activ to Activ
 
 # MODULE, FRAME X FROM ITS LEFT EDGE
-C_X = 5130              # mirrored C-element after the mirrored gated stage
+STAGE = latch.Gated(inverter=True).width
+C_X = STAGE + GAP       # mirrored C-element after the mirrored gated stage
 B_X = C_X + 1380 + GAP  # second gated stage
-MODULE = B_X + 4920
+MODULE = B_X + STAGE
 
 
 class Globals:
@@ -41,20 +42,18 @@ def module(cell, router, glob, half, m, names):
     """One storage module in one half at x = m. Returns the terminals of its two outputs for the caller."""
     a, b, c = names["a"], names["b"], names["c"]
     h = cell.lower if half == "L" else cell.upper
-    ga, fa = latch.gated(cell, router, half, m, True, out=a, first=c, clkb=names["ka"], other=b,
-                         inverted=names["ia"], other_pad=False)
+    ga, fa = latch.gated(cell, router, half, m, True, out=a, first=c, clkb=names["ka"], inverted=names["ia"])
     ta = latch.gated_terminals(ga, fa)
     c0 = m + C_X
     y_c, g2_c, g1_c = latch.c_mirrored(cell, half, c0, c, c + "_")
-    gb, fb = latch.gated(cell, router, half, m + B_X, False, out=b, first=c, clkb=names["kb"], other=a,
-                         inverted=names["ib"], other_pad=False)
+    gb, fb = latch.gated(cell, router, half, m + B_X, False, out=b, first=c, clkb=names["kb"], inverted=names["ib"])
     tb = latch.gated_terminals(gb, fb)
     glob.add(half, ta)
     glob.add(half, tb)
 
     # b TO THE FIRST INVERTER ON POLY (B), a TO THE SECOND ON POLY (A)
-    h.poly(m + 4450, B - 65, c0 + 730, B + 65)
-    h.poly(c0 + 910, A - 65, m + B_X + 470, A + 65)
+    h.poly(m + STAGE - latch.INV_GATE[1], B - 65, c0 + 730, B + 65)
+    h.poly(c0 + 910, A - 65, m + B_X + latch.INV_GATE[1], A + 65)
     # RISERS FOR Via1: b's second input pad up to T4, a's first input pad up to T2
     latch.g2_up(cell, half, g2_c, T4)
     latch.g1_up(cell, half, g1_c)

@@ -59,6 +59,10 @@ class Frame:
         a, b = self.span(a, b)
         self.half.poly(a, y0, b, y1)
 
+    def shape(self, spec, a, y0, b, y1):
+        a, b = self.span(a, b)
+        self.half.shape(spec, a, y0, b, y1)
+
     def stack(self, pattern, row, x):
         shape = geometry.stack(pattern, row[0])
         if self.mirror:
@@ -170,11 +174,15 @@ MC2_PATTERN = celement.MAIN_PATTERN       # VSS, IN1, series, clock, output
 
 
 class Gated:
-    """Geometry of a clock-gated stage: input inverter (optional), main stack, transmission gate, clock inverter."""
+    """Geometry of a clock-gated stage: input inverter (optional), main stack, transmission gate, clock inverter.
+
+    The input inverter shares its source diffusion with the main stack's supply diffusion: its own
+    Activ (0.30 and 0.42 um) steps up to the main widths 0.07 um past its gate.
+    """
 
     def __init__(self, inverter=True):
         self.inverter = inverter
-        self.m0 = 1020 if inverter else 0
+        self.m0 = INV_SHARED if inverter else 0
         self.pattern = MC3_PATTERN if inverter else MC2_PATTERN
         shape = geometry.stack(self.pattern, MAIN_N[0])
         self.gates = [(self.m0 + a, self.m0 + b) for a, b in shape.gates]
@@ -189,32 +197,34 @@ class Gated:
         self.dn = self.t0 + 660
         self.clkb = self.k0 + 150
         self.clk_pad = self.k0 + 590
-        self.other = 220
+        self.inverter_gate = INV_GATE if inverter else None
 
 
-def gated(cell, router, half, x0, mirror, out, first, clkb, other=None, inverted=None, clkb_track=T1,
-          other_pad=True):
-    """Draw a gated stage. out: output net; first: IN1 net (its pad on A); other/inverted: IN2 and its inverse.
+INV_GATE = (340, 470)                       # gate of the input inverter, frame x
+INV_SHARED = INV_GATE[1] + rules.GAT_ACT_SPACE  # main stack Activ starts here, under the shared contact
 
-    Returns (geometry, frame). The caller routes first, other and out, and the global CLK (T3) and
-    dn (T0). Without other_pad the inverter's gate is left bare, for a poly run from a neighbour.
+
+def gated(cell, router, half, x0, mirror, out, first, clkb, inverted=None, clkb_track=T1):
+    """Draw a gated stage. out: output net; first: IN1 net (its pad on A); inverted: the inverse of IN2.
+
+    With inverted set, the stage has an input inverter whose gate is left bare at the frame's x = 0
+    end, for a poly run from a neighbour. Returns (geometry, frame). The caller routes first and out,
+    and the global CLK (T3) and dn (T0).
     """
-    g = Gated(inverter=other is not None)
+    g = Gated(inverter=inverted is not None)
     f = Frame(cell, half, x0, g.width, mirror)
 
-    # INPUT INVERTER
+    # INPUT INVERTER: inverted output on the left, source shared with the main stack
     if g.inverter:
-        f.stack(INV, SMALL_N, 0)
-        f.stack(INV, SMALL_P, 0)
-        f.supply(150, SMALL_N_STRIP, SMALL_P_STRIP)
-        f.column(660)
-        f.poly(340, top(SMALL_N), 470, SMALL_P[1])
-        if other_pad:
-            f.gate_contact(g.other, B)
-            f.poly(70, B - PAD, 470, B + PAD)
-            f.m1(70, B - PAD, 370, B + PAD)
-        f.m1(550, B - RUN, g.m0 + 800 + 130, B + RUN)
-        f.label(inverted, 660, 1200)
+        a, b = INV_GATE
+        contact = geometry.contact_rows(SMALL_N[0])[0], geometry.contact_rows(SMALL_P[0])[0]
+        for row, rows in ((SMALL_N, contact[0]), (SMALL_P, contact[1])):
+            f.shape(rules.ACTIV, 0, row[1], g.m0 + 60, top(row))
+            f.shape(rules.CONT, 70, row[1] + rows, 70 + rules.CNT_SIZE, row[1] + rows + rules.CNT_SIZE)
+        f.poly(a, SMALL_N[1] - rules.GAT_ENDCAP, b, top(SMALL_P) + rules.GAT_ENDCAP)
+        f.column(150)
+        f.m1(40, B - RUN, g.m0 + 800 + 130, B + RUN)
+        f.label(inverted, 150, 1200)
         f.gate_contact(g.m0 + 800, B)
 
     # MAIN STACK
@@ -278,7 +288,6 @@ def gated_terminals(g, f):
         "dn": f.X(g.dn),
         "clk": [f.X(g.clk_stub), (f.X(g.clk_pad), False)],
         "first": (f.X(g.g1), False),
-        "other": f.X(g.other),
         "out": f.X(g.out),
     }
 
