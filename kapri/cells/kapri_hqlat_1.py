@@ -1,10 +1,11 @@
 """Upset-hardened latch (HQNUT): three storage modules, a tree of C-elements with keepers, a gated output.
 
 Floorplan, left to right (L = lower half, U = upper half):
-  head   L: D inverter, pins D and CLK; bridges that take dn and CLK to the upper half
+  head   bridges that take dn and CLK to the upper half
   stack  L: module n1 | n3 | n2;  U: module n4 | n6 | n5
   tree   L: C10, C12;  U: C11, C13;  bridges for n2, n10, n5, n12 between them
-  tail   L: module n7 | n9 | n8;  U: C14, C15, QN, output inverter with pin Q
+  tail   L: module n7 | n9 | n8, D inverter with pins D and CLK;
+         U: C14, C15, QN, output inverter with pin Q
 A module lies in one half: the gated stage of its first node (mirrored), the C-element of both,
 the gated stage of its second node. The drains of the two nodes of a written pair are thus 5.40 um
 apart on the same rows, with the C-element and both input inverters between them.
@@ -16,7 +17,7 @@ from kapri.cells.latch import A, B, PAD, RUN, T0, T1, T2, T3, T4
 from kapri.pcells import template
 
 NAME = "kapri_hqlat_1"
-DIN_X = 530
+HEAD_BRIDGE = 560       # first bridge: leaves a tap piece of 0.425 um at the left edge
 PAIR_PITCH = 500        # bridges in one channel
 MARGIN = 290            # bridge line to the Activ beside it
 GAP = 210               # Activ to Activ
@@ -92,15 +93,8 @@ def layout(cell, dry=False):
     k = latch.Keeper
     L, U = cell.lower, cell.upper
 
-    # HEAD: D INVERTER, PINS, BRIDGES FOR CLK AND dn
-    dn_col = inverter(cell, "L", DIN_X, A, 850)
-    L.label("dn", dn_col, 2300)
-    L.pin("D", 90, A - RUN, 980, A + RUN)
-    L.pin("CLK", 90, B - RUN, 980, B + RUN)
-    L.m1(145, B, 355, T3 + 145)
-    glob.clk["L"].append(250)
-    glob.dn["L"].append(dn_col)
-    clk_bridge = DIN_X + 1070 + MARGIN
+    # HEAD: BRIDGES THAT TAKE CLK AND dn TO THE UPPER HALF
+    clk_bridge = HEAD_BRIDGE
     dn_bridge = clk_bridge + PAIR_PITCH
     latch.bridge(cell, clk_bridge, T3, T3)
     latch.bridge(cell, dn_bridge, T0, T0)
@@ -164,7 +158,18 @@ def layout(cell, dry=False):
     q_end = q_col + 110
     U.pin("Q", q_end - 800, A - RUN, q_end, A + RUN)     # over the inverter, under its gate pad
 
-    width = max(q_end + 200, t2 + MODULE + GAP)
+    # D INVERTER AFTER MODULE n7; PIN D OVER ITS SOURCE, PIN CLK ON THE CLOCK INVERTER'S PAD OF n8
+    m3_end = t2 + MODULE
+    d = m3_end + GAP
+    dn_col = inverter(cell, "L", d, A, d + 320)
+    L.label("dn", dn_col, 2300)
+    glob.dn["L"].append(dn_col)
+    L.pin("D", d - 350, A - RUN, d + 450, A + RUN)
+    clk_pad = m3_end - (latch.Gated(inverter=True).width - latch.Gated(inverter=True).clk_pad)
+    L.pin("CLK", clk_pad - 105, B - RUN, clk_pad - 105 + 800, B + RUN)
+    L.m1(clk_pad - 105, B, clk_pad + 105, T3)
+
+    width = max(q_end + 200, d + 1070 + GAP)
     if dry:
         return width
 
