@@ -18,6 +18,7 @@ from kapri.pcells import template
 
 NAME = "kapri_hqlat_1"
 HEAD_BRIDGE = 560       # first bridge: leaves a tap piece of 0.425 um at the left edge
+EDGE = 105              # last Activ to the right side; kit cells keep 0.11 um or more on their side
 PAIR_PITCH = 500        # bridges in one channel
 MARGIN = 290            # bridge line to the Activ beside it
 GAP = 210               # Activ to Activ
@@ -93,19 +94,21 @@ def layout(cell, dry=False):
     k = latch.Keeper
     L, U = cell.lower, cell.upper
 
-    # HEAD: BRIDGES THAT TAKE CLK AND dn TO THE UPPER HALF
-    clk_bridge = HEAD_BRIDGE
-    dn_bridge = clk_bridge + PAIR_PITCH
-    latch.bridge(cell, clk_bridge, T3, T3)
+    # HEAD: BRIDGES THAT TAKE dn AND CLK TO THE UPPER HALF; THE CLK PADS JOIN THE FIRST CLOCK INVERTERS' PADS
+    dn_bridge = HEAD_BRIDGE
+    clk_bridge = dn_bridge + PAIR_PITCH
     latch.bridge(cell, dn_bridge, T0, T0)
+    latch.bridge(cell, clk_bridge, T3, T3)
     for half in "LU":
-        glob.clk[half].append(clk_bridge)
         glob.dn[half].append(dn_bridge)
 
     # STACK: MODULE n1 BELOW, MODULE n4 ABOVE
-    s = dn_bridge + MARGIN
+    s = clk_bridge + 65 + 70 + 5
     m1 = module(cell, router, glob, "L", s, dict(a="n1", b="n2", c="n3", ia="i1", ib="i2", ka="clkb1", kb="clkb2"))
     m2 = module(cell, router, glob, "U", s, dict(a="n4", b="n5", c="n6", ia="i4", ib="i5", ka="clkb3", kb="clkb4"))
+    for h in (L, U):
+        h.poly(clk_bridge - PAD, T3 - PAD, s + 470, T3 + PAD)
+        h.m1(clk_bridge, T3 - PAD, s + 370, T3 + PAD)
 
     # CHANNEL 1: n2 UP TO C11
     ch1 = s + MODULE + MARGIN
@@ -169,7 +172,7 @@ def layout(cell, dry=False):
     L.pin("CLK", clk_pad - 105, B - RUN, clk_pad - 105 + 800, B + RUN)
     L.m1(clk_pad - 105, B, clk_pad + 105, T3)
 
-    width = max(q_end + 200, d + 1070 + GAP)
+    width = max(q_end + 200, d + 1070 + EDGE)
     if dry:
         return width
 
