@@ -103,7 +103,7 @@ def layout(cell, dry=False):
         glob.dn[half].append(dn_bridge)
 
     # STACK: MODULE n1 BELOW, MODULE n4 ABOVE
-    s = clk_bridge + 65 + 70 + 5
+    s = clk_bridge + 140            # the bridge's poly keeps Gat.d (0.07 um) to the first Activ
     m1 = module(cell, router, glob, "L", s, dict(a="n1", b="n2", c="n3", ia="i1", ib="i2", ka="clkb1", kb="clkb2"))
     m2 = module(cell, router, glob, "U", s, dict(a="n4", b="n5", c="n6", ia="i4", ib="i5", ka="clkb3", kb="clkb4"))
     for h in (L, U):

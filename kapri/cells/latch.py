@@ -2,7 +2,8 @@
 
 Every piece is drawn in a frame: half-local y as in celement, and x measured from the piece's left
 edge, or from its right edge when the frame is mirrored. Horizontal Metal2 runs on five tracks in
-each half; the router below keeps the runs of different nets apart on each track.
+each half (T0 to T4, none within 0.385 um of a rail centre); the router below keeps the runs of
+different nets apart on each track. Signals cross the VDD rail only on poly bridges.
 """
 
 from kapri.cells import celement
@@ -12,7 +13,7 @@ from kapri.pcells.rules import ACTIV_TEXT
 # HALF-LOCAL LEVELS
 A, B = celement.LOWER_LEVELS        # gate contacts between the main NMOS and PMOS
 T0, T1, T2, T3, T4 = 900, A, B, 2540, 2950   # Metal2 tracks
-TRACKS = (T0, T1, T2, T3, T4)
+M2_AREA = 144000                    # M2.d, 0.144 um2 in nm2
 RUN = celement.RUN
 PAD = 150                           # half side of a 0.3 um Metal1 or poly pad
 
@@ -41,7 +42,6 @@ class Frame:
     def __init__(self, cell, half, x0, width, mirror=False):
         self.cell = cell
         self.half = cell.lower if half == "L" else cell.upper
-        self.name = half
         self.x0, self.width, self.mirror = x0, width, mirror
 
     def X(self, x):
@@ -74,12 +74,6 @@ class Frame:
     def gate_contact(self, x, y, horizontal=True):
         self.half.gate_contact(self.X(x), y, horizontal)
 
-    def pad(self, x, y, poly=False):
-        """A 0.3 um Metal1 pad, with a gate contact and poly when poly is set."""
-        if poly:
-            self.gate_contact(x, y)
-        self.m1(x - PAD, y - PAD, x + PAD, y + PAD)
-
     def label(self, text, x, y, spec=rules.METAL1_TEXT):
         self.half.label(text, self.X(x), y, spec)
 
@@ -100,7 +94,6 @@ class Router:
     def __init__(self, cell):
         self.cell = cell
         self.runs = {}        # (half, y) -> list of [x0, x1, net]
-        self.vias = []
 
     def via(self, half, x, y, m1_vertical=True):
         target = self.cell.lower if half == "L" else self.cell.upper
@@ -115,7 +108,7 @@ class Router:
             xs.append(x)
         half_via = rules.V1_SIZE // 2 + rules.V1_M2_ENDCAP
         x0, x1 = min(xs) - half_via, max(xs) + half_via
-        shortfall = -(-rules_m2_area() // rules.M2_WIDTH) - (x1 - x0)
+        shortfall = -(-M2_AREA // rules.M2_WIDTH) - (x1 - x0)
         if shortfall > 0:
             x0 -= shortfall // 2 + 5
             x1 += shortfall // 2 + 5
@@ -125,11 +118,12 @@ class Router:
     def check(self):
         problems = []
         for (half, y), runs in self.runs.items():
-            runs = sorted(runs)
-            for first, second in zip(runs, runs[1:]):
-                if first[2] != second[2] and second[0] - first[1] < rules.M2_SPACE:
-                    problems.append(f"{half} track {y}: {first[2]} {first[0]}..{first[1]} against "
-                                    f"{second[2]} {second[0]}..{second[1]}")
+            for index, first in enumerate(runs):
+                for second in runs[index + 1:]:
+                    gap = max(second[0] - first[1], first[0] - second[1])
+                    if first[2] != second[2] and gap < rules.M2_SPACE:
+                        problems.append(f"{half} track {y}: {first[2]} {first[0]}..{first[1]} against "
+                                        f"{second[2]} {second[0]}..{second[1]}")
         if problems:
             raise ValueError("Metal2 runs too close:\n  " + "\n  ".join(problems))
 
@@ -139,10 +133,6 @@ class Router:
             target = self.cell.lower if half == "L" else self.cell.upper
             for x0, x1, _ in runs:
                 target.m2(x0, y - rules.M2_WIDTH // 2, x1, y + rules.M2_WIDTH // 2)
-
-
-def rules_m2_area():
-    return 144000
 
 
 # BRIDGES
@@ -197,7 +187,6 @@ class Gated:
         self.dn = self.t0 + 660
         self.clkb = self.k0 + 150
         self.clk_pad = self.k0 + 590
-        self.inverter_gate = INV_GATE if inverter else None
 
 
 INV_GATE = (340, 470)                       # gate of the input inverter, frame x
