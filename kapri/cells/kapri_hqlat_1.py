@@ -150,7 +150,7 @@ def layout(cell, dry=False):
     c15 = c14 + k.width + GAP
     latch.c_keeper(cell, "U", c15, "n15", "k15", "n15_")
     latch.g1_landing(cell, "U", c15 + k.g1)
-    latch.g2_up(cell, "U", c15 + k.g2, T4)
+    latch.g2_landing(cell, "U", c15 + k.g2)
     qn_x = c15 + k.width + GAP
     gq, fq = latch.gated(cell, router, "U", qn_x, False, out="qn", first="n15", clkb="clkb7")
     tq = latch.gated_terminals(gq, fq)
@@ -185,13 +185,13 @@ def layout(cell, dry=False):
     router.net("L", T4, [c10 + k.g2] + m3["b"], "n8")
 
     # TREE
-    router.net("L", T1, [c10 + k.y_keeper, (ch2_n10, False)], "n10")
-    router.net("U", T2, [c11 + k.y_keeper, c13 + k.g2, (c14 + k.g1, False)], "n11")
-    router.net("L", T1, [c12 + k.y_keeper, (ch3, False)], "n12")
+    router.net("L", T1, [c10 + k.y_main, (ch2_n10, False)], "n10")
+    router.net("U", T2, [c11 + k.y_t2, c13 + k.g2, (c14 + k.g1, False)], "n11")
+    router.net("L", T1, [c12 + k.y_main, (ch3, False)], "n12")
     router.net("U", T4, [ch3, c14 + k.g2], "n12")
-    router.net("U", T1, [c13 + k.y_keeper, (c15 + k.g1, False)], "n13")
-    router.net("U", T4, [c14 + k.y_keeper, c15 + k.g2], "n14")
-    router.net("U", T1, [c15 + k.y_keeper, tq["first"]], "n15")
+    router.net("U", T1, [c13 + k.y_main, (c15 + k.g1, False)], "n13")
+    router.net("U", T2, [c14 + k.y_t2, c15 + k.g2], "n14")
+    router.net("U", T1, [c15 + k.y_main, tq["first"]], "n15")
     router.net("U", T2, [tq["out"], (out_x + 320, False)], "qn")
 
     # GLOBAL dn AND CLK

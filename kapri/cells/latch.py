@@ -303,52 +303,64 @@ def c_mirrored(cell, half, x0, out, prefix):
     return f.X(1230), f.X(800), f.X(320)
 
 
-KEEPER_M = "c g u g c g c"     # Y, weak, series, weak, VSS, sense, yk
-
-
 class Keeper:
-    width = 3220
-    y_main = 1230
-    y_keeper = 1740
-    k = 3070
+    """Frame x of a C-element with a keeper (celement main stack, then the keeper sharing its Y diffusion)."""
+    main_end = 1380
+    weak = ((1450, 1580), (1760, 1890))     # two weak devices on yk, next to the shared Y diffusion
+    vss = 2080
+    sense = (2270, 2400)                     # sense inverter on Y
+    k = 2590                                 # yk column
+    width = 2740
+    y_main = 1230                            # Y column of the main stack, Via1 on any track
+    y_t2 = 1740                              # Y landing for a Via1 on T2, over the weak devices
     g1 = 320
     g2 = 800
 
 
 def c_keeper(cell, half, x0, out, k, prefix):
-    """C-element with a weak keeper: the celement main stack, then the keeper mirrored so both Y columns meet.
+    """C-element with a weak keeper: the celement main stack, then the keeper devices on a 0.30 and 0.42 um
+    Activ that continues the main stack's Y diffusion 0.07 um past its last contact.
 
-    The keeper's yk column runs through the gap on the right, so no Metal2 jumper is needed.
+    The keeper's yk column runs through the gap on the right, so no Metal2 jumper is needed. Y has the
+    main stack's column and a landing for a Via1 on T2 (Keeper.y_t2).
     """
     h = cell.lower if half == "L" else cell.upper
+    kp = Keeper
     celement.main_stack(h, x0, prefix=prefix, series=("n", "p"))
-    kx = x0 + 1590
-    f = Frame(cell, half, kx, 1630)
-    f.stack(KEEPER_M, SMALL_N, 0)
-    f.stack(KEEPER_M, SMALL_P, 0)
-    f.column(150)
-    f.column(1480)
-    f.supply(970, SMALL_N_STRIP, SMALL_P_STRIP)
-    for a, b in ((340, 470), (650, 780), (1160, 1290)):
-        f.poly(a, top(SMALL_N), b, SMALL_P[1])
+    f = Frame(cell, half, x0, kp.width)
+    rows = {}
+    for row in (SMALL_N, SMALL_P):
+        f.shape(rules.ACTIV, kp.main_end - 60, row[1], kp.width, top(row))
+        rows[row] = row[1] + geometry.contact_rows(row[0])[0]
+        for x in (kp.vss, kp.k):
+            f.shape(rules.CONT, x - 80, rows[row], x + 80, rows[row] + rules.CNT_SIZE)
+    for a, b in kp.weak + (kp.sense,):
+        f.poly(a, SMALL_N[1] - rules.GAT_ENDCAP, b, top(SMALL_P) + rules.GAT_ENDCAP)
+    f.column(kp.k)
+    f.m1(kp.vss - 110, SMALL_N_STRIP[0], kp.vss + 110, SMALL_N_STRIP[1])
+    f.m1(kp.vss - 110, SMALL_P_STRIP[0], kp.vss + 110, SMALL_P_STRIP[1])
+    f.supply(kp.vss, SMALL_N_STRIP, SMALL_P_STRIP)
     level_k, level_y = celement.UPPER_LEVELS[0], celement.UPPER_LEVELS[1]
-    f.poly(340, level_k - 150, 780, level_k + 150)
-    f.gate_contact(560, level_k, horizontal=False)
-    f.m1(480, level_k - RUN, 1370, level_k + RUN)
-    f.poly(960, level_y - 150, 1290, level_y + 150)
-    f.gate_contact(1110, level_y, horizontal=False)
-    h.m1(x0 + 1120, level_y - RUN, kx + 1190, level_y + RUN)
-    f.label(k, 1480, 1800)
-    f.label(prefix + "kn", 560, SMALL_N[1] + SMALL_N[0] // 2, ACTIV_TEXT)
-    f.label(prefix + "kp", 560, SMALL_P[1] + SMALL_P[0] // 2, ACTIV_TEXT)
-    h.label(out, x0 + 1230, 2300)
-    return Keeper
+    series = (kp.weak[0][1] + kp.weak[1][0]) // 2
+    f.poly(kp.weak[0][0], level_k - 150, kp.weak[1][1], level_k + 150)
+    f.gate_contact(series, level_k, horizontal=False)
+    f.m1(series - 80, level_k - RUN, kp.k - 110, level_k + RUN)
+    sense_contact = kp.k - 110 - 180 - 80
+    f.poly(sense_contact - 150, level_y - 150, kp.sense[1], level_y + 150)
+    f.gate_contact(sense_contact, level_y, horizontal=False)
+    f.m1(kp.y_main - 110, level_y - RUN, sense_contact + 80, level_y + RUN)
+    f.m1(kp.y_t2 - 105, level_y - RUN, kp.y_t2 + 105, B + 145)
+    f.label(k, kp.k, 1800)
+    f.label(prefix + "kn", series, SMALL_N[1] + SMALL_N[0] // 2, ACTIV_TEXT)
+    f.label(prefix + "kp", series, SMALL_P[1] + SMALL_P[0] // 2, ACTIV_TEXT)
+    h.label(out, x0 + kp.y_main, 2300)
+    return kp
 
 
 def g1_landing(cell, half, x):
-    """Metal1 under a Via1 on T1 right over a main stack's first input pad."""
+    """Metal1 under a Via1 on T1 right over a main stack's first input pad, clear of a landing on the second."""
     h = cell.lower if half == "L" else cell.upper
-    h.m1(x - 200, A - 105, x + 200, 1600)
+    h.m1(x - 220, A - 105, x + 180, 1600)
 
 
 def g1_up(cell, half, x):
