@@ -1,11 +1,13 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-CELLS := kapri_c2_1 kapri_mc2_1 kapri_isinv_1
+CELLS := kapri_c2_1 kapri_mc2_1 kapri_isinv_1 kapri_hqlat_1
+# cells with Liberty and Verilog; the latch is not characterised yet
+MODEL_CELLS := kapri_c2_1 kapri_mc2_1 kapri_isinv_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/kapri_double.lef
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 LIB := $(CORNERS:%=build/lib/kapri_%.lib)
-VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG := $(MODEL_CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard kapri/pcells/*.py kapri/cells/*.py)
 CHARACTERISE := $(wildcard kapri/characterise/*.py) kapri/spice.py
 BLOCK_SOURCES := $(wildcard block/*.v block/*.sdc block/*.mk block/*.tcl)
@@ -16,7 +18,7 @@ CPU = /usr/bin/time -a -o build/cpu.txt -f "$(1) %U %S %e"
 export PYTHONPATH := $(CURDIR)
 export JOBS
 
-.PHONY: all setup setup-build views gds lef extract lib verilog block block-report update-views test own-checks pinaccess railclear bench-mc2 bench-keeper characterise-check upset-models upset-benchmark signoff pending budget check clean
+.PHONY: all setup setup-build views gds lef extract lib verilog block block-report update-views test own-checks pinaccess railclear bench-mc2 bench-keeper bench-latch bench-write bench-retention characterise-check upset-models upset-benchmark signoff pending budget check clean
 
 all: setup-build
 	@$(MAKE) --no-print-directory views
@@ -115,7 +117,7 @@ update-views: views
 test:
 	$(PYTHON) -m pytest -q tests
 
-own-checks: pinaccess railclear bench-mc2 bench-keeper characterise-check upset-models
+own-checks: pinaccess railclear bench-mc2 bench-keeper bench-latch bench-write bench-retention characterise-check upset-models
 
 railclear: gds
 	$(PYTHON) -m kapri.railclear $(GDS)
@@ -128,6 +130,16 @@ bench-mc2:
 
 bench-keeper: extract
 	$(PYTHON) benches/keeper.py
+
+# the latch benches run on the extracted netlist
+bench-latch: extract
+	$(PYTHON) benches/latch_function.py --netlist extracted
+
+bench-write: extract
+	$(PYTHON) benches/write.py --netlist extracted
+
+bench-retention: extract
+	$(PYTHON) benches/retention.py --netlist extracted
 
 characterise-check: lib
 	$(PYTHON) benches/characterise_check.py

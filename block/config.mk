@@ -5,10 +5,11 @@ export PLATFORM       = ihp-sg13g2
 export DESIGN_NAME    = kapri_block
 export DESIGN_NICKNAME = kapri_block
 
-export VERILOG_FILES  = $(KAPRI)/block/kapri_block.v
+# the latch has no Liberty yet, so synthesis reads its ports from a blackbox
+export VERILOG_FILES  = $(KAPRI)/block/kapri_block.v $(KAPRI)/block/blackbox.v
 export SDC_FILE       = $(KAPRI)/block/kapri_block.sdc
 
-KAPRI_CELLS = kapri_c2_1 kapri_mc2_1 kapri_isinv_1
+KAPRI_CELLS = kapri_c2_1 kapri_mc2_1 kapri_isinv_1 kapri_hqlat_1
 export ADDITIONAL_LEFS = $(KAPRI)/build/lef/kapri_double.lef $(KAPRI_CELLS:%=$(KAPRI)/build/lef/%.lef)
 export ADDITIONAL_GDS  = $(KAPRI_CELLS:%=$(KAPRI)/build/gds/%.gds)
 # this platform ignores ADDITIONAL_LIBS (design review M2)
