@@ -13,7 +13,7 @@ apart on the same rows, with the C-element and both input inverters between them
 
 from kapri.cells import latch
 from kapri.cells.builder import CellBuilder
-from kapri.cells.latch import A, B, PAD, RUN, T0, T1, T2, T3, T4
+from kapri.cells.latch import A, B, PAD, RUN, T0, T1, T2, T3, T4, T5
 from kapri.pcells import template
 
 NAME = "kapri_hqlat_1"
@@ -34,10 +34,12 @@ class Globals:
     def __init__(self):
         self.dn = {"L": [], "U": []}
         self.clk = {"L": [], "U": []}
+        self.stubs = {"L": [], "U": []}
 
     def add(self, half, terminals):
         self.dn[half].append(terminals["dn"])
-        self.clk[half].extend(terminals["clk"])
+        self.clk[half].append(terminals["clk_main"])
+        self.stubs[half].append(terminals["clk"])
 
 
 def module(cell, router, glob, half, m, names):
@@ -58,6 +60,7 @@ def module(cell, router, glob, half, m, names):
     h.poly(c0 + 910, A - 65, m + B_X + latch.INV_GATE[1], A + 65)
     # RISERS FOR Via1: b's second input pad up to T4, a's first input pad up to T2
     latch.g2_up(cell, half, g2_c, T4)
+    
     latch.g1_up(cell, half, g1_c)
     router.net(half, T1, [ta["first"], y_c, tb["first"]], c)
     return {"a": [ta["out"], (g1_c, False)], "b": [g2_c, tb["out"]]}
@@ -97,7 +100,7 @@ def layout(cell, dry=False):
     # HEAD: BRIDGES THAT TAKE dn AND CLK TO THE UPPER HALF; THE CLK PADS JOIN THE FIRST CLOCK INVERTERS' PADS
     dn_bridge = HEAD_BRIDGE
     clk_bridge = dn_bridge + PAIR_PITCH
-    latch.bridge(cell, dn_bridge, T0, T0)
+    latch.bridge(cell, dn_bridge, T5, T5)
     latch.bridge(cell, clk_bridge, T3, T3)
     for half in "LU":
         glob.dn[half].append(dn_bridge)
@@ -165,6 +168,7 @@ def layout(cell, dry=False):
     m3_end = t2 + MODULE
     d = m3_end + GAP
     dn_col = inverter(cell, "L", d, A, d + 320)
+    L.m1(dn_col - 110, 3000, dn_col + 110, T5 + 145)
     L.label("dn", dn_col, 2300)
     glob.dn["L"].append(dn_col)
     L.pin("D", d - 350, A - RUN, d + 450, A + RUN)
@@ -195,9 +199,13 @@ def layout(cell, dry=False):
     router.net("U", T2, [tq["out"], (out_x + 320, False)], "qn")
 
     # GLOBAL dn AND CLK
+    # CLK runs on T0, below the storage nodes' tracks, and rises to T3 only across each stage's
+    # clock inverter. Next to the nodes' long runs it pulled them down as it fell.
     for half in "LU":
-        router.net(half, T0, glob.dn[half], "dn")
-        router.net(half, T3, glob.clk[half], "CLK")
+        router.net(half, T5, glob.dn[half], "dn")
+        router.net(half, T0, glob.clk[half], "CLK")
+        for stub in glob.stubs[half]:
+            router.net(half, T3, stub, "CLK")
 
     router.draw()
     return width

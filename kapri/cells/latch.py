@@ -1,8 +1,8 @@
 """Pieces of the hardened latch: clock-gated modified C-elements, C-elements with a keeper, bridges, Metal2 tracks.
 
 Every piece is drawn in a frame: half-local y as in celement, and x measured from the piece's left
-edge, or from its right edge when the frame is mirrored. Horizontal Metal2 runs on five tracks in
-each half (T0 to T4, none within 0.385 um of a rail centre); the router below keeps the runs of
+edge, or from its right edge when the frame is mirrored. Horizontal Metal2 runs on six tracks in
+each half (T0 to T5, none within 0.385 um of a rail centre); the router below keeps the runs of
 different nets apart on each track. Signals cross the VDD rail only on poly bridges.
 """
 
@@ -12,7 +12,7 @@ from kapri.pcells.rules import ACTIV_TEXT
 
 # HALF-LOCAL LEVELS
 A, B = celement.LOWER_LEVELS        # gate contacts between the main NMOS and PMOS
-T0, T1, T2, T3, T4 = 900, A, B, 2540, 2950   # Metal2 tracks
+T0, T1, T2, T3, T4, T5 = 900, A, B, 2410, 2820, 3230   # Metal2 tracks, T3 to T5 at the least pitch
 M2_AREA = 144000                    # M2.d, 0.144 um2 in nm2
 RUN = celement.RUN
 PAD = 150                           # half side of a 0.3 um Metal1 or poly pad
@@ -183,6 +183,7 @@ class Gated:
         # terminals in frame x
         self.g1 = self.m0 + 320                 # first input, pad on level A
         self.clk_stub = self.gates[-1][0] + 150  # CLK of the PMOS clock gate, Via1 on T3
+        self.clk_main = self.clk_stub + (-65 if inverter else 5)   # down to T0, clear of the output column
         self.clkb_pad = self.out + 440
         self.dn = self.t0 + 660
         self.clkb = self.k0 + 150
@@ -198,7 +199,7 @@ def gated(cell, router, half, x0, mirror, out, first, clkb, inverted=None, clkb_
 
     With inverted set, the stage has an input inverter whose gate is left bare at the frame's x = 0
     end, for a poly run from a neighbour. Returns (geometry, frame). The caller routes first and out,
-    and the global CLK (T3) and dn (T0).
+    and the global CLK (T0 and the stage's own run on T3) and dn (T4).
     """
     g = Gated(inverter=inverted is not None)
     f = Frame(cell, half, x0, g.width, mirror)
@@ -230,6 +231,7 @@ def gated(cell, router, half, x0, mirror, out, first, clkb, inverted=None, clkb_
     f.poly(c0, 1405, g.t0 + 470, 1535)                # clkb run under the output column
     f.gate_contact(g.clk_stub, B)                     # CLK gate of the PMOS
     f.m1(g.clk_stub - 105, B - 145, g.clk_stub + 105, T3 + 145)
+    f.m1(g.clk_main - 105, T0 - 145, g.clk_main + 105, B)
     f.label(out, g.out, 1700)
     prefix = out + "_"
     if g.inverter:
@@ -251,7 +253,7 @@ def gated(cell, router, half, x0, mirror, out, first, clkb, inverted=None, clkb_
     f.gate_contact(g.clkb_pad, 1555)
     f.poly(g.out + 290, 1405, tg1, 1705)
     f.m1(g.out + 290, 1320, g.out + 590, 1705)
-    f.column(g.dn)
+    f.column(g.dn, SMALL_N_STRIP[0], T5 + 145)
     f.m1(g.out + 110, MAIN_N_STRIP[0], g.t0 + 40, SMALL_N_STRIP[1])
     f.m1(g.out + 110, SMALL_P_STRIP[0], g.t0 + 40, MAIN_P_STRIP[1])
     f.label("dn", g.dn, 1800)
@@ -276,6 +278,7 @@ def gated_terminals(g, f):
     return {
         "dn": f.X(g.dn),
         "clk": [f.X(g.clk_stub), (f.X(g.clk_pad), False)],
+        "clk_main": f.X(g.clk_main),
         "first": (f.X(g.g1), False),
         "out": f.X(g.out),
     }
@@ -375,7 +378,7 @@ def g2_landing(cell, half, x):
     h.m1(x - 105, 1640, x + 105, B + 145)
 
 
-def g2_up(cell, half, x, level=T4):
-    """Metal1 from a main stack's second input pad (B) up to a Via1 landing on T3 or T4 at x."""
+def g2_up(cell, half, x, level=T5):
+    """Metal1 from a main stack's second input pad (B) up to a Via1 landing on T3, T4 or T5 at x."""
     h = cell.lower if half == "L" else cell.upper
     h.m1(x - 105, B - 80, x + 105, level + 145)
