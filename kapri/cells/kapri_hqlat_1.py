@@ -174,7 +174,7 @@ def layout(cell, dry=False):
     L.pin("D", d - 350, A - RUN, d + 450, A + RUN)
     clk_pad = m3_end - (latch.Gated(inverter=True).width - latch.Gated(inverter=True).clk_pad)
     L.pin("CLK", clk_pad - 105, B - RUN, clk_pad - 105 + 800, B + RUN)
-    L.m1(clk_pad - 105, B, clk_pad + 105, T3)
+    L.m1(clk_pad - PAD, B, clk_pad + PAD, T3)
 
     width = max(q_end + 200, d + 1070 + EDGE)
     if dry:

@@ -12,7 +12,7 @@ from kapri.pcells.rules import ACTIV_TEXT
 
 # HALF-LOCAL LEVELS
 A, B = celement.LOWER_LEVELS        # gate contacts between the main NMOS and PMOS
-T0, T1, T2, T3, T4, T5 = 900, A, B, 2410, 2820, 3230   # Metal2 tracks, T3 to T5 at the least pitch
+T0, T1, T2, T3, T4, T5 = 900, A, B - 50, 2390, 2820, 3230   # Metal2 tracks, T3 to T5 at the least pitch
 M2_AREA = 144000                    # M2.d, 0.144 um2 in nm2
 RUN = celement.RUN
 PAD = 150                           # half side of a 0.3 um Metal1 or poly pad
@@ -183,13 +183,15 @@ class Gated:
         # terminals in frame x
         self.g1 = self.m0 + 320                 # first input, pad on level A
         self.clk_stub = self.gates[-1][0] + 150  # CLK of the PMOS clock gate, Via1 on T3
-        self.clk_main = self.clk_stub + (-65 if inverter else 5)   # down to T0, clear of the output column
+        self.clk_riser = self.clk_stub + (-65 if inverter else 5)  # up to T3, clear of the output column
+        self.clk_main = self.g1 + 485 if inverter else self.clk_riser  # Via1 on T0
         self.clkb_pad = self.out + 440
         self.dn = self.t0 + 660
         self.clkb = self.k0 + 150
         self.clk_pad = self.k0 + 590
 
 
+CLK_LEDGE = (1430, B - RUN - rules.M1_SPACE)   # CLK drop to T0 steps over here, away from the output column
 INV_GATE = (340, 470)                       # gate of the input inverter, frame x
 INV_SHARED = INV_GATE[1] + rules.GAT_ACT_SPACE  # main stack Activ starts here, under the shared contact
 
@@ -230,8 +232,9 @@ def gated(cell, router, half, x0, mirror, out, first, clkb, inverted=None, clkb_
     f.poly(c0, top(MAIN_N), c1, 1535)                 # clkb gate of the NMOS up to its run
     f.poly(c0, 1405, g.t0 + 470, 1535)                # clkb run under the output column
     f.gate_contact(g.clk_stub, B)                     # CLK gate of the PMOS
-    f.m1(g.clk_stub - 105, B - 145, g.clk_stub + 105, T3 + 145)
-    f.m1(g.clk_main - 105, T0 - 145, g.clk_main + 105, B)
+    f.m1(g.clk_riser - 105, CLK_LEDGE[0], g.clk_riser + 105, T3 + 145)
+    f.m1(g.clk_main - 105, T0 - 145, g.clk_main + 105, CLK_LEDGE[1])
+    f.m1(min(g.clk_main, g.clk_riser) - 105, CLK_LEDGE[0], max(g.clk_main, g.clk_riser) + 105, CLK_LEDGE[1])
     f.label(out, g.out, 1700)
     prefix = out + "_"
     if g.inverter:
@@ -277,7 +280,7 @@ def gated(cell, router, half, x0, mirror, out, first, clkb, inverted=None, clkb_
 def gated_terminals(g, f):
     return {
         "dn": f.X(g.dn),
-        "clk": [f.X(g.clk_stub), (f.X(g.clk_pad), False)],
+        "clk": [f.X(g.clk_riser), (f.X(g.clk_pad), False)],
         "clk_main": f.X(g.clk_main),
         "first": (f.X(g.g1), False),
         "out": f.X(g.out),
