@@ -6,6 +6,8 @@ Floorplan, left to right (L = lower half, U = upper half):
   tree   L: C10, C12;  U: C11, C13;  bridges for n2, n10, n5, n12 between them
   tail   L: module n7 | n9 | n8, D inverter with pins D and CLK;
          U: C14, C15, QN, output inverter with pin Q
+CLK runs on T0, and on T3 only from each stage's clock gate to its clock inverter. The first node
+of each written pair is on T2, the second on T4, dn on T5 and the local nets on T1.
 A module lies in one half: the gated stage of its first node (mirrored), the C-element of both,
 the gated stage of its second node. The drains of the two nodes of a written pair are thus 5.40 um
 apart on the same rows, with the C-element and both input inverters between them.
@@ -34,12 +36,12 @@ class Globals:
     def __init__(self):
         self.dn = {"L": [], "U": []}
         self.clk = {"L": [], "U": []}
-        self.stubs = {"L": [], "U": []}
+        self.clk_local = {"L": [], "U": []}
 
     def add(self, half, terminals):
         self.dn[half].append(terminals["dn"])
         self.clk[half].append(terminals["clk_main"])
-        self.stubs[half].append(terminals["clk"])
+        self.clk_local[half].append(terminals["clk"])
 
 
 def module(cell, router, glob, half, m, names):
@@ -60,7 +62,6 @@ def module(cell, router, glob, half, m, names):
     h.poly(c0 + 910, A - 65, m + B_X + latch.INV_GATE[1], A + 65)
     # RISERS FOR Via1: b's second input pad up to T4, a's first input pad up to T2
     latch.g2_up(cell, half, g2_c, T4)
-    
     latch.g1_up(cell, half, g1_c)
     router.net(half, T1, [ta["first"], y_c, tb["first"]], c)
     return {"a": [ta["out"], (g1_c, False)], "b": [g2_c, tb["out"]]}
@@ -168,7 +169,7 @@ def layout(cell, dry=False):
     m3_end = t2 + MODULE
     d = m3_end + GAP
     dn_col = inverter(cell, "L", d, A, d + 320)
-    L.m1(dn_col - 110, 3000, dn_col + 110, T5 + 145)
+    L.m1(dn_col - 110, latch.MAIN_P_STRIP[0], dn_col + 110, T5 + 145)
     L.label("dn", dn_col, 2300)
     glob.dn["L"].append(dn_col)
     L.pin("D", d - 350, A - RUN, d + 450, A + RUN)
@@ -199,13 +200,13 @@ def layout(cell, dry=False):
     router.net("U", T2, [tq["out"], (out_x + 320, False)], "qn")
 
     # GLOBAL dn AND CLK
-    # CLK runs on T0, below the storage nodes' tracks, and rises to T3 only across each stage's
-    # clock inverter. Next to the nodes' long runs it pulled them down as it fell.
+    # CLK is kept on T0 and comes up to T3 only between each stage's clock gate and clock inverter.
+    # A CLK run beside the written nodes' tracks pulled them down by up to 0.27 V as CLK fell.
     for half in "LU":
         router.net(half, T5, glob.dn[half], "dn")
         router.net(half, T0, glob.clk[half], "CLK")
-        for stub in glob.stubs[half]:
-            router.net(half, T3, stub, "CLK")
+        for terminals in glob.clk_local[half]:
+            router.net(half, T3, terminals, "CLK")
 
     router.draw()
     return width

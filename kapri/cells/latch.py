@@ -12,7 +12,9 @@ from kapri.pcells.rules import ACTIV_TEXT
 
 # HALF-LOCAL LEVELS
 A, B = celement.LOWER_LEVELS        # gate contacts between the main NMOS and PMOS
-T0, T1, T2, T3, T4, T5 = 900, A, B - 50, 2390, 2820, 3230   # Metal2 tracks, T3 to T5 at the least pitch
+# Metal2 tracks. T2 sits 0.05 um under B and T4 and T5 are at the least pitch above T3, so the CLK
+# runs on T3 keep as far as they can from the runs on T2 and T4.
+T0, T1, T2, T3, T4, T5 = 900, A, B - 50, 2390, 2820, 3230
 M2_AREA = 144000                    # M2.d, 0.144 um2 in nm2
 RUN = celement.RUN
 PAD = 150                           # half side of a 0.3 um Metal1 or poly pad
@@ -184,7 +186,7 @@ class Gated:
         self.g1 = self.m0 + 320                 # first input, pad on level A
         self.clk_stub = self.gates[-1][0] + 150  # CLK of the PMOS clock gate, Via1 on T3
         self.clk_riser = self.clk_stub + (-65 if inverter else 5)  # up to T3, clear of the output column
-        self.clk_main = self.g1 + 485 if inverter else self.clk_riser  # Via1 on T0
+        self.clk_main = self.g1 + 485 if inverter else self.clk_riser  # down to a Via1 on T0
         self.clkb_pad = self.out + 440
         self.dn = self.t0 + 660
         self.clkb = self.k0 + 150
@@ -201,7 +203,7 @@ def gated(cell, router, half, x0, mirror, out, first, clkb, inverted=None, clkb_
 
     With inverted set, the stage has an input inverter whose gate is left bare at the frame's x = 0
     end, for a poly run from a neighbour. Returns (geometry, frame). The caller routes first and out,
-    and the global CLK (T0 and the stage's own run on T3) and dn (T4).
+    and the global CLK (T0, and T3 from the clock gate to the clock inverter) and dn (T5).
     """
     g = Gated(inverter=inverted is not None)
     f = Frame(cell, half, x0, g.width, mirror)
@@ -381,7 +383,7 @@ def g2_landing(cell, half, x):
     h.m1(x - 105, 1640, x + 105, B + 145)
 
 
-def g2_up(cell, half, x, level=T5):
-    """Metal1 from a main stack's second input pad (B) up to a Via1 landing on T3, T4 or T5 at x."""
+def g2_up(cell, half, x, level=T4):
+    """Metal1 from a main stack's second input pad (B) up to a Via1 landing on T3 or T4 at x."""
     h = cell.lower if half == "L" else cell.upper
     h.m1(x - 105, B - 80, x + 105, level + 145)
