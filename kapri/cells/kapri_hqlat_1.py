@@ -6,6 +6,8 @@ Floorplan, left to right (L = lower half, U = upper half):
   tree   L: C10, C12;  U: C11, C13;  bridges for n2, n10, n5, n12 between them
   tail   L: module n7 | n9 | n8, D inverter with pins D and CLK;
          U: C14, C15, QN, output inverter with pin Q
+CLK runs on T0, and on T3 only from each stage's clock gate to its clock inverter. The first node
+of each written pair is on T2, the second on T4, dn on T5 and the local nets on T1.
 A module lies in one half: the gated stage of its first node (mirrored), the C-element of both,
 the gated stage of its second node. The drains of the two nodes of a written pair are thus 5.40 um
 apart on the same rows, with the C-element and both input inverters between them.
@@ -13,7 +15,7 @@ apart on the same rows, with the C-element and both input inverters between them
 
 from kapri.cells import latch
 from kapri.cells.builder import CellBuilder
-from kapri.cells.latch import A, B, PAD, RUN, T0, T1, T2, T3, T4
+from kapri.cells.latch import A, B, PAD, RUN, T0, T1, T2, T3, T4, T5
 from kapri.pcells import template
 
 NAME = "kapri_hqlat_1"
@@ -34,10 +36,12 @@ class Globals:
     def __init__(self):
         self.dn = {"L": [], "U": []}
         self.clk = {"L": [], "U": []}
+        self.clk_local = {"L": [], "U": []}
 
     def add(self, half, terminals):
         self.dn[half].append(terminals["dn"])
-        self.clk[half].extend(terminals["clk"])
+        self.clk[half].append(terminals["clk_main"])
+        self.clk_local[half].append(terminals["clk"])
 
 
 def module(cell, router, glob, half, m, names):
@@ -97,7 +101,7 @@ def layout(cell, dry=False):
     # HEAD: BRIDGES THAT TAKE dn AND CLK TO THE UPPER HALF; THE CLK PADS JOIN THE FIRST CLOCK INVERTERS' PADS
     dn_bridge = HEAD_BRIDGE
     clk_bridge = dn_bridge + PAIR_PITCH
-    latch.bridge(cell, dn_bridge, T0, T0)
+    latch.bridge(cell, dn_bridge, T5, T5)
     latch.bridge(cell, clk_bridge, T3, T3)
     for half in "LU":
         glob.dn[half].append(dn_bridge)
@@ -165,12 +169,13 @@ def layout(cell, dry=False):
     m3_end = t2 + MODULE
     d = m3_end + GAP
     dn_col = inverter(cell, "L", d, A, d + 320)
+    L.m1(dn_col - 110, latch.MAIN_P_STRIP[0], dn_col + 110, T5 + 145)
     L.label("dn", dn_col, 2300)
     glob.dn["L"].append(dn_col)
     L.pin("D", d - 350, A - RUN, d + 450, A + RUN)
     clk_pad = m3_end - (latch.Gated(inverter=True).width - latch.Gated(inverter=True).clk_pad)
     L.pin("CLK", clk_pad - 105, B - RUN, clk_pad - 105 + 800, B + RUN)
-    L.m1(clk_pad - 105, B, clk_pad + 105, T3)
+    L.m1(clk_pad - PAD, B, clk_pad + PAD, T3)
 
     width = max(q_end + 200, d + 1070 + EDGE)
     if dry:
@@ -195,9 +200,13 @@ def layout(cell, dry=False):
     router.net("U", T2, [tq["out"], (out_x + 320, False)], "qn")
 
     # GLOBAL dn AND CLK
+    # CLK is kept on T0 and comes up to T3 only between each stage's clock gate and clock inverter.
+    # A CLK run beside the written nodes' tracks pulled them down by up to 0.27 V as CLK fell.
     for half in "LU":
-        router.net(half, T0, glob.dn[half], "dn")
-        router.net(half, T3, glob.clk[half], "CLK")
+        router.net(half, T5, glob.dn[half], "dn")
+        router.net(half, T0, glob.clk[half], "CLK")
+        for terminals in glob.clk_local[half]:
+            router.net(half, T3, terminals, "CLK")
 
     router.draw()
     return width
