@@ -25,8 +25,12 @@ part that will bring it.
      - serious
      - The drivers of the written nodes and of Q are clock-gated and are off
        while the gates write.
-     - Not built yet. The write bench at fs and sf silicon, -40 C and 125 C,
-       on every storage cell comes with the HQNUT latch and the storage cells.
+     - Built for kapri_hqlat_1. ``make bench-write`` (benches/write.py, part
+       of ``make check``) writes a 0 and a 1 into the extracted latch at fs
+       and sf silicon, -40 C and 125 C, 1.08 V and 1.32 V, and every case must
+       write with CLK high for 2 ns (results in the HQNUT latch note). The
+       other storage cells are not drawn yet, so the study stays in
+       signoff/pending for them.
    * - R2
      - With D arriving 0.65 ns before the falling CLK edge (ss, 125 C), Q
        follows D through TG7, drops back to the old level after the edge and
@@ -241,8 +245,11 @@ part that will bring it.
      - Weak keepers are placed on n10 to n15, and their nodes are added to the
        checker and to the strike sets. A retention bench at 125 C flips each SF module in
        turn, for both stored values.
-     - Not built yet (the HQNUT latch). Until then the rule stands as a row in
-       signoff/pending.
+     - Keepers built in kapri_hqlat_1. ``make bench-retention``
+       (benches/retention.py, part of ``make check``) holds the extracted
+       latch for 10 ms with each SF module flipped, for both stored values
+       (results in the HQNUT latch note). The keeper nodes join the checker
+       and the strike sets with those parts, which stand in signoff/pending.
    * - S2
      - Constraint points judged on Q alone miss SF modules that captured wrong
        data. A late TG can leave n1 and n2 wrong while Q is right, so timing is
@@ -343,7 +350,10 @@ OpenROAD and ngspice probes where a case needed one.
      - serious
      - The retention bench runs at ff, fs and sf, 1.08 V and 1.32 V, 125 C, and
        adds the sets <n1,n2,n10>, <n1,n2,n11> and <n1,n2,n10,n11>.
-     - Not built yet (the HQNUT latch).
+     - ``make bench-retention`` runs these six corners and six sets on the
+       extracted latch. A copy of the schematic without the keeper devices
+       failed 32 checks in 9 of the 12 latches at ff, 1.32 V, and lost Q in
+       five of them (the HQNUT latch note, Cross-checks).
    * - F6
      - ``make abut`` had no rule and the keeper bench was not in
        ``make check``, so the own abutment check beside kit cells, which stood
