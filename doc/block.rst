@@ -22,8 +22,9 @@ sg13g2_buf_1     s<2i>
 sg13g2_inv_1     s<2i+1>
 kapri_c2_1       the buffer and the inverter
 kapri_mc2_1      A from kapri_c2_1, B from s<2i+2>
-sg13g2_or2_1     kapri_mc2_1 and hold
-sg13g2_and2_1    kapri_mc2_1 and the inverted hold
+kapri_hqlat_1    D from kapri_mc2_1, CLK from s<2i+3>
+sg13g2_or2_1     kapri_hqlat_1 and hold
+sg13g2_and2_1    kapri_hqlat_1 and the inverted hold
 kapri_isinv_1    A from the OR gate, B from the AND gate
 sg13g2_sighold   the output of kapri_isinv_1
 sg13g2_dfrbpq_1  the output of kapri_isinv_1, to the output port q<i>
@@ -34,7 +35,11 @@ A = 0 with B = 1, the input its Liberty excludes, cannot occur in a steady state
 while hold = 0 it inverts, and while hold = 1 it is off and the kit's bus holder
 keeps its output. When the inverter's input rises, the AND gate may switch
 before the OR gate, so a short overlap of A = 0 and B = 1 can still occur
-during an edge. Names are flat, with no buses or escaped names. A new row cell
+during an edge. The latch has no Liberty yet, so synthesis reads its ports
+from the blackbox module in block/blackbox.v, OpenROAD places it from its LEF
+alone, and no path through it is timed. Its CLK comes from the shift register,
+because the clock tree would not know the pin of a cell without Liberty (review
+row H4). Names are flat, with no buses or escaped names. A new row cell
 joins each lane, and a test fails while a cell of the library is missing from
 the netlist, block/config.mk or the Makefile.
 

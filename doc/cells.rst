@@ -133,6 +133,12 @@ Cells
      - 18.14
      - both devices, pins A, B and Y
      - rails only
+   * - kapri_hqlat_1
+     - 156
+     - 31.68 x 7.56
+     - 239.50
+     - SF1, C1, C3, SF3, input inverter, pins D and CLK
+     - SF2, C2, C4, C5, C6, qn, output inverter, pin Q
 
 The C-elements have series NMOS of 0.74 um and series PMOS of 1.12 um, the sizes
 of sg13g2_nand2_1 and sg13g2_nor2_1. The keeper is a sense inverter on Y (NMOS
@@ -157,5 +163,9 @@ C-elements need two kit rows, so a cell is at least 3.63 um2 a site. The upper
 half of kapri_isinv_1 is left empty, because its pins fit in the lower half and
 a four-site form with Y on a bridge would leave a tap piece under Act.d.
 
+kapri_hqlat_1 is described in the HQNUT latch note. Besides the wiring above
+it runs horizontal Metal2 on six tracks in each half, and keeps CLK off the
+tracks of its storage nodes.
+
 Areas are from `signoff run signoff/kapri.toml` (figures CELL.area_um2) on
-2026-12-19.
+2026-12-19, and for kapri_hqlat_1 at commit 8ab707d on 2026-12-20.

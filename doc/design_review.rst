@@ -963,3 +963,63 @@ met, one past it is not), a missing, empty, garbled or other-bench table
 through the command, pip offline with pytest 9.2.0 present, an empty HOME,
 ``make -j check``, and .ci/run with a failing set-up, which stops before
 ``make check``.
+
+Findings while drawing the HQNUT latch
+--------------------------------------
+
+These cases came up while kapri_hqlat_1 was drawn and its testbenches were
+run. The circuit follows the architecture's node table, so no fresh review of
+the plan was asked for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - H1
+     - ngspice only warns of an ``.ic`` on a net that the netlist lacks, and
+       goes on from its own operating point. A testbench or a
+       characterisation deck with a misnamed net would start from the wrong
+       state and still report figures.
+     - serious
+     - Fixed. The failure pattern of kapri/spice.py, which every testbench
+       and the characteriser read, includes the warning.
+     - tests/test_spice.py, tests/test_write.py and tests/test_retention.py
+       feed the warning and require a failure.
+   * - H2
+     - In the first layout CLK ran across the cell between the tracks of the
+       written nodes and coupled up to 3.93 fF into n8. On the extracted
+       netlist the falling clock edge pulled n8 from 1.08 V to 0.81 V (sf,
+       1.08 V, -40 C), and every write of a 0 failed the write testbench,
+       while the schematic passed.
+     - serious
+     - Fixed in the layout. CLK runs on T0 under the device rows and rises to
+       T3 only between a stage's clock gate and its clock inverter. No written
+       node couples more than 1.06 fF to CLK, and the cell kept its width.
+     - ``make bench-write`` on the extracted netlist, every case within 2 ns
+       (the HQNUT latch note, Results).
+   * - H3
+     - CLK itself goes to the NMOS of all seven gates and to the clock PMOS
+       of every gated driver, so a transient on CLK opens every gate at once
+       and writes dn into the whole latch. The local clock inverters protect
+       against a strike inside the cell, not against one on the clock tree.
+     - minor
+     - None. Inside the cell CLK touches only gates and has no drain
+       diffusion, so a strike in the cell cannot move it. A transient from
+       the clock tree's buffer writes every latch it drives, as it does in
+       any latch. It goes into the datasheet with the TG7 clock transient.
+     - Not simulated. The strike benches strike diffusion nodes only.
+   * - H4
+     - The latch has no Liberty yet, but the routed block must use every row
+       cell. Synthesis and timing cannot see a cell without one.
+     - minor
+     - The block reads the latch's ports from block/blackbox.v, and takes
+       its CLK from a shift-register bit rather than the clock tree. No path
+       through the latch is timed until it is characterised
+       (library:characterise:kapri_hqlat_1 in signoff/pending).
+     - signoff's routed check (DRC and LVS of the block with 12 latches) and
+       ``make block-report``.

@@ -1,22 +1,13 @@
-"""Upset-hardened latch (HQNUT): three storage modules, a tree of C-elements with keepers, a gated output.
-
-Floorplan, left to right (L = lower half, U = upper half):
-  head   bridges that take dn and CLK to the upper half
-  stack  L: module n1 | n3 | n2;  U: module n4 | n6 | n5
-  tree   L: C10, C12;  U: C11, C13;  bridges for n2, n10, n5, n12 between them
-  tail   L: module n7 | n9 | n8, D inverter with pins D and CLK;
-         U: C14, C15, QN, output inverter with pin Q
-CLK runs on T0, and on T3 only from each stage's clock gate to its clock inverter. The first node
-of each written pair is on T2, the second on T4, dn on T5 and the local nets on T1.
-A module lies in one half: the gated stage of its first node (mirrored), the C-element of both,
-the gated stage of its second node. The drains of the two nodes of a written pair are thus 5.40 um
-apart on the same rows, with the C-element and both input inverters between them.
-"""
+"""HQNUT latch, transparent while CLK = 1."""
 
 from kapri.cells import latch
 from kapri.cells.builder import CellBuilder
 from kapri.cells.latch import A, B, PAD, RUN, T0, T1, T2, T3, T4, T5
 from kapri.pcells import template
+
+# CLK stays on T0 and rises to T3 only between a stage's clock gate and its
+# clock inverter. A long CLK run beside a written node pulled that node 0.27 V
+# off its rail on the falling clock edge.
 
 NAME = "kapri_hqlat_1"
 HEAD_BRIDGE = 560       # first bridge: leaves a tap piece of 0.425 um at the left edge

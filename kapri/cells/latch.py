@@ -1,10 +1,4 @@
-"""Pieces of the hardened latch: clock-gated modified C-elements, C-elements with a keeper, bridges, Metal2 tracks.
-
-Every piece is drawn in a frame: half-local y as in celement, and x measured from the piece's left
-edge, or from its right edge when the frame is mirrored. Horizontal Metal2 runs on six tracks in
-each half (T0 to T5, none within 0.385 um of a rail centre); the router below keeps the runs of
-different nets apart on each track. Signals cross the VDD rail only on poly bridges.
-"""
+"""Pieces of the hardened latch: gated modified C-elements, C-elements with a keeper, bridges, Metal2 tracks."""
 
 from kapri.cells import celement
 from kapri.pcells import geometry, rules, template

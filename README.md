@@ -9,8 +9,9 @@ KAPRI is a library of upset-hardened storage and counter cells for IHP SG13G2, d
 | kapri_c2_1 | two-input C-element, inverting, weak keeper | A B Y | 2.88 x 7.56 |
 | kapri_mc2_1 | modified C-element (C-element of A and not B), weak keeper | A B Y | 3.84 x 7.56 |
 | kapri_isinv_1 | input-split inverter, A on the PMOS gate, B on the NMOS gate, three-state output | A B Y | 2.40 x 7.56 |
+| kapri_hqlat_1 | HQNUT latch, transparent while CLK = 1, Q follows D | D CLK Q | 31.68 x 7.56 |
 
-Every cell also has VDD and VSS. The rest of the plan (the HQNUT latch, flip-flop, counter bit, hit register, the netlist recogniser, the strike benches and the test chip) is listed in `signoff/pending`.
+Every cell also has VDD and VSS. kapri_hqlat_1 is drawn and passes the drawn checks, but is not characterised yet, so it has no Liberty or Verilog model. The rest of the plan (the latch's characterisation, flip-flop, counter bit, hit register, the netlist recogniser, the strike benches and the test chip) is listed in `signoff/pending`.
 
 ## Node-upset checker
 
@@ -46,7 +47,7 @@ The project needs the machine's EDA tools (KLayout with its Python module, Magic
 | cells | schematics, written apart from the layouts |
 | block | the routed block: its netlist generator and netlist, constraints and ORFS configuration; kapri/blockplace.py reports its placement |
 | kapri/upset | the node-upset checker: circuit model, Algorithm 1, model files, report |
-| benches | ngspice benches and their runners |
+| benches | ngspice benches and their runners, among them the write, retention and function benches of the latch |
 | signoff | kapri.toml, kapri_fast.toml, the locked limits copy, the pending list |
 | tests | unit tests; tests/cases for own inputs, tests/fixtures for files from elsewhere (the locked table of paper results), tests/faults for fault patches |
 | doc | design notes, the review table, the CI budget |
