@@ -10,13 +10,13 @@ and prints the figures last, so every CI log carries its own budget.
 Measured steps
 --------------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 45a4fd9,
+The figures below come from ``bash .ci/run`` on a clean clone of commit 73c7943,
 with an empty HOME, restricted to two cores (``taskset -c 0,1``), with pytest
 uninstalled first, on 2026-12-20. The whole run took 10 min 32 s of wall time
-and 17.6 CPU minutes (user and system). The run of commit 89665d2 took 8 min
-45 s and 15.2 CPU minutes, before the node-upset checker added its tests, and
-the same ngspice decks ran about 10% longer here, so the spread from run to run
-on this machine is of that order.
+and 18.2 CPU minutes (user and system). The run of commit 45a4fd9, before the
+latch, took the same wall time and 17.6 CPU minutes. Its characterisation took
+206.2 ngspice-seconds against 137.1 here, with the same decks, so ngspice time
+varies by up to half from run to run on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -27,40 +27,64 @@ on this machine is of that order.
      - wall min
    * - install
      - pytest 9.2.0 from PyPI, Debian packages only where a tool is missing
-     - 0.08
-     - 0.08
+     - 0.06
+     - 0.06
    * - unit tests
-     - 711 tests, a few of which run ngspice
-     - 1.11
-     - 1.12
+     - 906 tests, a few of which run ngspice
+     - 0.98
+     - 0.97
    * - views
-     - GDS and LEF of the three cells, ``signoff extract``, characterisation
-       at three corners (45 ngspice processes on two workers) and the Verilog
-     - 3.56
-     - 1.83
+     - GDS and LEF of the four cells, ``signoff extract``, characterisation
+       of three cells at three corners (45 ngspice processes on two workers)
+       and the Verilog
+     - 2.41
+     - 1.26
    * - routed block
      - ``make block``: ORFS from synthesis to the final GDS, NUM_CORES = 2
-     - 4.53
-     - 3.05
+     - 4.62
+     - 2.97
    * - own checks
      - pin access, rail clearance, the modified C-element bench (3 corners),
-       the keeper bench (63 ngspice runs), the characterisation cross-check
-       at three corners, the paper models and the block's placement report
-     - 4.96
-     - 2.57
+       the keeper bench (63 ngspice runs), the three latch benches, the
+       characterisation cross-check at three corners, the paper models and
+       the block's placement report
+     - 6.67
+     - 3.46
    * - sign-off
      - ``signoff run signoff/kapri.toml`` whole, including the logic, Liberty,
        arc and routed checks and the mce_input_swap fault
-     - 3.08
-     - 1.68
+     - 3.20
+     - 1.66
    * - sign-off, fast Liberty
      - ``signoff run signoff/kapri_fast.toml``: logic, Liberty and arcs at
        fast_1p32V_m40C
-     - 0.27
-     - 0.15
+     - 0.22
+     - 0.12
 
-The routed check, inside the sign-off step, took 78 s of that step's wall
+The routed check, inside the sign-off step, took 92 s of that step's wall
 time for the kit's KLayout DRC and the LVS of the block's GDS.
+
+HQNUT latch
+-----------
+
+The latch's own checks are its three testbenches on the extracted netlist,
+with these ngspice times in the same CI run:
+
+============================  =========  =========================
+testbench                     processes  time
+============================  =========  =========================
+``make bench-write``          16         74.3 CPU s
+``make bench-retention``      6          112.4 CPU s
+``make bench-latch``          2          3.7 s wall on two workers
+============================  =========  =========================
+
+Its drawn checks run inside signoff. ``signoff run`` of a configuration that
+lists the latch alone, with ``--only drc,lvs,pex,lef,original`` on one core,
+took 26.7 CPU s at commit 73c7943, 25 s of it in the kit's DRC deck, and
+``signoff extract`` of the latch alone took 2.3 CPU s. In the routed block the
+latch adds 12 instances, and the block step grew by 0.1 CPU minutes against
+the run of 45a4fd9. The latch is not characterised yet, so its arcs,
+constraints and their searches are still to come (listed in signoff/pending).
 
 Characterisation
 ----------------
@@ -72,22 +96,22 @@ time. These are the figures of the same CI run.
 =============  ===============  =========  =======
 cell           corner           processes  seconds
 =============  ===============  =========  =======
-kapri_c2_1     typ_1p20V_25C    5          27.8
-kapri_c2_1     slow_1p08V_125C  5          30.4
-kapri_c2_1     fast_1p32V_m40C  5          25.5
-kapri_mc2_1    typ_1p20V_25C    5          36.5
-kapri_mc2_1    slow_1p08V_125C  5          32.8
-kapri_mc2_1    fast_1p32V_m40C  5          32.6
-kapri_isinv_1  typ_1p20V_25C    5          7.7
-kapri_isinv_1  slow_1p08V_125C  5          7.1
-kapri_isinv_1  fast_1p32V_m40C  5          5.8
-total                           45         206.2
+kapri_c2_1     typ_1p20V_25C    5          16.7
+kapri_c2_1     slow_1p08V_125C  5          20.3
+kapri_c2_1     fast_1p32V_m40C  5          16.1
+kapri_mc2_1    typ_1p20V_25C    5          23.9
+kapri_mc2_1    slow_1p08V_125C  5          26.4
+kapri_mc2_1    fast_1p32V_m40C  5          19.3
+kapri_isinv_1  typ_1p20V_25C    5          5.0
+kapri_isinv_1  slow_1p08V_125C  5          5.5
+kapri_isinv_1  fast_1p32V_m40C  5          4.0
+total                           45         137.1
 =============  ===============  =========  =======
 
-The fast corner (design review S4) adds 64 ngspice-seconds for the three
+The fast corner (design review S4) adds 39 ngspice-seconds for the three
 cells, under a third of the total.
 
-A C-element takes about 25 to 35 s a corner: four arcs of 16 points each, and
+A C-element takes about 16 to 36 s a corner over the two runs: four arcs of 16 points each, and
 one process for pin capacitance, input-edge energy and leakage. Most of it is
 the 300 fF column, whose transients run for up to 15 ns. The plan's line of 40
 CPU minutes for eight cells at two corners allows 150 s for each cell and
@@ -133,32 +157,33 @@ only these are exercised so far, with the figures of the run above.
      - now
    * - clone and install
      - 3
-     - 0.08
+     - 0.06
    * - unit tests
      - 2
-     - 1.11
+     - 0.98
    * - layouts, LEF, extraction
      - 3
      - about 0.1 (the views step less the characterisation)
    * - characterisation, eight cells, two corners
      - 40
-     - 3.44 for three cells at three corners
+     - 2.29 for three cells at three corners
    * - routed block
      - 12
-     - 4.53 for ORFS; its DRC and LVS are in the sign-off step
+     - 4.62 for ORFS; its DRC and LVS are in the sign-off step
    * - signoff checks
      - 20
-     - 3.35 (both configurations)
+     - 3.42 (both configurations)
    * - faults
      - 7
      - under 0.1, inside the sign-off step
    * - own checks
      - no line
-     - 4.96
+     - 6.67
 
 The paper models take about a second of the own checks. The upset benches
 of the drawn cells and the strike benches are not built yet. The own checks have no line
-in the plan, and the keeper bench is most of them. The routed block will grow
+in the plan, and the keeper bench and the latch's write and retention
+testbenches are most of them. The routed block will grow
 with each new cell, by about one lane's worth of instances a cell. The plan
 has to be drawn up again before the storage cells, because the fast corner of
 every storage cell, the upset and sets benches at CLK = 1 and the keepers on

@@ -26,7 +26,7 @@ the architecture note (Circuits, HQNUT latch). The node names n1 to n15 are the
 paper's and are net names in the schematic and text labels in the layout.
 
 A modified C-element is built as a C-element of In1 and an inverted In2 (the
-nets i1 to i8). Its stacks have a third device gated by the clock (a PMOS gated
+nets i1, i2, i4, i5, i7 and i8). Its stacks have a third device gated by the clock (a PMOS gated
 by CLK and an NMOS gated by the local clkb), so the driver is off while its
 transmission gate writes. Each of the seven transmission gates has its own
 clock inverter, clkb1 to clkb7, which also gates the driver behind it.
@@ -239,7 +239,8 @@ Results
 -------
 
 The extracted runs are those of ``make bench-latch bench-write
-bench-retention`` at commit 8ab707d on 2026-12-20, with ngspice 45. The
+bench-retention`` at commit 8ab707d on 2026-12-20, with ngspice 45, and
+``bash .ci/run`` on a clean clone of commit 73c7943 gave the same tables. The
 schematic runs are ``python3 benches/write.py --netlist schematic`` and
 ``python3 benches/retention.py --netlist schematic`` on the same schematic at
 commit c6a8ac1, on 2026-12-20.
