@@ -11,6 +11,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))  # the bench runs as a script, outside the package path
 
 from kapri import hqlat, spice
+from kapri.characterise import cells as characterised
 from kapri.spice import SpiceError as BenchError
 
 CELL = hqlat.CELL
@@ -27,19 +28,8 @@ RAIL_LIMIT = 0.1  # fraction of VDD
 TIMEOUT = 900  # seconds, a hang guard only
 
 
-# CORNERS
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-CORNERS = {
-    corner.name: corner
-    for corner in (Corner("typ_1p20V_25C", "tt", 1.2, 25), Corner("slow_1p08V_125C", "ss", 1.08, 125))
-}
+# the two locked corners
+CORNERS = {name: characterised.CORNERS[name] for name in ("typ_1p20V_25C", "slow_1p08V_125C")}
 
 
 # SEQUENCE
