@@ -71,16 +71,17 @@ class Case:
         return f"mos_{self.process}"
 
 
-CASES = {
-    case.name: case
-    for case in (
-        Case(process, vdd, temp, value)
-        for process in ("fs", "sf")
-        for temp in (-40, 125)
-        for vdd in (1.08, 1.32)
-        for value in (0, 1)
-    )
-}
+# The skewed corners of review row R1, and ss at 1.08 V, where the slow
+# Liberty of the locked corner will be characterised.
+SKEWED = [
+    Case(process, vdd, temp, value)
+    for process in ("fs", "sf")
+    for temp in (-40, 125)
+    for vdd in (1.08, 1.32)
+    for value in (0, 1)
+]
+SLOW = [Case("ss", 1.08, temp, value) for temp in (-40, 125) for value in (0, 1)]
+CASES = {case.name: case for case in SKEWED + SLOW}
 
 
 @dataclass(frozen=True)

@@ -3,9 +3,11 @@
 * dn the buffered data, clkb1 to clkb7 the local clock of TG1 to TG7.
 .subckt kapri_hqlat_1 D CLK Q VDD VSS
 *.PININFO D:I CLK:I Q:O VDD:B VSS:B
-* D INPUT STAGE
-XDP dn D VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-XDN dn D VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+* D INPUT STAGE, TWO FINGERS
+XDP1 dn D VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XDP2 dn D VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XDN1 dn D VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XDN2 dn D VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 
 * SF1, N1: MODIFIED C-ELEMENT (IN1 = N3, IN2 = N2), CLOCK-GATED, TG1
 XI1P i1 n2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1

@@ -96,12 +96,36 @@ def stages(found):
 
 
 def inverted(stage, node):
-    """The input of the inverter that drives node, or None."""
+    """The input of the inverter, of one finger or more, that drives node, or None."""
     members = stage.get(node, set())
     inputs = {device[3] for device in members}
-    if len(members) != 2 or len(inputs) != 1 or {device[1] for device in members} != {"nmos", "pmos"}:
+    rails = {"nmos": "VSS", "pmos": "VDD"}
+    if len(inputs) != 1 or {device[1] for device in members} != {"nmos", "pmos"}:
+        return None
+    if any({device[2], device[4]} != {node, rails[device[1]]} for device in members):
         return None
     return next(iter(inputs))
+
+
+def chains(members, kind, rail, node):
+    """Gate nets of each series chain of one network, from the rail to the node."""
+    devices = [device for device in members if device[1] == kind]
+    found, used = [], set()
+    for start in [device for device in devices if rail in (device[2], device[4])]:
+        chain, net = [start], start[2] if start[4] == rail else start[4]
+        used.add(start)
+        while net != node:
+            following = [device for device in devices if device not in used and net in (device[2], device[4])]
+            if len(following) != 1:
+                raise SchematicError(f"{node}: the {kind} network is not made of series chains")
+            device = following[0]
+            used.add(device)
+            chain.append(device)
+            net = device[2] if device[4] == net else device[4]
+        found.append(tuple(device[3] for device in chain))
+    if used != set(devices):
+        raise SchematicError(f"{node}: the {kind} network is not made of series chains")
+    return sorted(found)
 
 
 def inverter_input(stage, node):
@@ -118,26 +142,27 @@ def check_driver(transmission, stage, node):
     members = stage[node]
     gate_nets = {device[3] for device in members}
 
+    # expected chains from the rail to the node, PMOS then NMOS
     if kind == MODIFIED:
         in1, in2 = inputs
         second = [net for net in gate_nets if inverted(stage, net) == in2]
         if len(second) != 1:
             raise SchematicError(f"{node}: no inverter of {in2} at the second input")
-        expected, count = {in1, second[0], "CLK", clock}, 6
+        expected = ([(in1, second[0], "CLK")], [(in1, second[0], clock)])
     elif kind == CLOCKED_INVERTER:
-        expected, count = {inputs[0], "CLK", clock}, 4
+        expected = ([(inputs[0], "CLK")], [(inputs[0], clock)])
     elif kind == C_ELEMENT:
-        expected, count = set(inputs), 4
+        expected = ([tuple(inputs)], [tuple(inputs)])
     else:
         sense = [net for net in gate_nets if inverted(stage, net) == node]
         if len(sense) != 1:
             raise SchematicError(f"{node}: no keeper sensing the node")
-        expected, count = set(inputs) | set(sense), 8
-    if gate_nets != expected or len(members) != count:
-        raise SchematicError(f"{node}: driven by {sorted(gate_nets)} in {len(members)} devices, "
-                             f"expected {kind} of {sorted(expected)}")
-    if clock and {device[3] for device in members if device[1] == "pmos"} & {clock} != set():
-        raise SchematicError(f"{node}: the PMOS network is gated by {clock}")
+        kept = sorted([tuple(inputs), (sense[0], sense[0])])
+        expected = (kept, kept)
+    found = (chains(members, "pmos", "VDD", node), chains(members, "nmos", "VSS", node))
+    if found != tuple(sorted(networks) for networks in expected):
+        raise SchematicError(f"{node}: driven by PMOS {found[0]} and NMOS {found[1]}, "
+                             f"expected {kind} with PMOS {expected[0]} and NMOS {expected[1]}")
     if clock and node in WRITTEN and transmission.get(node) != {"nmos": "CLK", "pmos": clock}:
         raise SchematicError(f"{node}: no transmission gate from dn opened by CLK and {clock}")
 
@@ -158,7 +183,7 @@ def check_schematic(text):
 
 # TESTS
 def test_schematic_follows_the_node_table():
-    assert check_schematic(SCHEMATIC.read_text()) == 156
+    assert check_schematic(SCHEMATIC.read_text()) == 158
 
 
 @pytest.mark.parametrize("node", sorted(DRIVERS, key=lambda name: (len(name), name)))
@@ -174,6 +199,9 @@ def test_each_node_is_a_net(node):
     (("XQN2 qn clkb7", "XQN2 qn clkb6"), "qn"),                         # another TG's clock
     (("XT5N n7 CLK dn", "XT5N n7 clkb5 dn"), "n7"),                     # TG5 never opens
     (("XM2P3 n2 CLK", "XM2P3 n2 clkb2"), "n2"),                         # driver on while writing
+    (("XC3P1 n3_p n1 VDD", "XC3P1 n3 n1 VDD"), "n3: the pmos network"),  # a NAND, not a C-element
+    (("XC15N1 n15_n n13 VSS", "XC15N1 n15 n13 VSS"), "n15: the nmos"),  # a NOR into the keeper stage
+    (("XM7N1 n7_na n9 VSS", "XM7N1 n7_na i7 VSS"), "n7: driven by"),     # In2 at the rail as well
 ])
 def test_a_wrong_connection_fails(change, message):
     text = SCHEMATIC.read_text()
@@ -196,3 +224,9 @@ def test_a_missing_node_fails():
 def test_a_garbled_schematic_fails(text, message):
     with pytest.raises(SchematicError, match=message):
         check_schematic(text)
+
+
+def test_written_pairs_stay_apart():
+    from kapri.cells import kapri_hqlat_1
+
+    assert kapri_hqlat_1.pair_distance() == 5400    # nm between the drain diffusions of n1 and n2

@@ -89,11 +89,15 @@ def one_run(case, **changes):
 
 
 # CASES AND LEVELS
-def test_sixteen_cases():
-    assert len(write.CASES) == 16
-    assert {case.process for case in write.CASES.values()} == {"fs", "sf"}
-    assert {(case.vdd, case.temp, case.value) for case in write.CASES.values() if case.process == "sf"} == {
-        (vdd, temp, value) for vdd in (1.08, 1.32) for temp in (-40, 125) for value in (0, 1)
+def test_twenty_cases():
+    assert len(write.CASES) == 20
+    assert {case.process for case in write.CASES.values()} == {"fs", "sf", "ss"}
+    for process in ("fs", "sf"):
+        assert {(case.vdd, case.temp, case.value) for case in write.CASES.values() if case.process == process} == {
+            (vdd, temp, value) for vdd in (1.08, 1.32) for temp in (-40, 125) for value in (0, 1)
+        }
+    assert {(case.vdd, case.temp, case.value) for case in write.CASES.values() if case.process == "ss"} == {
+        (1.08, temp, value) for temp in (-40, 125) for value in (0, 1)
     }
     assert R1_CASE == write.Case("fs", 1.08, -40, 1)
     assert R1_CASE.section == "mos_fs"

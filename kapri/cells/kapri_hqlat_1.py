@@ -58,18 +58,25 @@ def module(cell, router, glob, half, m, names):
     return {"a": [ta["out"], (g1_c, False)], "b": [g2_c, tb["out"]]}
 
 
-def inverter(cell, half, x, gate_level, gate_x):
-    """A kit-sized inverter, output column at x + 920."""
+def inverter(cell, half, x, gate_level, gate_x, fingers=1, horizontal=True):
+    """An inverter of kit widths a finger, output column at x + 920 (one finger) or x + 660 (two)."""
     h = cell.lower if half == "L" else cell.upper
-    nmos = h.stack("c g s260 c", 740, x, 480)
-    pmos = h.stack("c g s260 c", 1120, x, 2180)
-    source, drain = nmos.contacts[0], nmos.contacts[-1]
-    gate = nmos.gates[0]
-    h.m1(source - 110, 0, source + 110, nmos.strip[0])
-    h.m1(source - 110, pmos.strip[1], source + 110, template.MIDDLE)
+    pattern = "c g s260 c" if fingers == 1 else "c g c g c"
+    nmos = h.stack(pattern, 740, x, 480)
+    pmos = h.stack(pattern, 1120, x, 2180)
+    sources = nmos.contacts[0::2]
+    drain = nmos.contacts[1 if fingers == 2 else -1]
+    for source in sources:
+        h.m1(source - 110, 0, source + 110, nmos.strip[0])
+        h.m1(source - 110, pmos.strip[1], source + 110, template.MIDDLE)
     h.m1(drain - 110, nmos.strip[0], drain + 110, pmos.strip[1])
-    h.poly(gate[0], 1220, gate[1], 2180)
-    h.gate_contact(gate_x, gate_level)
+    for gate in nmos.gates:
+        h.poly(gate[0], 1220, gate[1], 2180)
+    if fingers == 2:
+        # the second gate joins the first on poly under the output column
+        other = B if gate_level == A else A
+        h.poly(nmos.gates[0][0], other - 65, nmos.gates[1][1], other + 65)
+    h.gate_contact(gate_x, gate_level, horizontal)
     return drain
 
 
@@ -159,16 +166,17 @@ def layout(cell, dry=False):
     # D INVERTER AFTER MODULE n7; PIN D OVER ITS SOURCE, PIN CLK ON THE CLOCK INVERTER'S PAD OF n8
     m3_end = t2 + MODULE
     d = m3_end + GAP
-    dn_col = inverter(cell, "L", d, A, d + 320)
+    # two fingers, because dn charges the seven written nodes and set the write time with one
+    dn_col = inverter(cell, "L", d, A, d + 280, fingers=2, horizontal=False)
     L.m1(dn_col - 110, latch.MAIN_P_STRIP[0], dn_col + 110, T5 + 145)
     L.label("dn", dn_col, 2300)
     glob.dn["L"].append(dn_col)
-    L.pin("D", d - 350, A - RUN, d + 450, A + RUN)
+    L.pin("D", d - 350, A - RUN, d + 370, A + RUN)
     clk_pad = m3_end - (latch.Gated(inverter=True).width - latch.Gated(inverter=True).clk_pad)
     L.pin("CLK", clk_pad - 105, B - RUN, clk_pad - 105 + 800, B + RUN)
     L.m1(clk_pad - PAD, B, clk_pad + PAD, T3)
 
-    width = max(q_end + 200, d + 1070 + EDGE)
+    width = max(q_end + 200, d + 1320 + EDGE)
     if dry:
         return width
 
