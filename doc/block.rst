@@ -39,7 +39,9 @@ during an edge. The latch has no Liberty yet, so synthesis reads its ports
 from the blackbox module in block/blackbox.v, OpenROAD places it from its LEF
 alone, and no path through it is timed. Its CLK comes from the shift register,
 because the clock tree would not know the pin of a cell without Liberty (review
-row H4). Names are flat, with no buses or escaped names. A new row cell
+row H4). The outputs of kapri_c2_1 and kapri_mc2_1 now end at the latch, so
+their arcs are on no timed path either, and the resizer does not see the
+latch's input load (review row W6). Names are flat, with no buses or escaped names. A new row cell
 joins each lane, and a test fails while a cell of the library is missing from
 the netlist, block/config.mk or the Makefile.
 

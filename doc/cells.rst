@@ -134,9 +134,9 @@ Cells
      - both devices, pins A, B and Y
      - rails only
    * - kapri_hqlat_1
-     - 156
-     - 31.68 x 7.56
-     - 239.50
+     - 158
+     - 32.16 x 7.56
+     - 243.13
      - SF1, C1, C3, SF3, input inverter, pins D and CLK
      - SF2, C2, C4, C5, C6, qn, output inverter, pin Q
 
@@ -168,4 +168,4 @@ it runs horizontal Metal2 on six tracks in each half, and keeps CLK off the
 tracks of its storage nodes.
 
 Areas are from `signoff run signoff/kapri.toml` (figures CELL.area_um2) on
-2026-12-19, and for kapri_hqlat_1 at commit 8ab707d on 2026-12-20.
+2026-12-19, and for kapri_hqlat_1 at commit 3741c42 on 2026-12-20.

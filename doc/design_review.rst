@@ -1023,3 +1023,91 @@ the plan was asked for.
        (library:characterise:kapri_hqlat_1 in signoff/pending).
      - signoff's routed check (DRC and LVS of the block with 12 latches) and
        ``make block-report``.
+
+Fresh review of the HQNUT latch
+-------------------------------
+
+One fresh reviewer read the schematic, the layout generator, the three
+testbenches and their tests, the block and the notes at commit 9317fce, and
+probed them with modified netlists and decks. It did not run ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - W1
+     - The D inverter, one finger of kit widths, charged the seven written
+       nodes through their gates and set the write time of most extracted
+       cases, not the C-element chain that the note named. In the deck of a
+       0 written at fs, 125 C, dn fell to 0.49 V when CLK rose and took
+       1.6 ns to come back.
+     - serious
+     - Fixed. The D inverter has two fingers (one site more). The note's
+       sizing section now says what sets the write time.
+     - ``make bench-write`` at commit 3741c42: the slowest case went from
+       2063.0 ps to 1353.7 ps at ss, 1.08 V, 125 C, and n15 is the last net
+       in 19 of 20 cases.
+   * - W2
+     - The write testbench ran only fs and sf, as R1 asked, and at ss, 1.08 V,
+       125 C, where the slow Liberty will be characterised, a write of a 0
+       needed 2063.0 ps, over the 2 ns bound.
+     - serious
+     - Fixed. The testbench adds ss at 1.08 V, -40 C and 125 C, both values,
+       and the D inverter of W1 brings every case within the bound.
+     - ``make bench-write`` (20 cases) and tests/test_write.py, which holds
+       the case list.
+   * - W3
+     - The 10 ps time step reads some write times one bisection step (4.8%)
+       short, and the note gave the coarse figures as final.
+     - minor
+     - Stated in the note with a run at a four times finer step. The bound
+       keeps 26% margin at the slowest case, which the finer step left
+       unchanged.
+     - ``python3 benches/write.py --netlist extracted --finer 4`` at commit
+       3741c42.
+   * - W4
+     - Any two nodes of one SF module flip it, not only the written pair. In
+       the GDS n1 and n3 are 2.01 um apart and n2 and n3 2.79 um, against
+       5.40 um for n1 and n2, and no test held the pair distance.
+     - minor
+     - Stated in the note. The spacing study measures every pair
+       (library:bench:spacing names these), and tests/test_hqlat.py holds
+       the written-pair distance of the generator.
+     - The reviewer's KLayout connectivity extraction of the GDS, and
+       tests/test_hqlat.py.
+   * - W5
+     - The schematic test took a NAND or a NOR for a C-element, because it
+       compared only the set of gate nets of a stage.
+     - minor
+     - Fixed. The test walks each network as series chains from the rail to
+       the node and compares the gate order.
+     - tests/test_hqlat.py, with a planted NAND at n3 and NOR at n15.
+   * - W6
+     - In the routed block the outputs of kapri_c2_1 and kapri_mc2_1 now end
+       at the latch, which has no Liberty, so their arcs are no longer on a
+       timed path. The resizer does not see the latch's input load either.
+     - minor
+     - Stated in the block note. The block exists to place, route and check
+       the drawn cells, and the latch joins timing once it is characterised.
+     - None until the latch has a Liberty (library:characterise:kapri_hqlat_1).
+   * - W7
+     - The held-state sentence of the note named no run, and row H3 put the
+       clock-tree transient into a datasheet whose pending row did not list
+       it.
+     - minor
+     - Fixed. The note names the write testbench's own start check, and the
+       pending row lists both transients.
+     - None.
+
+The reviewer also confirmed, with probes: the schematic against the node table
+and the list of changes, the extracted netlist against the schematic net by
+net, every label, the LEF, pin access and rail clearance, and the write,
+retention and function tables of the note to the digit. Modified schematics
+with the clock gating held on, with no inverter in n1's modified C-element and
+with no keeper on n15 all failed a testbench, and two of them as an ngspice
+abort rather than a named node.

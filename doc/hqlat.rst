@@ -34,7 +34,7 @@ clock inverter, clkb1 to clkb7, which also gates the driver behind it.
 =====  ================================  ===================  ==================================
 Node   Stage                             Inputs               Devices, W in um (NMOS / PMOS)
 =====  ================================  ===================  ==================================
-dn     inverter                          D                    0.74 / 1.12
+dn     inverter, two fingers             D                    0.74 / 1.12 each
 n1     modified C-element, clock-gated   In1 = n3, In2 = n2   stacks 3 x 0.74 / 3 x 1.12,
                                                               i1 = !n2 0.30 / 0.42
 n2     modified C-element, clock-gated   In1 = n3, In2 = n1   as n1, i2 = !n1
@@ -81,7 +81,7 @@ once, and the C-elements carry the new value to n15 before CLK falls.
 Transistor count and area
 -------------------------
 
-The latch has 156 transistors:
+The latch has 158 transistors:
 
 =========================================  =====  =============
 Part                                       Count  Transistors
@@ -91,18 +91,19 @@ transmission gate and its clock inverter   7      4
 C-element (n3, n6, n9)                     3      4
 C-element with keeper (n10 to n15)         6      10
 clock-gated inverter (qn)                  1      4
-input and output inverters                 2      2
+input inverter, two fingers                1      4
+output inverter                            1      2
 =========================================  =====  =============
 
-The cell is 66 sites wide, 31.68 by 7.56 um, or 239.5 um2 (figure
-kapri_hqlat_1.area_um2 of ``signoff run signoff/kapri.toml`` at commit 8ab707d).
+The cell is 67 sites wide, 32.16 by 7.56 um, or 243.1 um2 (figure
+kapri_hqlat_1.area_um2 of ``signoff run`` at commit 3741c42).
 The kit's cells, from the typical Liberty for the area and the kit's CDL netlist
 for the transistors, compare as follows:
 
 ==============  ===========  ===========  ===================
 Cell            Area (um2)   Transistors  um2 per transistor
 ==============  ===========  ===========  ===================
-kapri_hqlat_1   239.50       156          1.54
+kapri_hqlat_1   243.13       158          1.54
 sg13g2_dlhq_1   30.84        18           1.71
 sg13g2_dfrbp_1  52.62        34           1.55
 ==============  ===========  ===========  ===================
@@ -110,7 +111,7 @@ sg13g2_dfrbp_1  52.62        34           1.55
 The latch meets the kit's density (sg13g2_dfrbp_1, 1.55 um2 per transistor),
 because most of its devices sit in long shared stacks of the main widths and
 the keepers and input inverters share a diffusion with the stack beside them.
-Its cost is the transistor count. It is 7.8 times the area of sg13g2_dlhq_1
+Its cost is the transistor count. It is 7.9 times the area of sg13g2_dlhq_1
 and 4.6 times that of sg13g2_dfrbp_1. A smaller latch would take fewer or
 narrower devices, not a denser drawing. The C-elements of n3, n6 and n9 and the
 gated stacks only restore a node after an upset, so they could be narrowed,
@@ -131,7 +132,7 @@ x (um)           lower half                          upper half
 12.2 to 19.3     C1 (n10), C3 (n12)                  C2 (n11), C4 (n13)
 19.6 to 30.3     SF3: n7, n9, n8                     C5 (n14), C6 (n15), qn, inverter
                                                      to Q with pin Q
-30.5 to 31.7     D inverter, pins D and CLK
+30.5 to 32.0     D inverter, pins D and CLK
 ===============  ==================================  ==================================
 
 A storage module lies in one half: the gated stage of its first node, the
@@ -145,10 +146,15 @@ text label.
 The two nodes of a written pair are drawn apart, because one strike on both
 flips their SF module. The drain diffusions of n1 and n2, of n4 and n5, and of
 n7 and n8 are 5.40 um apart, with the C-element and both input inverters
-between them (from the generator's coordinates). SF1 sits above SF2, so n1 and
-n4, n2 and n5, and n3 and n6 are 0.96 um apart across the VDD rail. Those
-pairs lie in different modules, and each module recovers from one upset, but
-the spacing study will measure them.
+between them. The figure comes from the generator's coordinates, which
+tests/test_hqlat.py holds, and a KLayout connectivity extraction of the GDS in
+the fresh review of the latch gave the same. Any two nodes of one module flip
+it, though, and the C-element's node sits between the two gated stages: the
+same extraction gave 2.01 um from n1 to n3 and 2.79 um from n2 to n3, and the
+same in SF2 and SF3 (review row W4). SF1 sits above SF2, so n1 and n4, n2 and
+n5, and n3 and n6 are 0.96 um apart across the VDD rail. Those pairs lie in
+different modules, and each module recovers from one upset. The spacing study
+will measure every pair.
 
 CLK reaches every gated stage, so it was first run on one track across the
 whole cell between the tracks of the written nodes. In the extracted netlist
@@ -198,12 +204,13 @@ dn                                               !d
 clkb1 to clkb7                                   1
 ===============================================  =========
 
-A transient that writes each value with CLK high for 3 ns and then holds it
-(tt, 1.2 V, 25 C) settled all 37 nets within 50 mV of these levels.
+The write testbench checks before CLK rises that n1 to n15 and Q sit within
+10% of VDD of these levels, which shows that the state holds.
 
 Write (``make bench-write``)
    A 0 is written over a held 1 and a 1 over a held 0, at fs and sf silicon,
-   -40 C and 125 C, 1.08 V and 1.32 V (16 cases, design review R1). D is at the
+   -40 C and 125 C, 1.08 V and 1.32 V (design review R1), and at ss silicon
+   and 1.08 V at both temperatures, 20 cases in all. D is at the
    new value from the start, both CLK edges take 50 ps, and Q is loaded with
    5 fF. A run writes when n1 to n15 and Q are all within 10% of VDD of the
    written value as CLK falls through VDD/2, and again 2 ns later. Each case
@@ -239,11 +246,9 @@ Results
 -------
 
 The extracted runs are those of ``make bench-latch bench-write
-bench-retention`` at commit 8ab707d on 2026-12-20, with ngspice 45, and
-``bash .ci/run`` on a clean clone of commit 73c7943 gave the same tables. The
+bench-retention`` at commit 3741c42 on 2026-12-20, with ngspice 45. The
 schematic runs are ``python3 benches/write.py --netlist schematic`` and
-``python3 benches/retention.py --netlist schematic`` on the same schematic at
-commit c6a8ac1, on 2026-12-20.
+``python3 benches/retention.py --netlist schematic`` at the same commit.
 
 Least CLK high time that writes, in ps:
 
@@ -251,24 +256,34 @@ Least CLK high time that writes, in ps:
 Corner               Write 0,   Write 1,   Write 0,    Write 1,
                      schematic  schematic  extracted   extracted
 ===================  =========  =========  ==========  ==========
-fs 1.08 V -40 C      1176.4     1176.4     1557.8      1418.6
-fs 1.32 V -40 C      736.7      736.7      930.9       847.7
-fs 1.08 V 125 C      1122.6     1122.6     1632.5      1353.7
-fs 1.32 V 125 C      772.0      772.0      1122.6      930.9
-sf 1.08 V -40 C      1122.6     1071.2     1353.7      1291.8
-sf 1.32 V -40 C      703.0      670.8      808.9       772.0
-sf 1.08 V 125 C      1071.2     1022.3     1353.7      1232.8
-sf 1.32 V 125 C      736.7      703.0      930.9       847.7
+fs 1.08 V -40 C      930.9      1022.3     1122.6      1232.8
+fs 1.32 V -40 C      582.9      610.9      670.8       703.0
+fs 1.08 V 125 C      888.3      930.9      1071.2      1122.6
+fs 1.32 V 125 C      610.9      640.1      703.0       736.7
+sf 1.08 V -40 C      888.3      847.7      1071.2      1022.3
+sf 1.32 V -40 C      556.3      530.8      640.1       640.1
+sf 1.08 V 125 C      888.3      847.7      1022.3      975.5
+sf 1.32 V 125 C      582.9      582.9      703.0       670.8
+ss 1.08 V -40 C      1176.4     1176.4     1418.6      1486.6
+ss 1.08 V 125 C      1122.6     1122.6     1353.7      1353.7
 ===================  =========  =========  ==========  ==========
 
-Every case writes within the 2 ns bound. The slowest is a 0 written at fs,
-1.08 V, 125 C on the extracted netlist, 1632.5 ps, a margin of 18%. In every
-case the last net to reach its rail is n15, at the end of the chain n10 or
-n11, n13, n15, in which each C-element switches against its keeper. When a 0
-is written at fs, the six written nodes and qn rise to 1 through the slow PMOS
-of their gates, which is why that column is slowest. The extracted netlist
-adds 15% to 45% to the schematic's figures. The 16 extracted cases took 68 CPU
-seconds in ngspice.
+Every case writes within the 2 ns bound. The slowest is a 1 written at ss,
+1.08 V, -40 C on the extracted netlist, 1486.6 ps, a margin of 26%. At the
+longest CLK high time that did not write, n15 was the only net short of its
+rail in 19 of the 20 extracted cases, at the end of the chain n10 or n11, n13,
+n15, in which each C-element switches against its keeper. In the other case
+(fs, 1.32 V, 125 C, a 0 written) n1, n4 and n8 were short as well. The
+extracted netlist adds 10% to 25% to the schematic's figures. The 20
+extracted cases took 124 CPU seconds in ngspice.
+
+The ss rows were added after the fresh review (row W2), because the slow
+Liberty of the locked corner will be characterised at ss and 1.08 V. With the
+first drawing, whose D inverter had one finger, the write of a 0 at ss,
+1.08 V, 125 C needed 2063.0 ps and missed the bound. dn then had to charge the
+seven written nodes through one kit-sized inverter and set the write time
+(row W1). The extracted write times of that drawing at fs and sf were up to
+1632.5 ps (fs, 1.08 V, 125 C, a 0 written), at commit 8ab707d.
 
 Least margin of Q and of n10 to n15 to the 10% limit over the 10 ms hold, in mV:
 
@@ -286,27 +301,33 @@ sf 1.32 V 125 C     127.0      126.1       n13, <n1, n2, n10, n11>, Q = 0
 Every latch keeps Q, and n10 to n15 stay within 13 mV of a rail for 10 ms at
 all six corners. The least margin is n13 in the set that flips both its
 inputs, which switches n13 and leaves it on its keeper. The six extracted
-corners took 104 CPU seconds in ngspice.
+corners took 151 CPU seconds in ngspice on six workers.
 
 The functional transient passed at both locked corners. The least margin of Q
-was 119.6 mV at typ_1p20V_25C and 107.6 mV at slow_1p08V_125C, against limits
+was 119.2 mV at typ_1p20V_25C and 107.2 mV at slow_1p08V_125C, against limits
 of 120 mV and 108 mV, both while D toggled with the latch shut.
 
 Sizing
 ------
 
 The main stacks have the widths of the C-element cells (NMOS 0.74 um, PMOS
-1.12 um), and the gates, clock inverters, input inverters and keepers have the
-least widths that take a contact (0.30 um and 0.42 um). The two testbenches
-bound the sizing from either side:
+1.12 um), and the gates, clock inverters, input inverters of the modified
+C-elements and keepers have the least widths that take a contact (0.30 um and
+0.42 um). The D inverter has two fingers of the kit's inverter widths. The two
+testbenches bound the sizing from either side:
 
-- The write time is set by the C-element chain to n15 switching against the
-  keepers, not by the gates, because the gated drivers are off while the gates
-  write. A stronger keeper or a narrower main stack slows it, and the worst
-  case leaves 18% to the 2 ns bound.
+- While the gates write, the gated drivers are off, so the write time is the
+  time dn takes to charge the seven written nodes through the gates, and then
+  the time the C-element chain to n15 takes to switch against its keepers.
+  With one finger the D inverter set it (2063.0 ps at ss, 1.08 V, 125 C).
+  Two fingers brought that case to 1353.7 ps, for one site more, and left the
+  chain as the last part in 19 of 20 cases. In a copy of the extracted
+  netlist with a D inverter three times the kit's width, the slowest case
+  improved by only another 9%, so we stopped at two.
 - The keepers hold n10 to n15 within 13 mV of a rail for 10 ms at the leakiest
-  corners, so a weaker keeper would still hold. The keeper ratio is that of
-  kapri_c2_1, which the keeper bench checks at 21 corners.
+  corners, so a weaker keeper would still hold, and a stronger one would slow
+  the chain. The keeper ratio is that of kapri_c2_1, which the keeper bench
+  checks at 21 corners.
 
 Cross-checks
 ------------
@@ -315,12 +336,16 @@ tests/test_write.py runs the R1 case (a 1 written at fs, 1.08 V, -40 C) through
 the testbench with a bracket of 0.5 ns to 2 ns and two steps. A plain deck in
 tests/cases, with its own hand-written start state, then runs the same case at
 a four times finer time step, with CLK high 5% longer than the least time found
-and 5% shorter than the longest time that did not write. On the schematic the
-testbench gave no write at 1000.0 ps and a write at 1414.2 ps, and the plain
-deck wrote at 1484.9 ps and did not write at 950.0 ps (n15 short of its rail),
-as the test requires. ``--finer 4`` on all 16 schematic cases moved the two
-fs, 1.08 V, -40 C cases up by one bisection step (1232.8 ps), and left the
-others equal.
+and 5% shorter than the longest time that did not write. At commit 3741c42 on
+the schematic, the testbench gave no write at 707.1 ps and a write at
+1000.0 ps, and the plain deck wrote at 1050.0 ps and did not write at 671.8 ps
+(n13, n14 and n15 short of their rails), as the test requires.
+
+The time step of the testbench (10 ps, at most 50 ps) reads some cases one
+bisection step short. ``python3 benches/write.py --netlist extracted --finer
+4`` at commit 3741c42 moved three of the 20 extracted cases up by one step
+(fs, 1.32 V, -40 C, a 1 written, and both fs, 1.32 V, 125 C cases), and left
+the slowest case, 1486.6 ps, unchanged (review row W3).
 
 Two modified copies of the schematic, kept out of the repository, showed that
 the testbenches catch the faults they are there for:
@@ -335,13 +360,15 @@ the testbenches catch the faults they are there for:
 tests/test_latch_function.py runs the functional testbench on the schematic,
 and on a copy whose output inverter reads n15 instead of qn, which must fail.
 tests/test_hqlat.py checks that each of n1 to n15 and qn is driven by the stage
-of the node table, and fails on seven planted wrong connections.
+of the node table, with its inputs in series chains in the listed order from
+the rail, and fails on ten planted wrong connections, among them a NAND and a
+NOR in place of a C-element (review row W5).
 
 Findings
 --------
 
 - Every write and retention case passes on the extracted netlist. The write
-  time, 1.63 ns at worst, is about ten times the least CLK pulse of
+  time, 1.49 ns at worst, is about ten times the least CLK pulse of
   sg13g2_dlhq_1 (0.12 ns in the kit's slow Liberty at the fastest slew), and
   will be a datasheet figure once the latch is characterised.
 - The clock feed-through of the first layout was found by the write testbench

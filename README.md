@@ -9,7 +9,7 @@ KAPRI is a library of upset-hardened storage and counter cells for IHP SG13G2, d
 | kapri_c2_1 | two-input C-element, inverting, weak keeper | A B Y | 2.88 x 7.56 |
 | kapri_mc2_1 | modified C-element (C-element of A and not B), weak keeper | A B Y | 3.84 x 7.56 |
 | kapri_isinv_1 | input-split inverter, A on the PMOS gate, B on the NMOS gate, three-state output | A B Y | 2.40 x 7.56 |
-| kapri_hqlat_1 | HQNUT latch, transparent while CLK = 1, Q follows D | D CLK Q | 31.68 x 7.56 |
+| kapri_hqlat_1 | HQNUT latch, transparent while CLK = 1, Q follows D | D CLK Q | 32.16 x 7.56 |
 
 Every cell also has VDD and VSS. kapri_hqlat_1 is drawn and passes the drawn checks, but is not characterised yet, so it has no Liberty or Verilog model. The rest of the plan (the latch's characterisation, flip-flop, counter bit, hit register, the netlist recogniser, the strike benches and the test chip) is listed in `signoff/pending`.
 
