@@ -121,37 +121,36 @@ kapri cell the whole side, and "none" is a side that nothing touches.
 ==============  =========  ============  ====================================  ==========  ==========  ============================================
 cell            instances  orientations  Metal2 offsets (um)                   VDD stack   VSS stack   neighbours, by sides
 ==============  =========  ============  ====================================  ==========  ==========  ============================================
-kapri_c2_1      12         FS 6, N 6     0.06 0.12 0.18 0.24 0.36              6           1           kit logic 14, kit fill 24, kapri 5
-kapri_mc2_1     12         FS 8, N 4     0.00 0.06 0.12 0.24 0.30              4           6           kit logic 10, kit fill 26, kapri 6
-kapri_isinv_1   12         FS 7, N 5     0.00 0.06 0.12 0.18 0.24              7           2           kit logic 18, kit fill 12, kapri 9
-kapri_hqlat_1   12         FS 6, N 6     0.00 0.06 0.12 0.24 0.30 0.36         12          12          kit logic 8, kit fill 18, kapri 8, none 3
+kapri_c2_1      12         FS 8, N 4     0.18 0.24 0.30 0.36                   3           5           kit logic 19, kit fill 19, kapri 5
+kapri_mc2_1     12         FS 6, N 6     0.00 0.06 0.24 0.30 0.36              4           4           kit logic 7, kit fill 27, kapri 7
+kapri_isinv_1   12         FS 7, N 5     0.00 0.06 0.12 0.18 0.24 0.30 0.36    2           3           kit logic 18, kit fill 16, kapri 7
+kapri_hqlat_1   12         FS 5, N 7     0.00 0.06 0.18 0.24 0.30 0.36         12          12          kit logic 7, kit fill 27, kapri 5, none 2
 ==============  =========  ============  ====================================  ==========  ==========  ============================================
 
 The stack columns count the instances with a power-grid via stack on a VDD
 rail and on a VSS rail, and "kit fill" counts fill and decap cells.
 
-Every offset is met by some cell, but no cell meets all seven: kapri_hqlat_1
-meets six (not 0.18 um) and each of the others five. ``make pinaccess`` checks
-every pin at all seven offsets on the layout, so the routed block is not the
-only evidence for an offset. The kit logic cells beside the row cells include
+kapri_isinv_1 met all seven offsets, kapri_hqlat_1 six (not 0.12 um),
+kapri_mc2_1 five and kapri_c2_1 four. ``make pinaccess`` checks every pin at
+all seven offsets on the layout, so the routed block is not the only evidence
+for an offset. The kit logic cells beside the row cells include
 sg13g2_dfrbpq_1, sg13g2_inv_1, sg13g2_buf_1, sg13g2_buf_4, sg13g2_and2_1 and
 sg13g2_sighold. Each latch meets via stacks on both supplies, because it spans
-several straps. Latches abut kapri_c2_1, kapri_mc2_1 and kapri_isinv_1, and
-three latches sit at the core's left edge with nothing on that side. The core
-is large for its cells because of the power ring, so most of the other sides
-face fill or decap cells.
+several straps, and two latches sit at the core's left edge with nothing on
+that side. The core is large for its cells because of the power ring, so most
+of the other sides face fill or decap cells.
 
-These figures come from ``bash .ci/run`` on a clean clone of commit 73c7943,
+These figures come from ``bash .ci/run`` on a clean clone of commit 47a1180,
 restricted to two cores (NUM_CORES = 2), and ``make block-report`` at commit
-8ab707d on this machine gave the same placement.
+3741c42 on this machine gave the same placement.
 
 Sign-off
 --------
 
 signoff's routed check passed on the same block in the sign-off step of that
 CI run: each of the four cells is used as now drawn, the kit's KLayout DRC
-found no violation in the block's GDS, and its LVS matched 4512 devices, decap
+found no violation in the block's GDS, and its LVS matched 4522 devices, decap
 cells included. The check does not judge the block's timing, antennas or
 density. ORFS's own final report of that block gives a worst setup slack of
-6.87 ns against the 10 ns clock, which is not a signoff figure, and no path
+6.90 ns against the 10 ns clock, which is not a signoff figure, and no path
 through a latch is timed (review row H4).

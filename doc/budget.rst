@@ -10,13 +10,15 @@ and prints the figures last, so every CI log carries its own budget.
 Measured steps
 --------------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 73c7943,
+The figures below come from ``bash .ci/run`` on a clean clone of commit 47a1180,
 with an empty HOME, restricted to two cores (``taskset -c 0,1``), with pytest
-uninstalled first, on 2026-12-20. The whole run took 10 min 32 s of wall time
-and 18.2 CPU minutes (user and system). The run of commit 45a4fd9, before the
-latch, took the same wall time and 17.6 CPU minutes. Its characterisation took
-206.2 ngspice-seconds against 137.1 here, with the same decks, so ngspice time
-varies by up to half from run to run on this machine.
+uninstalled first, on 2026-12-20. The whole run took 17 min 30 s of wall time
+and 29.8 CPU minutes (user and system). The run of commit 73c7943, with the
+first drawing of the latch and 16 write cases, took 10 min 32 s and 18.2 CPU
+minutes. Most of the difference is the machine: the unit tests, which hardly
+changed, took 92 CPU s against 59, and the same characterisation decks 206.9
+ngspice-seconds against 137.1. Figures from run to run on this machine can
+differ by half.
 
 .. list-table::
    :header-rows: 1
@@ -30,38 +32,38 @@ varies by up to half from run to run on this machine.
      - 0.06
      - 0.06
    * - unit tests
-     - 906 tests, a few of which run ngspice
-     - 0.98
-     - 0.97
+     - 910 tests, a few of which run ngspice
+     - 1.53
+     - 1.51
    * - views
      - GDS and LEF of the four cells, ``signoff extract``, characterisation
        of three cells at three corners (45 ngspice processes on two workers)
        and the Verilog
-     - 2.41
-     - 1.26
+     - 3.60
+     - 1.90
    * - routed block
      - ``make block``: ORFS from synthesis to the final GDS, NUM_CORES = 2
-     - 4.62
-     - 2.97
+     - 6.37
+     - 4.51
    * - own checks
      - pin access, rail clearance, the modified C-element bench (3 corners),
        the keeper bench (63 ngspice runs), the three latch benches, the
        characterisation cross-check at three corners, the paper models and
        the block's placement report
-     - 6.67
-     - 3.46
+     - 13.22
+     - 6.82
    * - sign-off
      - ``signoff run signoff/kapri.toml`` whole, including the logic, Liberty,
        arc and routed checks and the mce_input_swap fault
-     - 3.20
-     - 1.66
+     - 4.76
+     - 2.49
    * - sign-off, fast Liberty
      - ``signoff run signoff/kapri_fast.toml``: logic, Liberty and arcs at
        fast_1p32V_m40C
-     - 0.22
-     - 0.12
+     - 0.29
+     - 0.17
 
-The routed check, inside the sign-off step, took 92 s of that step's wall
+The routed check, inside the sign-off step, took 136 s of that step's wall
 time for the kit's KLayout DRC and the LVS of the block's GDS.
 
 HQNUT latch
@@ -73,17 +75,20 @@ with these ngspice times in the same CI run:
 ============================  =========  =========================
 testbench                     processes  time
 ============================  =========  =========================
-``make bench-write``          16         74.3 CPU s
-``make bench-retention``      6          112.4 CPU s
-``make bench-latch``          2          3.7 s wall on two workers
+``make bench-write``          20         166.3 CPU s
+``make bench-retention``      6          258.6 CPU s
+``make bench-latch``          2          6.8 s wall on two workers
 ============================  =========  =========================
+
+In the run of 73c7943 the write testbench, then 16 cases, took 74.3 CPU s and
+the retention testbench 112.4 CPU s, with the same retention decks, so the
+testbenches are of the order of 3 to 7 CPU minutes together.
 
 Its drawn checks run inside signoff. ``signoff run`` of a configuration that
 lists the latch alone, with ``--only drc,lvs,pex,lef,original`` on one core,
 took 26.7 CPU s at commit 73c7943, 25 s of it in the kit's DRC deck, and
 ``signoff extract`` of the latch alone took 2.3 CPU s. In the routed block the
-latch adds 12 instances, and the block step grew by 0.1 CPU minutes against
-the run of 45a4fd9. The latch is not characterised yet, so its arcs,
+latch adds 12 instances. The latch is not characterised yet, so its arcs,
 constraints and their searches are still to come (listed in signoff/pending).
 
 Characterisation
@@ -96,22 +101,22 @@ time. These are the figures of the same CI run.
 =============  ===============  =========  =======
 cell           corner           processes  seconds
 =============  ===============  =========  =======
-kapri_c2_1     typ_1p20V_25C    5          16.7
-kapri_c2_1     slow_1p08V_125C  5          20.3
-kapri_c2_1     fast_1p32V_m40C  5          16.1
-kapri_mc2_1    typ_1p20V_25C    5          23.9
-kapri_mc2_1    slow_1p08V_125C  5          26.4
-kapri_mc2_1    fast_1p32V_m40C  5          19.3
-kapri_isinv_1  typ_1p20V_25C    5          5.0
-kapri_isinv_1  slow_1p08V_125C  5          5.5
-kapri_isinv_1  fast_1p32V_m40C  5          4.0
-total                           45         137.1
+kapri_c2_1     typ_1p20V_25C    5          21.2
+kapri_c2_1     slow_1p08V_125C  5          20.8
+kapri_c2_1     fast_1p32V_m40C  5          33.8
+kapri_mc2_1    typ_1p20V_25C    5          27.8
+kapri_mc2_1    slow_1p08V_125C  5          39.2
+kapri_mc2_1    fast_1p32V_m40C  5          42.7
+kapri_isinv_1  typ_1p20V_25C    5          5.2
+kapri_isinv_1  slow_1p08V_125C  5          8.8
+kapri_isinv_1  fast_1p32V_m40C  5          7.5
+total                           45         206.9
 =============  ===============  =========  =======
 
-The fast corner (design review S4) adds 39 ngspice-seconds for the three
-cells, under a third of the total.
+The fast corner (design review S4) adds 84 ngspice-seconds for the three
+cells, under half of the total.
 
-A C-element takes about 16 to 36 s a corner over the two runs: four arcs of 16 points each, and
+A C-element takes about 16 to 43 s a corner over the two runs: four arcs of 16 points each, and
 one process for pin capacitance, input-edge energy and leakage. Most of it is
 the 300 fF column, whose transients run for up to 15 ns. The plan's line of 40
 CPU minutes for eight cells at two corners allows 150 s for each cell and
@@ -160,25 +165,25 @@ only these are exercised so far, with the figures of the run above.
      - 0.06
    * - unit tests
      - 2
-     - 0.98
+     - 1.53
    * - layouts, LEF, extraction
      - 3
-     - about 0.1 (the views step less the characterisation)
+     - about 0.2 (the views step less the characterisation)
    * - characterisation, eight cells, two corners
      - 40
-     - 2.29 for three cells at three corners
+     - 3.45 for three cells at three corners
    * - routed block
      - 12
-     - 4.62 for ORFS; its DRC and LVS are in the sign-off step
+     - 6.37 for ORFS; its DRC and LVS are in the sign-off step
    * - signoff checks
      - 20
-     - 3.42 (both configurations)
+     - 5.05 (both configurations)
    * - faults
      - 7
-     - under 0.1, inside the sign-off step
+     - under 0.2, inside the sign-off step
    * - own checks
      - no line
-     - 6.67
+     - 13.22
 
 The paper models take about a second of the own checks. The upset benches
 of the drawn cells and the strike benches are not built yet. The own checks have no line

@@ -96,7 +96,8 @@ output inverter                            1      2
 =========================================  =====  =============
 
 The cell is 67 sites wide, 32.16 by 7.56 um, or 243.1 um2 (figure
-kapri_hqlat_1.area_um2 of ``signoff run`` at commit 3741c42).
+kapri_hqlat_1.area_um2 of ``signoff run signoff/kapri.toml`` in ``bash
+.ci/run`` on a clean clone of commit 47a1180).
 The kit's cells, from the typical Liberty for the area and the kit's CDL netlist
 for the transistors, compare as follows:
 
@@ -176,7 +177,7 @@ n8          3.93                    1.04
 qn          0.51                    0.76
 ==========  ======================  =====================
 
-The extracted netlist holds 83.4 fF of wiring capacitance (pex item of the same
+The extracted netlist holds 83.8 fF of wiring capacitance (pex item of the same
 sign-off run).
 
 Testbenches
