@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import string
 import sys
 import time
 from dataclasses import dataclass
@@ -126,10 +125,7 @@ def deck(template, corner, netlist):
         "max_step": number(MAX_STEP),
         "measurements": measurements(),
     }
-    try:
-        return string.Template(template).substitute(fields)
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"deck template: unknown or malformed field {error}") from None
+    return spice.fill(template, fields)
 
 
 # JUDGEMENT

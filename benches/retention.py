@@ -2,7 +2,6 @@
 import argparse
 import resource
 import shlex
-import string
 import sys
 import time
 from dataclasses import dataclass
@@ -129,10 +128,7 @@ def deck(template: str, corner: Corner, netlist: Path) -> str:
         "max_step": number(MAX_STEP),
         "measurements": measurements(),
     }
-    try:
-        return string.Template(template).substitute(fields)
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"deck template: unknown or malformed field {error}") from None
+    return spice.fill(template, fields)
 
 
 # OUTPUT PARSING

@@ -3,7 +3,6 @@ import argparse
 import math
 import resource
 import shlex
-import string
 import sys
 import time
 from dataclasses import dataclass
@@ -161,10 +160,7 @@ def deck(template: str, case: Case, netlist: Path, search: Search) -> str:
         "hold": number(HOLD),
         "checks": checks(case),
     }
-    try:
-        return string.Template(template).substitute(fields)
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"deck template: unknown or malformed field {error}") from None
+    return spice.fill(template, fields)
 
 
 # OUTPUT PARSING

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import shutil
+import string
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -62,6 +63,15 @@ class Measurements:
         if problems:
             raise SpiceError("; ".join(problems))
         return values
+
+
+# DECKS
+def fill(template: str, fields: dict) -> str:
+    """A deck from a template whose fields start with a dollar sign."""
+    try:
+        return string.Template(template).substitute(fields)
+    except (KeyError, ValueError) as error:
+        raise SpiceError(f"deck template: unknown or malformed field {error}") from None
 
 
 # RUNNING

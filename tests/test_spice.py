@@ -305,3 +305,14 @@ def test_garbled_jobs_fails(monkeypatch, text):
     monkeypatch.setenv("JOBS", text)
     with pytest.raises(spice.SpiceError, match="JOBS must be a positive whole number"):
         spice.jobs_from_environment(4)
+
+
+# DECK TEMPLATES
+def test_fill_substitutes_every_field():
+    assert spice.fill(".temp $temp\n.param vdd=$vdd\n", {"temp": "125", "vdd": "1.08"}) == ".temp 125\n.param vdd=1.08\n"
+
+
+@pytest.mark.parametrize("template", [".temp $temp $missing\n", ".temp $ 12\n"])
+def test_fill_refuses_an_unknown_or_malformed_field(template):
+    with pytest.raises(spice.SpiceError, match="deck template"):
+        spice.fill(template, {"temp": "125"})
