@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import shlex
 import sys
 import time
@@ -188,15 +187,7 @@ def measurements(cell: Cell, vdd: float) -> str:
 
 
 def check_netlist(path: Path, cell: str) -> None:
-    if not path.is_file():
-        raise BenchError(f"{path} not found, run make gds lef and signoff extract signoff/kapri.toml")
-    pattern = re.compile(rf"^\.subckt\s+{cell}\s+(.*)$", re.IGNORECASE | re.MULTILINE)
-    found = pattern.findall(path.read_text())
-    if len(found) != 1:
-        raise BenchError(f"{path}: expected one .subckt {cell}, found {len(found)}")
-    ports = tuple(port.upper() for port in found[0].split())
-    if ports != PORTS:
-        raise BenchError(f"{path}: ports of {cell} are {' '.join(ports)}, expected {' '.join(PORTS)}")
+    spice.check_subckt(path, cell, PORTS)
 
 
 def deck(template: str, cell: Cell, corner: Corner, netlist: Path) -> str:

@@ -1,6 +1,6 @@
-import re
 from pathlib import Path
 
+from kapri import spice
 from kapri.spice import SpiceError
 
 CELL = "kapri_hqlat_1"
@@ -63,12 +63,4 @@ def netlist(kind: str) -> Path:
 
 
 def check_netlist(path: Path) -> None:
-    if not path.is_file():
-        raise SpiceError(f"{path} not found, run make gds lef and signoff extract signoff/kapri.toml")
-    pattern = re.compile(rf"^\.subckt\s+{CELL}\s+(.*)$", re.IGNORECASE | re.MULTILINE)
-    found = pattern.findall(path.read_text())
-    if len(found) != 1:
-        raise SpiceError(f"{path}: expected one .subckt {CELL}, found {len(found)}")
-    ports = tuple(port.upper() for port in found[0].split())
-    if ports != PORTS:
-        raise SpiceError(f"{path}: ports of {CELL} are {' '.join(ports)}, expected {' '.join(PORTS)}")
+    spice.check_subckt(path, CELL, PORTS)

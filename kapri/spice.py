@@ -74,6 +74,19 @@ def fill(template: str, fields: dict) -> str:
         raise SpiceError(f"deck template: unknown or malformed field {error}") from None
 
 
+def check_subckt(path: Path, cell: str, ports: tuple[str, ...]) -> None:
+    """The netlist at path holds one subcircuit cell with these ports in this order."""
+    if not path.is_file():
+        raise SpiceError(f"{path} not found, run make gds lef and signoff extract signoff/kapri.toml")
+    pattern = re.compile(rf"^\.subckt\s+{cell}\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+    found = pattern.findall(path.read_text())
+    if len(found) != 1:
+        raise SpiceError(f"{path}: expected one .subckt {cell}, found {len(found)}")
+    given = tuple(port.upper() for port in found[0].split())
+    if given != ports:
+        raise SpiceError(f"{path}: ports of {cell} are {' '.join(given)}, expected {' '.join(ports)}")
+
+
 # RUNNING
 @dataclass(frozen=True)
 class Ngspice:
