@@ -13,6 +13,7 @@ sys.path.insert(0, str(REPO))  # the bench runs as a script, outside the package
 
 from kapri import spice
 from kapri.spice import SpiceError as BenchError
+from kapri.spice import deviation, measured
 
 TEMPLATE = Path(__file__).with_suffix(".sp")
 BUILD = REPO / "build" / "benches" / "keeper"
@@ -215,17 +216,6 @@ def parse_output(text: str, names: list[str]) -> dict[str, float]:
 
 
 # JUDGEMENT
-def deviation(level: float, value: int, vdd: float) -> float:
-    """Distance of a level from its rail, negative beyond the rail."""
-    return vdd - level if value else level
-
-
-def measured(values: dict[str, float], name: str) -> float:
-    if name not in values:
-        raise BenchError(f"measurement {name} is missing")
-    return values[name]
-
-
 def judge(cell: Cell, corner: Corner, values: dict[str, float]) -> list[str]:
     vdd = corner.vdd
     limit = RAIL_LIMIT * vdd

@@ -12,6 +12,7 @@ sys.path.insert(0, str(REPO))  # the bench runs as a script, outside the package
 from kapri import hqlat, spice
 from kapri.characterise import cells as characterised
 from kapri.spice import SpiceError as BenchError
+from kapri.spice import deviation
 
 CELL = hqlat.CELL
 TEMPLATE = Path(__file__).with_suffix(".sp")
@@ -129,11 +130,6 @@ def deck(template, corner, netlist):
 
 
 # JUDGEMENT
-def deviation(level, value, vdd):
-    """Distance of a level from its rail, negative beyond the rail."""
-    return vdd - level if value else level
-
-
 def judge(corner, values, phases=PHASES):
     """Failures, and the least margin in V with the measurement that sets it."""
     limit = RAIL_LIMIT * corner.vdd

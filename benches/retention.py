@@ -14,6 +14,7 @@ sys.path.insert(0, str(REPO))  # the bench runs as a script, outside the package
 
 from kapri import hqlat, spice
 from kapri.spice import SpiceError as BenchError
+from kapri.spice import measured
 
 TEMPLATE = Path(__file__).with_suffix(".sp")
 BUILD = REPO / "build" / "benches" / "retention"
@@ -137,12 +138,6 @@ def parse_output(text: str) -> dict[str, float]:
 
 
 # JUDGEMENT
-def measured(values: dict[str, float], name: str) -> float:
-    if name not in values:
-        raise BenchError(f"measurement {name} is missing")
-    return values[name]
-
-
 @dataclass(frozen=True)
 class Level:
     node: str

@@ -15,6 +15,7 @@ sys.path.insert(0, str(REPO))  # the bench runs as a script, outside the package
 
 from kapri import hqlat, spice
 from kapri.spice import SpiceError as BenchError
+from kapri.spice import deviation, measured
 
 TEMPLATE = Path(__file__).with_suffix(".sp")
 BUILD = REPO / "build" / "benches" / "write"
@@ -169,17 +170,6 @@ def parse_output(text: str, search: Search) -> dict[str, float]:
 
 
 # JUDGEMENT
-def deviation(level: float, value: int, vdd: float) -> float:
-    """Distance of a level from its rail, negative beyond the rail."""
-    return vdd - level if value else level
-
-
-def measured(values: dict[str, float], name: str) -> float:
-    if name not in values:
-        raise BenchError(f"measurement {name} is missing")
-    return values[name]
-
-
 def run_failures(case: Case, values: dict[str, float], run: int) -> list[str]:
     """Checks of one run that fail, as node and instant. An empty list means the run wrote."""
     limit = RAIL_LIMIT * case.vdd

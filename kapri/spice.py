@@ -65,6 +65,18 @@ class Measurements:
         return values
 
 
+# JUDGEMENT
+def deviation(level: float, value: int, vdd: float) -> float:
+    """Distance of a level from its rail, negative beyond the rail."""
+    return vdd - level if value else level
+
+
+def measured(values: dict[str, float], name: str) -> float:
+    if name not in values:
+        raise SpiceError(f"measurement {name} is missing")
+    return values[name]
+
+
 # DECKS
 def fill(template: str, fields: dict) -> str:
     """A deck from a template whose fields start with a dollar sign."""

@@ -316,3 +316,15 @@ def test_fill_substitutes_every_field():
 def test_fill_refuses_an_unknown_or_malformed_field(template):
     with pytest.raises(spice.SpiceError, match="deck template"):
         spice.fill(template, {"temp": "125"})
+
+
+# JUDGEMENT
+@pytest.mark.parametrize("level, value, distance", [(1.1, 1, 0.1), (0.1, 0, 0.1), (1.25, 1, -0.05), (-0.02, 0, -0.02)])
+def test_deviation_from_the_rail_of_the_value(level, value, distance):
+    assert spice.deviation(level, value, 1.2) == pytest.approx(distance)
+
+
+def test_measured_refuses_a_missing_name():
+    assert spice.measured({"end": 1.2}, "end") == 1.2
+    with pytest.raises(spice.SpiceError, match="measurement start is missing"):
+        spice.measured({"end": 1.2}, "start")
