@@ -18,7 +18,7 @@ CPU = /usr/bin/time -a -o build/cpu.txt -f "$(1) %U %S %e"
 export PYTHONPATH := $(CURDIR)
 export JOBS
 
-.PHONY: all setup setup-build views gds lef extract lib verilog block block-report update-views test own-checks pinaccess railclear bench-mc2 bench-keeper bench-latch bench-write bench-retention characterise-check upset-models upset-benchmark signoff pending budget check clean
+.PHONY: all setup setup-build views gds lef extract lib verilog block block-report update-views test own-checks pinaccess railclear bench-mc2 bench-keeper bench-latch bench-write bench-retention characterise-check upset-models upset-compare upset-hqlat recognise-extracted upset-benchmark signoff pending budget check clean
 
 all: setup-build
 	@$(MAKE) --no-print-directory views
@@ -114,10 +114,11 @@ update-views: views
 	cp build/verilog/*.v verilog/
 
 # TESTS AND OWN CHECKS
+# tests marked extracted read build/extracted and run with the own checks
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not extracted" tests
 
-own-checks: pinaccess railclear bench-mc2 bench-keeper bench-latch bench-write bench-retention characterise-check upset-models
+own-checks: pinaccess railclear bench-mc2 bench-keeper bench-latch bench-write bench-retention characterise-check upset-models recognise-extracted upset-compare
 
 railclear: gds
 	$(PYTHON) -m kapri.railclear $(GDS)
@@ -148,6 +149,18 @@ characterise-check: lib
 # figures of extracted cells, so their locked rows are judged here.
 upset-models:
 	$(PYTHON) -m kapri.upset models --limits tests/fixtures/hqnut_paper_results.toml
+
+recognise-extracted: extract
+	$(PYTHON) -m pytest -q -m extracted tests
+
+# the extracted latch, folded, against the hand model of the paper
+upset-compare: extract
+	$(PYTHON) -m kapri.upset compare build/extracted/kapri_hqlat_1.spice --cell kapri_hqlat_1 --hold CLK=0 \
+		--model tests/cases/upset/hqnut.txt --rename qn=Q
+
+# signoff runs the same command as bench upset_hqlat at each corner
+upset-hqlat: extract
+	$(PYTHON) -m kapri.upset netlist build/extracted/kapri_hqlat_1.spice --cell kapri_hqlat_1 --hold CLK=0 --reverse
 
 upset-benchmark:
 	$(PYTHON) -m kapri.upset benchmark

@@ -8,10 +8,12 @@ from math import comb
 from pathlib import Path
 
 from . import benchmark, report
-from .checker import CHANGED, Checker, check, order_changes
+from .checker import CHANGED, Checker, check, check_state, order_changes
 from .circuit import ModelError
 from .judge import judge, read_rows
 from .modelfile import read
+from .netlist import read_netlist
+from .recognise import compare, fold, recognise, stored_states
 
 ROOT = Path(__file__).resolve().parents[2]
 MODELS = ROOT / "tests" / "cases" / "upset"
@@ -87,6 +89,95 @@ def command_check(arguments):
     return 0 if all(result.settled and result.holds for result in results) else 1
 
 
+def levels(pairs, option):
+    """PIN=LEVEL arguments as a dictionary."""
+    result = {}
+    for pair in pairs or []:
+        pin, _, level = pair.partition("=")
+        if not pin or level not in ("0", "1") or pin in result:
+            raise ModelError(f"{option} {pair}: give PIN=0 or PIN=1, each pin once")
+        result[pin] = int(level)
+    return result
+
+
+def drawn_states(arguments):
+    drawn = recognise(read_netlist(arguments.netlist, arguments.cell), arguments.supply, arguments.ground)
+    held = levels(arguments.hold, "--hold")
+    states = stored_states(drawn, held, levels(arguments.write, "--write") or None)
+    return drawn, states
+
+
+def failing_sets(results, nodes):
+    """Failing sets by stored value and node names in the order of nodes."""
+    position = {node: i for i, node in enumerate(nodes)}
+    return {(tally.stored, tuple(sorted(outcome.flipped, key=position.get))): outcome.verdict
+            for result in results for tally in result.tallies for outcome in tally.failing}
+
+
+def command_netlist(arguments):
+    sizes = tuple(range(1, arguments.largest + 1))
+    drawn, states = drawn_states(arguments)
+    lines = report.drawn_lines(drawn, arguments.netlist) + [""]
+
+    results = [check_state(state, sizes) for state in states]
+    lines += report.summary(states[0], results, arguments.netlist)
+    failures = sum(failures_of(result, sizes) for result in results)
+    holds = all(result.settled and result.holds for result in results)
+    if arguments.reverse:
+        order = states[0].nodes[::-1]
+        behind = [check_state(state.reordered(order), sizes) for state in states]
+        lines += [""] + report.summary(states[0].reordered(order), behind, arguments.netlist, "reverse node order")
+        failures += sum(failures_of(result, sizes) for result in behind)
+        holds = holds and all(result.settled and result.holds for result in behind)
+        ahead, reverse = failing_sets(results, states[0].nodes), failing_sets(behind, states[0].nodes)
+        changes = [(stored, names, ahead.get((stored, names), "tolerated"), reverse.get((stored, names), "tolerated"))
+                   for stored, names in sorted(set(ahead) | set(reverse))
+                   if ahead.get((stored, names)) != reverse.get((stored, names))]
+        lines += [""] + report.order_lines(changes, "reverse node order")
+    print("\n".join(line.replace("=", ":") for line in lines))
+    print()
+    print(f"failures = {failures}")
+    if not holds:
+        print("error: a stored state does not hold without an upset", file=sys.stderr)
+        return 1
+    return 0
+
+
+def command_compare(arguments):
+    sizes = tuple(range(1, arguments.largest + 1))
+    drawn, states = drawn_states(arguments)
+    folded = [fold(state) for state in states]
+    names = folded[0][1]
+    model = read(arguments.model)
+    rename = levels_free(arguments.rename)
+    rows, differing = compare([circuit for circuit, _ in folded], model, rename, sizes)
+    lines = [
+        f"{drawn.cell} ({arguments.netlist}) folded: {', '.join(names) or 'no node'} taken as modified C-elements, "
+        f"{len(folded[0][0].nodes)} nodes",
+        f"against model {model.name} ({arguments.model}), sets of its {len(model.upset_nodes())} upset nodes, "
+        "stored values named by the model's outputs",
+        "",
+    ]
+    lines += report.comparison_lines(rows, differing)
+    print("\n".join(line.replace("=", ":") for line in lines))
+    return 0
+
+
+def levels_free(pairs):
+    """DRAWN=MODEL node names."""
+    result = {}
+    for pair in pairs or []:
+        drawn, _, model = pair.partition("=")
+        if not drawn or not model or drawn in result:
+            raise ModelError(f"--rename {pair}: give DRAWN=MODEL, each drawn node once")
+        result[drawn] = model
+    return result
+
+
+def failures_of(result, sizes):
+    return sum(tally.failed for tally in result.tallies if tally.size in sizes)
+
+
 def command_benchmark(arguments):
     circuit = benchmark.synthetic(arguments.modules)
     nodes = len(circuit.upset_nodes())
@@ -120,12 +211,30 @@ def main(argv=None):
     one.add_argument("model", type=Path)
     one.add_argument("--largest", type=int, default=4, choices=(1, 2, 3, 4, 5), help="largest set size")
     one.add_argument("--reverse", action="store_true", help="also report verdicts that change in reverse node order")
+    for name, text in (("netlist", "every set of a drawn cell, read from a flat SPICE netlist"),
+                       ("compare", "a drawn cell, folded, against a hand model, set by set")):
+        drawn = commands.add_parser(name, help=text)
+        drawn.add_argument("netlist", type=Path)
+        drawn.add_argument("--cell", required=True)
+        drawn.add_argument("--hold", action="append", metavar="PIN=LEVEL", help="a held input; the rest are data")
+        drawn.add_argument("--write", action="append", metavar="PIN=LEVEL",
+                           help="a held input while writing (default: the level opposite to its hold)")
+        drawn.add_argument("--supply", default="VDD")
+        drawn.add_argument("--ground", default="VSS")
+        if name == "netlist":
+            drawn.add_argument("--largest", type=int, default=4, choices=(1, 2, 3, 4, 5), help="largest set size")
+            drawn.add_argument("--reverse", action="store_true", help="also check in reverse node order")
+        else:
+            drawn.add_argument("--model", type=Path, required=True)
+            drawn.add_argument("--rename", action="append", metavar="DRAWN=MODEL", help="a node named otherwise")
+            drawn.add_argument("--largest", type=int, default=5, choices=(1, 2, 3, 4, 5), help="largest set size")
     timing = commands.add_parser("benchmark", help="sets per second on the synthetic circuit")
     timing.add_argument("--modules", type=int, default=15)
     timing.add_argument("--sets", type=int, default=20000, help="sets of each size")
     timing.add_argument("--all", action="store_true", help="check every set of one to four nodes instead")
     arguments = parser.parse_args(argv)
-    handler = {"models": command_models, "check": command_check, "benchmark": command_benchmark}[arguments.command]
+    handler = {"models": command_models, "check": command_check, "netlist": command_netlist,
+               "compare": command_compare, "benchmark": command_benchmark}[arguments.command]
     try:
         return handler(arguments)
     except ModelError as error:

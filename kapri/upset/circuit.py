@@ -56,6 +56,7 @@ class Circuit:
     enables: dict = field(default_factory=dict)   # node -> Enable
     gates: dict = field(default_factory=dict)     # node -> Gate
     contention: str = "x"            # type 0 with both devices on: X, or 0 as in the paper's table
+    keepers: dict = field(default_factory=dict)   # node -> sense node of its weak keeper
 
     def index(self, name):
         try:
@@ -70,11 +71,12 @@ class Circuit:
         return [name for _, name in sorted(entries, key=lambda entry: entry[0])]
 
     def sources(self, node):
-        """Every input of a node by role: data inputs, enable n and p, gate data, n and p (None where absent)."""
+        """Every input of a node by role: data inputs, enable n and p, gate data, n and p, keeper sense (None where absent)."""
         enable = self.enables.get(node) or Enable(None, None)
         gate = self.gates.get(node)
         data = self.inputs(node) if self.types[self.index(node)] in TYPES else []
-        return data + [enable.n, enable.p] + ([gate.data, gate.n, gate.p] if gate else [None, None, None])
+        gate_roles = [gate.data, gate.n, gate.p] if gate else [None, None, None]
+        return data + [enable.n, enable.p] + gate_roles + [self.keepers.get(node)]
 
     def upset_nodes(self):
         """Nodes a strike can flip: every driven node, held inputs and floating nets excepted."""
@@ -108,7 +110,7 @@ class Circuit:
                 raise ModelError(f"{self.name}: output {output} is not a driven node")
         for j, (node, kind) in enumerate(zip(self.nodes, self.types)):
             self._validate_node(j, node, kind)
-        for node in list(self.enables) + list(self.gates):
+        for node in list(self.enables) + list(self.gates) + list(self.keepers):
             self.index(node)
 
     def _validate_node(self, j, node, kind):
@@ -121,8 +123,8 @@ class Circuit:
         if kind not in TYPES:
             if numbers:
                 raise ModelError(f"{self.name}: node {node} of type {kind} has inputs in the matrix")
-            if node in self.enables or node in self.gates:
-                raise ModelError(f"{self.name}: node {node} of type {kind} has an enable or a gate")
+            if node in self.enables or node in self.gates or node in self.keepers:
+                raise ModelError(f"{self.name}: node {node} of type {kind} has an enable, a gate or a keeper")
             return
         name, arity, interchangeable = TYPES[kind]
         wanted = list(range(1, arity + 1))
@@ -158,6 +160,11 @@ class Circuit:
                 self.index(other)
             if gate.n == gate.p:
                 raise ModelError(f"{self.name}: the gate of node {node} takes n and p from one node, {gate.n}")
+        sense = self.keepers.get(node)
+        if sense is not None:
+            self.index(sense)
+            if sense == node:
+                raise ModelError(f"{self.name}: the keeper of node {node} senses the node itself")
 
     def constant_nodes(self):
         """Tied inputs and every node driven from them alone, such as a local clock inverter."""
@@ -182,7 +189,7 @@ class Circuit:
         ]
         return Circuit(
             self.name, list(self.nodes), [list(row) for row in self.matrix], values, list(self.types),
-            list(self.outputs), dict(self.enables), dict(self.gates), self.contention,
+            list(self.outputs), dict(self.enables), dict(self.gates), self.contention, dict(self.keepers),
         )
 
     def reordered(self, order):
@@ -193,7 +200,7 @@ class Circuit:
         return Circuit(
             self.name, list(order), [[self.matrix[i][j] for j in position] for i in position],
             [self.values[i] for i in position], [self.types[i] for i in position], list(self.outputs),
-            dict(self.enables), dict(self.gates), self.contention,
+            dict(self.enables), dict(self.gates), self.contention, dict(self.keepers),
         )
 
 
@@ -227,13 +234,13 @@ class Compiled:
         self.kind = list(circuit.types)
         self.evaluated = [kind in TYPES or kind == FLOATING for kind in circuit.types]
         self.fanin = []      # distinct input nodes of each node
-        self.roles = []      # positions in fanin: data inputs, enable n and p, gate data, n and p
+        self.roles = []      # positions in fanin: data inputs, enable n and p, gate data, n and p, keeper sense
         fanout = [set() for _ in range(self.count)]
         for j, node in enumerate(circuit.nodes):
             named = [None if name is None else index[name] for name in circuit.sources(node)]
             fanin = sorted({i for i in named if i is not None})
             position = [None if i is None else fanin.index(i) for i in named]
-            count = len(named) - 5
+            count = len(named) - 6
             self.fanin.append(tuple(fanin))
             self.roles.append((tuple(position[:count]),) + tuple(position[count:]))
             for i in fanin:
@@ -271,10 +278,11 @@ class Compiled:
 
         A node that an enable or a shut gate leaves undriven keeps its charge while one of those controls is
         off its stored value, which lasts as long as a strike on it, and is X otherwise. A gate that meets a
-        driver of the other value gives X.
+        driver of the other value gives X. A weak keeper drives the inverse of its sense node, but only
+        while no gate and no driver of the node conducts.
         """
         kind = self.kind[j]
-        data, enable_n, enable_p, gate_data, gate_n, gate_p = self.roles[j]
+        data, enable_n, enable_p, gate_data, gate_n, gate_p, sense = self.roles[j]
         up, down = _networks(kind, [inputs[k] for k in data])
         pulls_up = up and (enable_p is None or inputs[enable_p] == ZERO)
         pulls_down = down and (enable_n is None or inputs[enable_n] == ONE)
@@ -291,6 +299,8 @@ class Compiled:
             return inputs[gate_data] if driven in (None, inputs[gate_data]) else X
         if driven is not None:
             return driven
+        if sense is not None:
+            return 1 - inputs[sense]
         if kind != 6 and not up and not down:
             return current
         fanin = self.fanin[j]

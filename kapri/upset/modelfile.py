@@ -32,6 +32,7 @@ def parse(text, source="model"):
     state = None
     enables = {}
     gates = {}
+    keepers = {}
     position = 0
     while position < len(lines):
         number, words = lines[position]
@@ -102,6 +103,14 @@ def parse(text, source="model"):
             state = (number, state_nodes, [VALUES[word] for word in rows["value"][1]],
                      [_kind(word) for word in rows["type"][1]])
 
+        elif keyword == "keeper":
+            role, _, sense = words[2].partition("=") if len(words) == 3 else ("", "", "")
+            if role != "sense" or not sense:
+                fail(number, "'keeper NODE sense=NODE' is expected")
+            if words[1] in keepers:
+                fail(number, f"node {words[1]} has a second keeper")
+            keepers[words[1]] = sense
+
         elif keyword in ("enable", "gate"):
             if len(words) < 3:
                 fail(number, f"'{keyword} NODE role=NODE ...' is expected")
@@ -139,7 +148,7 @@ def parse(text, source="model"):
     number, state_nodes, values, types = state
     if state_nodes != header:
         fail(number, "the state array lists its nodes unlike the matrix header")
-    circuit = Circuit(name, list(header), matrix, values, types, outputs, enables, gates, contention)
+    circuit = Circuit(name, list(header), matrix, values, types, outputs, enables, gates, contention, keepers)
     try:
         circuit.validate()
     except ModelError as error:
@@ -178,6 +187,8 @@ def format_model(circuit):
         extra.append(f"enable {node} {' '.join(roles)}")
     for node, gate in circuit.gates.items():
         extra.append(f"gate {node} data={gate.data} n={gate.n} p={gate.p}")
+    for node, sense in circuit.keepers.items():
+        extra.append(f"keeper {node} sense={sense}")
     if extra:
         lines += [""] + extra
     return "\n".join(lines) + "\n"
