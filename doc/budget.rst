@@ -148,6 +148,14 @@ The paper models, ``make upset-models``, took 1.3 CPU seconds at commit
 d2f78fa. signoff does not run them (checker note, Sign-off). The checker's unit
 tests, tests/test_upset.py alone, took 32 s on one core at commit 45a4fd9.
 
+On the drawn latch the checker runs on 37 nodes, 149,036 sets of one to four
+nodes over both stored values, and again in reverse node order. The command of
+bench upset_hqlat took 23.0 CPU seconds and 21 MB on one core (``taskset -c
+3``) at commit fd9bbb9, so about 13,000 sets a second. signoff runs it once,
+and once more in the feedback_cut fault, where it took 34 s of wall time with
+the rebuild of the layout in a scratch signoff run at the same commit. ``make
+upset-compare`` took 2.8 CPU seconds and tests/test_recognise.py 1.6 s.
+
 Against the plan
 ----------------
 
@@ -185,8 +193,10 @@ only these are exercised so far, with the figures of the run above.
      - no line
      - 13.22
 
-The paper models take about a second of the own checks. The upset benches
-of the drawn cells and the strike benches are not built yet. The own checks have no line
+The paper models take about a second of the own checks. The upset bench of
+the latch takes about half a CPU minute in the sign-off step and as much again
+in its fault, against the plan's 3 minutes for the upset benches of every
+storage cell. The strike benches are not built yet. The own checks have no line
 in the plan, and the keeper bench and the latch's write and retention
 testbenches are most of them. The routed block will grow
 with each new cell, by about one lane's worth of instances a cell. The plan

@@ -56,8 +56,11 @@ part that will bring it.
        sixteen paper nodes.
      - The checker's model holds both drivers and clock enables:
        tests/test_upset.py (the clock_strike case and the gate and enable
-       cases). The recogniser's tests and the upset_hqlat bench are not built
-       yet (the netlist recogniser and the HQNUT latch).
+       cases). tests/test_recognise.py (the clock-gated inverter with its
+       gate, tests/cases/recognise/shared_clock.sp with gates that are not
+       complementary, which stops with a stage of two outputs, and the fold of
+       the latch's schematic), the bench upset_hqlat on the extracted latch,
+       and ``make upset-compare`` (checker note, Drawn cells).
    * - R4
      - With two values only, cutting the feed of n2 into the modified
        C-element of n1 leaves a floating input that keeps its last value. No
@@ -70,11 +73,13 @@ part that will bring it.
        <n1, n8, n11, n12> fails.
      - The three values are built: tests/test_upset.py (an input tied nowhere
        gives X and fails, a tied input does not, a node whose driver is missing
-       does not hold). The feedback_cut entries on the upset_hqlat and
-       sets_hqlat rows come with the HQNUT latch and the strike benches. A
-       fault planted in the layout alone must fail lvs instead. The
-       mce_input_swap entry in signoff/kapri.toml, which swaps the inputs of a
-       modified C-element in its layout generator, is that case.
+       does not hold). The feedback_cut entry on row hqlat_extracted is in
+       signoff/kapri.toml, and the worked set fails with Q = 1
+       (tests/test_recognise.py, the fault on the schematic). The entry on the
+       sets_hqlat row comes with the strike benches. A fault planted in the
+       layout alone must fail lvs instead. The mce_input_swap entry in
+       signoff/kapri.toml, which swaps the inputs of a modified C-element in
+       its layout generator, is that case.
    * - R5
      - In kapri_hitreg_1 HIT was both the data and the enable. When HIT falls,
        the data reaches the gates only about 33 to 61 ps before they close
@@ -340,7 +345,11 @@ OpenROAD and ngspice probes where a case needed one.
      - serious
      - The recogniser gets a type for a C-element with a keeper, with yk as an
        inverter node, folded back for the sixteen-node comparison.
-     - Not built yet (the netlist recogniser).
+     - Built. A keeper is part of the type of its node's stage, and the
+       sense inverter is a node of its own. For the comparison the keepers
+       stay, and the sixteen nodes are the ones flipped.
+       tests/test_recognise.py (the C-element with its keeper, the extracted
+       kapri_c2_1 and kapri_mc2_1, the latch's n10 to n15).
    * - F5
      - At ss, 1.08 V, 125 C a held node without a keeper keeps its level for
        over 20 us, while it is lost in about 1 us at ff, 1.32 V, so the S1
@@ -835,11 +844,14 @@ and U2 and to change U3.
        the reviewer's model, while without keepers no set of one to four
        nodes fails.
      - serious
-     - Not built yet. The recogniser must take a keeper out before grouping
-       stages and mark its node as kept, which is added to its pending row
-       beside F4. Until then the upset_hqlat bench cannot run on the drawn
-       latch.
-     - The recogniser's tests (the netlist recogniser).
+     - Fixed. A keeper is a second driver that drives its node only while no
+       gate and no network of the node's driver conducts, so it never fights
+       (checker note, Circuit model). Its sense net is an upset node. The
+       recogniser finds the keeper in the stage of its node, which suits the
+       drawn latch as well as taking it out first would.
+     - tests/test_recognise.py (in hold an upset of yk turns the output, with
+       equal inputs it does not); bench upset_hqlat, where no set of one to
+       four nodes fails.
    * - V4
      - The data hold keeps its value for the whole run, which is right only
        for a node with a keeper. Without keepers on n10 to n15, 60 and 36
@@ -847,10 +859,13 @@ and U2 and to change U3.
        is gone.
      - note
      - Kept for the hand models, which follow the paper's hold and whose
-       drawn counterparts have keepers on n10 to n15. A node without a keeper
-       needs a rule of its own when the recogniser reads drawn cells, which
-       is added to its pending row.
-     - Checker note (Circuit model).
+       drawn counterparts have keepers on n10 to n15. On drawn cells a node
+       without a keeper also keeps its charge in the logic model, and the
+       recogniser lists such nodes (n1 to n9 and qn in the latch), so that a
+       verdict that rests on a charge can be found.
+     - Checker note (Circuit model, The HQNUT latch as drawn);
+       tests/test_recognise.py (the list for the latch and the hand-written
+       clock-gated inverter).
    * - V5
      - No test used the latch's own clock structure, and four of nine
        mutations of the three rules were caught by one test each.
@@ -864,10 +879,13 @@ and U2 and to change U3.
      - C1 lets races during recovery decide a verdict, and the reverse-order
        run is the only guard.
      - note
-     - None needed for the paper models, which show no order change. For
-       drawn cells the sets whose verdict differs from recovery over the list
-       alone are worth printing with the upset benches.
-     - tests/test_upset.py (order.txt).
+     - None needed for the paper models, which show no order change. The
+       upset_hqlat bench runs node order and reverse node order and lists
+       every set whose verdict changes; on the extracted latch none does. The
+       sets whose verdict differs from recovery over the list alone are not
+       printed by the bench.
+     - tests/test_upset.py (order.txt); tests/test_recognise.py (the
+       hand-written clock-gated inverter, six sets change with the order).
    * - V7
      - Four statements of the checker note were loose: the unknown cases, the
        reason for U3, a node "joining the list again", and an input tied

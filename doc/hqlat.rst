@@ -330,6 +330,17 @@ testbenches bound the sizing from either side:
   the chain. The keeper ratio is that of kapri_c2_1, which the keeper bench
   checks at 21 corners.
 
+Node upsets
+-----------
+
+The node-upset checker reads the extracted latch into 37 nodes (the paper's
+sixteen, the six inverted In2 nets, the six keeper sense nets, the seven
+local clocks, dn and Q). No set of one to four of them changes Q, for either
+stored value, and the latch folded back to the paper's sixteen nodes gives the
+hand model's verdict on every set of one to five nodes. Bench upset_hqlat
+carries the first result into signoff. The checker note gives the reading and
+the tables.
+
 Cross-checks
 ------------
 

@@ -5,8 +5,8 @@ kapri.upset implements the node-upset checking algorithm of the HQNUT paper
 (Section 3.2, Algorithm 1). It flips a set of nodes in a logic model of a
 storage cell, lets the error spread and recover, and reports whether the
 outputs keep their stored value. It runs on the hand-written models of SHLR
-and HQNUT in tests/cases/upset, and later on the netlists extracted from our
-storage cells.
+and HQNUT in tests/cases/upset, and on the netlists extracted from our storage
+cells.
 
 Circuit model
 -------------
@@ -32,11 +32,13 @@ tie   held input             0       one level for both stored values (CLK)
 \-    nothing drives it      0       always X
 ====  =====================  ======  =====================================
 
-Two kinds of line go beside the matrix. ``enable NODE n=A p=B`` puts an NMOS
-gated by A in the pull-down stack of the node's driver and a PMOS gated by B in
-its pull-up stack. ``gate NODE data=D n=A p=B`` adds a transmission gate from D
-that conducts while A is 1 or B is 0. A node can therefore have a gate and a
-storage driver, the case of the written nodes of the latch (design review R3).
+Three kinds of line go beside the matrix. ``enable NODE n=A p=B`` puts an
+NMOS gated by A in the pull-down stack of the node's driver and a PMOS gated by
+B in its pull-up stack. ``gate NODE data=D n=A p=B`` adds a transmission gate
+from D that conducts while A is 1 or B is 0. A node can therefore have a gate
+and a storage driver, the case of the written nodes of the latch (design review
+R3). ``keeper NODE sense=K`` adds a weak keeper that drives the node to the
+inverse of K, where K is the output of the keeper's sense inverter.
 
 Values are 0, 1 and X. Each driver is evaluated as a pull-up and a pull-down
 network, switched by the data inputs and, where the driver is clock-gated, by
@@ -50,7 +52,9 @@ its enable. For definite inputs the node takes its value as follows:
   long as a strike on the control, and is X otherwise;
 - both networks on is a contention, which gives X;
 - an open transmission gate sets the node to its data when the driver is off
-  or drives the same value, and gives X when the driver drives the other one.
+  or drives the same value, and gives X when the driver drives the other one;
+- a keeper drives the node only while no gate and no network of its driver
+  conducts, and then sets it to the inverse of its sense node.
 
 Where input nodes are X, every combination of 0 and 1 on those nodes is tried,
 and the node takes the common result, or X if the results differ. A node that
@@ -68,10 +72,18 @@ for a moment keeps its charge. In the fresh review of these rules an ngspice
 run of one SF module, with device sizes that the reviewer assumed, kept such
 nodes within 0.11 V of their rails (row V1).
 
-The data hold is kept for as long as the run lasts, which is what a keeper
-does. The latch has keepers on n10 to n15, and the paper's model treats every
-hold this way. A node without a keeper holds only its charge, and the
-recogniser must tell the two apart when it reads a drawn cell (row V4).
+The data hold is kept for as long as the run lasts. The paper's model treats
+every hold this way. In a drawn cell a keeper does the same as long as its
+sense node is right, and a strike on the sense node turns a held node over,
+because the keeper is the only driver in the hold (design review F4 and
+checker rules review V3). A keeper never fights a driver or a gate in the
+model, because it is weak: in the latch its devices are 0.42 and 0.30 um wide
+against 1.12 and 0.74 um in the main stacks. A node without a keeper holds
+only its charge. The model keeps that charge for the whole run too, and the
+recogniser lists such nodes so that a reader knows which verdicts rest on a
+charge (row V4). In the stored state of the latch each of them is driven.
+Only an upset that leaves a driver's inputs unequal, or turns off its clock
+enable, makes it hold by its charge.
 
 In the latch, the gates open only while the clock-gated drivers behind them
 are off, so a normal write never meets a fight. A strike on a local clock
@@ -280,6 +292,128 @@ We take the set of Case Q4 as a misprint for <n1, n7, n8, n11>, whose list
 the model gives exactly. The lists of Cases Q1 and Q5 read as loose in the
 paper. The model tolerates every one of these sets, as the paper does.
 
+Drawn cells
+-----------
+
+``python3 -m kapri.upset netlist FILE --cell NAME --hold PIN=LEVEL`` reads a
+flat SPICE netlist, either a schematic in cells/ or one that ``signoff
+extract`` wrote, recognises its stages, prints them and runs the checker on
+them. The recogniser works in these steps:
+
+1. The subcircuit's devices are read. Only the kit's MOS devices are
+   accepted, and capacitors and resistors are dropped. Two nets that a
+   resistor joins are one net, and so are NET and its pieces NET__1, NET__2
+   of a resistance extraction. The net keeps a port's name, else its plainest
+   piece.
+2. Parallel devices (same polarity, gate and channel nets) are merged, so the
+   two fingers of the latch's D inverter are one device.
+3. Transmission gates are taken out: an NMOS and a PMOS across the same two
+   nets whose gates are complementary, that is, one gate net is driven by an
+   inverter of the other.
+4. The remaining devices are grouped into channel-connected stages. A net of
+   a stage that a gate, a transmission gate or a port reads is its output.
+   Every other net is inside a series stack, is no node, and is listed.
+5. Each stage's pull-up and pull-down are worked out for every combination of
+   its gate inputs and matched against every type: inverter, input-split
+   inverter, C-element and three-input C-element, each with or without a
+   clock enable on either stack and a keeper. A stage of more than six inputs,
+   with more than one output, with no output, or with no match or two matches
+   stops the run with its devices named.
+6. A keeper is accepted only where its sense net is a plain inverter of the
+   node it keeps.
+7. Each transmission gate drives the side whose driver is clock-gated or
+   absent, from the side that a rail, an input or a driver without an enable
+   holds. A gate that can't be oriented this way stops the run, and so does a
+   gate input that nothing drives.
+
+Ports that a stage or a gate drives are outputs, and the other ports apart
+from the rails are inputs. The ``--hold`` inputs are held, and the others are
+data. The stored state comes from a write: the held inputs at their other
+level (or at ``--write`` levels) and the data at 0, then at 1, evaluated from X
+until nothing changes. The held levels are then applied with the data at the
+opposite value, which is the worst case. A node left at X, a state that does
+not hold, or two writes that leave the outputs alike fail the run. The nodes
+are listed in natural order (clkb1, n1, n2, n10, Q, qn), so that a schematic
+and its extracted netlist give the same circuit.
+
+The HQNUT latch as drawn
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic and the extracted netlist of kapri_hqlat_1 give the same
+circuit, node for node (``make recognise-extracted``):
+
+==========================================  =====  =====================================
+stage                                       count  nodes
+==========================================  =====  =====================================
+C-element of In1 and an inverted In2,       6      n1, n2, n4, n5, n7, n8
+clock-gated (enable n clkbN, p CLK), with
+a transmission gate from dn
+C-element                                   3      n3, n6, n9
+C-element with a keeper                     6      n10 to n15
+clock-gated inverter with a transmission    1      qn (the paper's Q)
+gate from dn
+inverter                                    21     i1, i2, i4, i5, i7, i8, k10 to k15,
+                                                   clkb1 to clkb7, dn, Q
+==========================================  =====  =====================================
+
+That makes 37 nodes that can be upset, beside the inputs D and CLK. The 56
+nets inside series stacks (n1_na, n10_kp and so on) are no nodes. n1 to n9 and
+qn have no keeper and hold by their charge while their drivers are off.
+
+For the comparison with the hand model, each C-element whose one data input
+comes from an inverter that nothing else reads is folded back into a modified
+C-element: In1 is its other input and In2 the inverter's input. This folds n1,
+n2, n4, n5, n7 and n8 with the inverters i1 to i8 and leaves 33 nodes. The
+drawn cell's own verdict is taken on the unfolded 37 nodes.
+
+Results on the extracted latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These come from ``make upset-hqlat`` (the bench's command on
+build/extracted/kapri_hqlat_1.spice) at commit fd9bbb9:
+
+====  ======  =====  =========  ======  =========
+size  stored  tried  tolerated  failed  recovered
+====  ======  =====  =========  ======  =========
+1     Q 0     37     37         0       37
+1     Q 1     37     37         0       37
+2     Q 0     666    666        0       636
+2     Q 1     666    666        0       636
+3     Q 0     7770   7770       0       6804
+3     Q 1     7770   7770       0       6804
+4     Q 0     66045  66045      0       51234
+4     Q 1     66045  66045      0       51228
+====  ======  =====  =========  ======  =========
+
+No set of one to four of the 37 nodes changes Q, for either stored value, in
+node order or in reverse node order, and no verdict changes with the order.
+A strike on a local clock node opens one gate and turns off one driver's
+NMOS, so it acts as an upset of the one written node behind it. A strike on
+clkb7 lets Q follow dn until qn's driver takes over again in recovery, the
+output transient that the architecture lists, which the checker does not
+count because it judges Q after recovery.
+
+``make upset-compare`` runs the folded cell against tests/cases/upset/hqnut.txt
+on every set of one to five of the paper's sixteen nodes, with qn standing for
+the paper's Q. The other nodes stay in the circuit and are never flipped, and
+the sixteen come first, in the model's order. At commit fd9bbb9 no set of one
+to five nodes differs in verdict for either stored value. Both fail the same
+216 five-node sets for each stored value, and no smaller set.
+
+The feedback_cut fault
+~~~~~~~~~~~~~~~~~~~~~~
+
+tests/faults/feedback_cut.patch ties the In1 input of n1's modified C-element
+to VSS in the schematic and in the layout generator, so the layout still
+passes LVS. n1's pull-down is then never on, and with Q = 1 the node (at 0)
+holds by its charge alone and can't return to 0 once it is flipped. The
+checker on the patched schematic loses 468 sets of four nodes with Q = 1 and
+none with Q = 0. Among them is the worked set <n1, n8, n11, n12>: its false
+list after recovery still holds n1, n10, n13, n15, qn and Q. 36 of the 468
+sets lie within the paper's sixteen nodes. In signoff, with node order and
+reverse order counted, the bench prints 936 and the fault is caught by row
+hqlat_extracted.
+
 Sign-off
 --------
 
@@ -299,8 +433,18 @@ extracted cells, which a bench reads from ``$SIGNOFF_NETLIST``, and the paper
 models are logic with no netlist. The rows were first placed in
 signoff/kapri.limits.toml, where signoff dropped the bench's figures and the
 rows stood open in signoff/pending. The locked limits now hold only rows of
-drawn cells, and the bench is no longer in signoff/kapri.toml. The checker's
-figures of a drawn cell come from its extracted netlist, so those rows
-(hqlat_extracted first) are judged by signoff.
+drawn cells, and the bench is no longer in signoff/kapri.toml.
+
+The bench upset_hqlat in signoff/kapri.toml runs ``python3 -m kapri.upset
+netlist`` on ``$SIGNOFF_NETLIST``, the extracted kapri_hqlat_1, with CLK held
+at 0 and the reverse order. It prints ``failures``, the sets of one to four
+nodes that fail, counted over both stored values in node order and again in
+reverse node order. The locked row hqlat_extracted allows none. Every other
+line of its output has its equals signs turned into colons, so that signoff
+reads no other figure. The logic model reads no device model, so the bench has
+``no_corners`` and runs once. signoff asked for this, because a command that
+prints the same at both corners without reading the corner's header is taken
+as a mistake, and it then judges the row for both corners from the one run.
+The [[fault]] feedback_cut must fail this row.
 
 The check time is in the CI budget note.

@@ -372,6 +372,9 @@ def test_netlist_command_prints_stages_and_failures(capsys):
     assert "size 1, stored Y 1: <clkb> changed" in out
     assert "<dn>" not in out
 
+    # x holds by its charge, so races decide some sets
+    assert "reverse node order: 6 sets change their verdict" in out
+
 
 @pytest.mark.parametrize("arguments, message", [
     (["--hold", "CLK=2"], "give PIN=0 or PIN=1"),

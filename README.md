@@ -11,14 +11,18 @@ KAPRI is a library of upset-hardened storage and counter cells for IHP SG13G2, d
 | kapri_isinv_1 | input-split inverter, A on the PMOS gate, B on the NMOS gate, three-state output | A B Y | 2.40 x 7.56 |
 | kapri_hqlat_1 | HQNUT latch, transparent while CLK = 1, Q follows D | D CLK Q | 32.16 x 7.56 |
 
-Every cell also has VDD and VSS. kapri_hqlat_1 is drawn and passes the drawn checks, but is not characterised yet, so it has no Liberty or Verilog model. The rest of the plan (the latch's characterisation, flip-flop, counter bit, hit register, the netlist recogniser, the strike benches and the test chip) is listed in `signoff/pending`.
+Every cell also has VDD and VSS. kapri_hqlat_1 is drawn and passes the drawn checks, but is not characterised yet, so it has no Liberty or Verilog model. The rest of the plan (the latch's characterisation, flip-flop, counter bit, hit register, the strike benches and the test chip) is listed in `signoff/pending`.
 
 ## Node-upset checker
 
-`kapri.upset` runs the node-upset checking algorithm of the HQNUT paper (Section 3.2) on logic models of storage cells, with values 0, 1 and X. The models of the SHLR and HQNUT latches are in `tests/cases/upset`, and the design note on the checker in `doc/` gives their results.
+`kapri.upset` runs the node-upset checking algorithm of the HQNUT paper (Section 3.2) on logic models of storage cells, with values 0, 1 and X. The models of the SHLR and HQNUT latches are in `tests/cases/upset`. A recogniser reads a drawn cell from its schematic or its extracted netlist into the same model: transmission gates, channel-connected stages, clock enables and keepers. The design note on the checker in `doc/` gives the results.
 
     python3 -m kapri.upset check tests/cases/upset/hqnut.txt --largest 5 --reverse   # every set of one to five nodes, both stored values
     make upset-models                                                              # the paper models against the paper's results
+    make upset-hqlat                                                               # the extracted kapri_hqlat_1, as bench upset_hqlat runs it
+    make upset-compare                                                             # the extracted latch, folded, against the hand model
+
+Bench upset_hqlat in signoff/kapri.toml runs the checker on the extracted latch, and signoff judges its locked row hqlat_extracted. The [[fault]] feedback_cut, which ties one input of n1's modified C-element to VSS, must fail that row.
 
 The paper's results stand in the locked table `tests/fixtures/hqnut_paper_results.toml`, and `make upset-models`, part of `make check`, judges them. signoff's spec table takes only figures of extracted cells, which a bench reads from the cell's netlist, and the paper models are logic with no netlist.
 
@@ -46,10 +50,10 @@ The project needs the machine's EDA tools (KLayout with its Python module, Magic
 | kapri/verilog.py | Verilog writer that reads the typical Liberty; `verilog/` holds the committed models |
 | cells | schematics, written apart from the layouts |
 | block | the routed block: its netlist generator and netlist, constraints and ORFS configuration; kapri/blockplace.py reports its placement |
-| kapri/upset | the node-upset checker: circuit model, Algorithm 1, model files, report |
+| kapri/upset | the node-upset checker: circuit model, Algorithm 1, model files, netlist recogniser, report |
 | benches | ngspice benches and their runners, among them the write, retention and function benches of the latch |
 | signoff | kapri.toml, kapri_fast.toml, the locked limits copy, the pending list |
-| tests | unit tests; tests/cases for own inputs, tests/fixtures for files from elsewhere (the locked table of paper results), tests/faults for fault patches |
+| tests | unit tests; tests/cases for own inputs, tests/fixtures for files from elsewhere (the locked table of paper results), tests/faults for fault patches; tests marked `extracted` read build/extracted and run with the own checks (`make recognise-extracted`) |
 | doc | design notes, the review table, the CI budget |
 
 The locked limits and the locked table of paper results are copied in with `rsync -rl --exclude pending ../shared/lock/ .` and are never edited here. After a change to a generator, a schematic or the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the committed files are compared with the rebuilt ones in sign-off. `make` runs `signoff extract` for the netlists that the characterisation simulates, and takes about two CPU minutes, most of it in ngspice.
