@@ -158,7 +158,7 @@ upset-compare: extract
 	$(PYTHON) -m kapri.upset compare build/extracted/kapri_hqlat_1.spice --cell kapri_hqlat_1 --hold CLK=0 \
 		--model tests/cases/upset/hqnut.txt --rename qn=Q
 
-# signoff runs the same command as bench upset_hqlat at each corner
+# the command of bench upset_hqlat, which signoff runs once on its own extraction
 upset-hqlat: extract
 	$(PYTHON) -m kapri.upset netlist build/extracted/kapri_hqlat_1.spice --cell kapri_hqlat_1 --hold CLK=0 --reverse
 

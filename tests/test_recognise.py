@@ -9,11 +9,12 @@ import pytest
 
 from kapri import hqlat
 from kapri.upset.__main__ import main
-from kapri.upset.checker import CHANGED, TOLERATED, Checker, check_state
-from kapri.upset.circuit import ModelError
+from kapri.upset.checker import CHANGED, TOLERATED, UNKNOWN, Checker, check_state
+from kapri.upset.circuit import Compiled, ModelError
 from kapri.upset.modelfile import format_model, parse, read
 from kapri.upset.netlist import parse_netlist, read_netlist
-from kapri.upset.recognise import compare, fold, natural, recognise, settle, stored_states
+from kapri.upset.recognise import (KEEPER_RATIO, Transistor, _check_keeper, _paths, compare, fold, natural, recognise,
+                                   settle, stored_states)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "recognise"
@@ -29,7 +30,10 @@ def case(name, cell):
 
 
 def text_of(lines, cell="t", ports="A Y VDD VSS"):
-    return parse_netlist(f"* test\n.subckt {cell} {ports}\n" + "\n".join(lines) + "\n.ends\n", cell, "test")
+    """A netlist of the lines; a transistor card without sizes gets 1 um by 0.13 um."""
+    sized = [line + " w=1u l=0.13u" if line[:1] in "XM" and "w=" not in line and "mos" in line else line
+             for line in lines]
+    return parse_netlist(f"* test\n.subckt {cell} {ports}\n" + "\n".join(sized) + "\n.ends\n", cell, "test")
 
 
 INVERTER = ["XP Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u", "XN Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u"]
@@ -171,19 +175,20 @@ def test_transmission_gate_between_two_static_drivers_fails():
         recognise(text_of(lines, ports="A B C a b VDD VSS"))
 
 
-def stage_lines(stack):
-    """A C-element of the inputs in stack with both enables and a keeper on yk."""
+def stage_lines(stack, keeper="0.2u"):
+    """A C-element of the inputs in stack with both enables and a keeper on yk, main devices 2 um wide."""
     lines, up, down = [], "VDD", "VSS"
     for number, net in enumerate(stack + ["ep"]):
         nxt = "Y" if number == len(stack) else f"u{number}"
-        lines.append(f"XP{number} {nxt} {net} {up} VDD sg13_lv_pmos")
+        lines.append(f"XP{number} {nxt} {net} {up} VDD sg13_lv_pmos w=2u l=0.13u")
         up = nxt
     for number, net in enumerate(stack + ["en"]):
         nxt = "Y" if number == len(stack) else f"d{number}"
-        lines.append(f"XN{number} {nxt} {net} {down} VSS sg13_lv_nmos")
+        lines.append(f"XN{number} {nxt} {net} {down} VSS sg13_lv_nmos w=2u l=0.13u")
         down = nxt
-    lines += ["XKP1 kp yk VDD VDD sg13_lv_pmos", "XKP2 Y yk kp VDD sg13_lv_pmos",
-              "XKN1 kn yk VSS VSS sg13_lv_nmos", "XKN2 Y yk kn VSS sg13_lv_nmos",
+    size = f"w={keeper} l=0.13u"
+    lines += [f"XKP1 kp yk VDD VDD sg13_lv_pmos {size}", f"XKP2 Y yk kp VDD sg13_lv_pmos {size}",
+              f"XKN1 kn yk VSS VSS sg13_lv_nmos {size}", f"XKN2 Y yk kn VSS sg13_lv_nmos {size}",
               "XSP yk Y VDD VDD sg13_lv_pmos", "XSN yk Y VSS VSS sg13_lv_nmos"]
     return lines
 
@@ -317,6 +322,7 @@ def test_latch_folds_to_the_paper_and_agrees_with_the_hand_model(latch):
     rows, differing = compare([circuit for circuit, _ in folded], read(HQNUT), {"qn": "Q"}, (1, 2, 3))
     assert differing == []
     assert [row[2] for row in rows] == [16, 120, 560] * 2
+    assert [row[1] for row in rows] == ["Q 0"] * 3 + ["Q 1"] * 3
 
 
 def test_comparison_without_a_matching_node_fails(latch):
@@ -430,3 +436,223 @@ def test_extracted_modified_celement_folds_to_type_4_with_its_keeper():
 def test_extracted_input_split_inverter():
     drawn = extracted("kapri_isinv_1")
     assert drawn.stages["Y"].describe() == "input-split inverter of A, B"
+
+
+# REVIEW CASES: HOLD LEVELS, NODE ORDER, CHARGE, KEEPER STRENGTH
+
+def test_a_wrong_hold_level_fails(capsys):
+    assert main(["netlist", str(CASES / "gated_inverter.sp"), "--cell", "glatch", "--hold", "CLK=1"]) == 1
+    assert "writing 0 leaves an output at X" in capsys.readouterr().err
+    with pytest.raises(ModelError, match="leaves an output at X"):
+        stored_states(recognise(read_netlist(SCHEMATIC, LATCH)), {"CLK": 1})
+
+
+def test_stored_states_do_not_hang_on_net_names(tmp_path):
+    renamed = tmp_path / "renamed.spice"
+    renamed.write_text(re.sub(r"\bclkb(\d)\b", r"zclk\1", SCHEMATIC.read_text()))
+    drawn = recognise(read_netlist(renamed, LATCH))
+    assert drawn.driven()[-1] == "zclk7"
+    for stored, state in enumerate(stored_states(drawn, {"CLK": 0})):
+        table = hqlat.held_state(stored, 1 - stored)
+        assert {node: state.values[state.index(node)] for node in table if not node.startswith("clkb")} == \
+            {node: level for node, level in table.items() if not node.startswith("clkb")}
+
+
+def celement_without_keeper(held):
+    drawn = case("modified_celement", "mce")
+    written = settle(drawn.circuit({"A": 1, "B": 0}))
+    start = {node: level for node, level in written.items() if node not in ("A", "B")}
+    return drawn.circuit(held, settle(drawn.circuit(held, start)))
+
+
+def test_undriven_node_loses_its_charge_on_a_drawn_cell():
+    held = celement_without_keeper({"A": 0, "B": 0})
+    assert held.values[held.index("Y")] == 0
+    assert check_state(held, (1,)).holds
+    assert not check_state(held, (1,), decay=True).holds
+    assert Checker(held, decay=True).undriven == [held.index("Y")]
+    driven = celement_without_keeper({"A": 1, "B": 0})
+    assert check_state(driven, (1,), decay=True).holds
+    assert Checker(driven, decay=True).undriven == []
+
+
+def test_latch_without_keepers_fails_once_charge_is_lost(tmp_path):
+    bare = tmp_path / "bare.spice"
+    bare.write_text("\n".join(line for line in SCHEMATIC.read_text().splitlines()
+                              if not re.match(r"X[SW]1[0-5]", line)))
+    states = stored_states(recognise(read_netlist(bare, LATCH)), {"CLK": 0})
+    for state in states:
+        assert [tally.failed for tally in check_state(state, (1, 2)).tallies] == [0, 0]
+        assert [tally.failed for tally in check_state(state, (1, 2), decay=True).tallies] == [0, 30]
+
+
+def test_drawn_latch_keeps_every_node_driven_in_its_stored_states(latch):
+    _, states = latch
+    for state in states:
+        checker = Checker(state, decay=True)
+        assert checker.undriven == []
+        assert checker.run([]).verdict == TOLERATED
+
+
+def test_compare_fails_on_a_differing_model(tmp_path, capsys):
+    text = HQNUT.read_text()
+    rows = text.splitlines()
+    # n2 and n3 trade their input numbers at n1, so In1 and In2 of n1 are swapped
+    for number, row in enumerate(rows):
+        words = row.split()
+        if words[:1] in (["n2"], ["n3"]) and len(words) == 20:
+            words[1] = {"2": "1", "1": "2"}[words[1]]
+            rows[number] = "  ".join(words)
+    swapped = tmp_path / "swapped.txt"
+    swapped.write_text("\n".join(rows) + "\n")
+    assert read(swapped).inputs("n1") == ["n2", "n3"]
+    arguments = ["compare", str(SCHEMATIC), "--cell", LATCH, "--hold", "CLK=0", "--rename", "qn=Q"]
+    assert main(arguments + ["--model", str(HQNUT)]) == 0
+    assert "sets whose verdict differs: none" in capsys.readouterr().out
+    assert main(arguments + ["--model", str(swapped)]) == 1
+    assert "in the model" in capsys.readouterr().out
+
+
+def test_open_gate_beats_a_keeper_and_a_shut_one_does_not():
+    circuit = parse("""model gate_keeper
+outputs x
+matrix
+      x  k  D  G  GB
+x     0  1  0  0  0
+k     0  0  0  0  0
+D     0  0  0  0  0
+G     0  0  0  0  0
+GB    0  0  0  0  0
+state
+node  x  k  D  G  GB
+value 0  1  0  0  1
+type  6  3  in tie tie
+gate x data=D n=G p=GB
+keeper x sense=k
+""")
+    compiled = Compiled(circuit)
+    x = circuit.index("x")
+    order = {node: circuit.index(node) for node in circuit.nodes}
+    values = [0, 1, 1, 1, 0]
+    assert compiled.evaluate(x, [values[order[node]] for node in circuit.nodes]) == 1   # gate open, data 1
+    values = [0, 1, 1, 0, 1]
+    assert compiled.evaluate(x, values) == 0                                            # keeper, !k
+    values = [0, 0, 1, 0, 1]
+    assert compiled.evaluate(x, values) == 1
+
+
+def test_pair_with_unrelated_gates_is_no_transmission_gate():
+    lines = ["XAP a A VDD VDD sg13_lv_pmos", "XAN a A VSS VSS sg13_lv_nmos",
+             "XTN x C a VSS sg13_lv_nmos", "XTP x E a VDD sg13_lv_pmos",
+             "XYP Y x VDD VDD sg13_lv_pmos", "XYN Y x VSS VSS sg13_lv_nmos"]
+    with pytest.raises(ModelError, match=r"stage of x \(XAP, XAN, XTN, XTP\) with inputs A, C, E matches no type"):
+        recognise(text_of(lines, ports="A C E Y VDD VSS"))
+
+
+def test_two_gates_onto_one_node_fail():
+    lines = (CASES / "gated_inverter.sp").read_text().splitlines()[4:-1]
+    lines += ["XEP de E VDD VDD sg13_lv_pmos", "XEN de E VSS VSS sg13_lv_nmos",
+              "XUN x CLK de VSS sg13_lv_nmos", "XUP de clkb x VDD sg13_lv_pmos"]
+    with pytest.raises(ModelError, match="node x has two transmission gates"):
+        recognise(text_of(lines, ports="D E CLK Y VDD VSS"))
+
+
+def test_inverter_with_a_keeper_reads_two_ways():
+    lines = ["XP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u", "XN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u",
+             "XKP Y yk VDD VDD sg13_lv_pmos w=0.2u l=0.13u", "XKN Y yk VSS VSS sg13_lv_nmos w=0.2u l=0.13u",
+             "XSP yk Y VDD VDD sg13_lv_pmos", "XSN yk Y VSS VSS sg13_lv_nmos"]
+    with pytest.raises(ModelError, match="matches more than one type"):
+        recognise(text_of(lines))
+
+
+def test_celement_of_two_private_inverters_is_not_folded():
+    lines = ["XAP ia A VDD VDD sg13_lv_pmos", "XAN ia A VSS VSS sg13_lv_nmos",
+             "XBP ib B VDD VDD sg13_lv_pmos", "XBN ib B VSS VSS sg13_lv_nmos",
+             "XP1 p ia VDD VDD sg13_lv_pmos", "XP2 Y ib p VDD sg13_lv_pmos",
+             "XN2 Y ib n VSS sg13_lv_nmos", "XN1 n ia VSS VSS sg13_lv_nmos"]
+    drawn = recognise(text_of(lines, ports="A B Y VDD VSS"))
+    folded, names = fold(drawn.circuit({}, {"A": 0, "B": 0}))
+    assert names == [] and folded.types[folded.index("Y")] == 1
+
+
+def test_resistor_joins_a_piece_of_any_name_and_a_name_alone_does_not():
+    joined = text_of(["XP Yx A VDD VDD sg13_lv_pmos", "XN Y A VSS VSS sg13_lv_nmos", "R1 Yx Y 2"])
+    assert {device.drain for device in joined.devices} == {"Y"}
+    with pytest.raises(ModelError, match="Y__1 looks like a piece of net Y, but no resistor joins them"):
+        text_of(["XP Y__1 A VDD VDD sg13_lv_pmos", "XN Y A VSS VSS sg13_lv_nmos"])
+
+
+def test_nested_subcircuit_fails():
+    with pytest.raises(ModelError, match=".subckt inside subcircuit t"):
+        parse_netlist(".subckt t A Y VDD VSS\n.subckt u A\n.ends\n.ends\n", "t", "test")
+
+
+@pytest.mark.parametrize("params, message", [
+    ("w=0.42u", "needs a positive w, l and m"),
+    ("w=0.42u l=0", "needs a positive w, l and m"),
+    ("w=abc l=0.13u", "needs a positive w, l and m"),
+])
+def test_device_sizes_must_be_given(params, message):
+    with pytest.raises(ModelError, match=message):
+        parse_netlist(f".subckt t A Y VDD VSS\nXP Y A VDD VDD sg13_lv_pmos {params}\n.ends\n", "t", "test")
+
+
+def keeper_cell(width):
+    text = (CASES / "celement_keeper.sp").read_text()
+    return parse_netlist(text.replace("XPK1 k1 yk VDD VDD sg13_lv_pmos w=0.42u", f"XPK1 k1 yk VDD VDD sg13_lv_pmos w={width}")
+                         .replace("XPK2 Y yk k1 VDD sg13_lv_pmos w=0.42u", f"XPK2 Y yk k1 VDD sg13_lv_pmos w={width}"),
+                         "ckeep", "test")
+
+
+def test_keeper_at_the_benched_ratio_passes_and_just_past_it_fails():
+    assert recognise(keeper_cell("0.42u")).stages["Y"].keeper == "yk"
+    assert recognise(read_netlist(ROOT / "cells" / "kapri_c2_1.spice", "kapri_c2_1")).stages["Y"].keeper == "yk"
+    with pytest.raises(ModelError, match=r"keeper of Y \(XPK1, XPK2\) drives 0.581 of"):
+        recognise(keeper_cell("0.43u"))
+    with pytest.raises(ModelError, match="drives 3.405 of"):
+        recognise(keeper_cell("2.52u"))
+
+
+def strong_and_weak_pulldown(order):
+    """A keeper PMOS of W/L 1.2 against two pull-down paths, one of W/L 10 and one of 2."""
+    devices = [Transistor(("XS",), "n", "a", ("VSS", "Y"), 10.0),
+               Transistor(("XW1",), "n", "a", ("VSS", "m"), 4.0),
+               Transistor(("XW2",), "n", "b", ("Y", "m"), 4.0),
+               Transistor(("XK",), "p", "yk", ("VDD", "Y"), 1.2)]
+    return devices if order else devices[::-1]
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_keeper_is_held_against_the_weakest_main_path_in_either_order(order):
+    group = strong_and_weak_pulldown(order)
+    assert sorted(_paths([t for t in group if t.polarity == "n"], "VSS", "Y", ("VDD", "VSS"))) == [2.0, 10.0]
+    with pytest.raises(ModelError, match="drives 0.600 of"):
+        _check_keeper("t", group, "Y", "yk", "VDD", "VSS")
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_strongest_keeper_path_counts_in_either_order(order):
+    devices = [Transistor(("XK1",), "p", "yk", ("VDD", "Y"), 0.5),
+               Transistor(("XK2",), "p", "yk", ("VDD", "k"), 2.4),
+               Transistor(("XK3",), "p", "yk", ("k", "Y"), 2.4),
+               Transistor(("XN",), "n", "a", ("VSS", "Y"), 2.0)]
+    with pytest.raises(ModelError, match="drives 0.600 of"):
+        _check_keeper("t", devices if order else devices[::-1], "Y", "yk", "VDD", "VSS")
+
+
+def test_keeper_ratio_is_that_of_the_drawn_celement():
+    devices = {device.name: device for device in read_netlist(ROOT / "cells" / "kapri_c2_1.spice", "kapri_c2_1").devices}
+    keeper_p = 1 / sum(devices[name].length / devices[name].width for name in ("XPK1", "XPK2"))
+    main_n = 1 / sum(devices[name].length / devices[name].width for name in ("XN1", "XN2"))
+    keeper_n = 1 / sum(devices[name].length / devices[name].width for name in ("XNK1", "XNK2"))
+    main_p = 1 / sum(devices[name].length / devices[name].width for name in ("XP1", "XP2"))
+    assert KEEPER_RATIO["p"] == pytest.approx(keeper_p / main_n)
+    assert KEEPER_RATIO["n"] == pytest.approx(keeper_n / main_p)
+
+
+def test_feedback_cut_state_holds_n1_by_its_charge(tmp_path):
+    drawn = recognise(read_netlist(patched_schematic(tmp_path), LATCH))
+    states = stored_states(drawn, {"CLK": 0})
+    assert [[state.nodes[j] for j in Checker(state, decay=True).undriven] for state in states] == [[], ["n1"]]
+    verdicts = [Checker(state, decay=True).run_named(["n1", "n8", "n11", "n12"]).verdict for state in states]
+    assert verdicts == [TOLERATED, UNKNOWN]

@@ -119,16 +119,15 @@ def command_netlist(arguments):
     drawn, states = drawn_states(arguments)
     lines = report.drawn_lines(drawn, arguments.netlist) + [""]
 
-    results = [check_state(state, sizes) for state in states]
+    # an empty set that fails, a stored state that does not hold, counts as one more failure
+    results = [check_state(state, sizes, decay=True) for state in states]
     lines += report.summary(states[0], results, arguments.netlist)
-    failures = sum(failures_of(result, sizes) for result in results)
-    holds = all(result.settled and result.holds for result in results)
+    failures = sum(failures_of(result, sizes) + (not (result.settled and result.holds)) for result in results)
     if arguments.reverse:
         order = states[0].nodes[::-1]
-        behind = [check_state(state.reordered(order), sizes) for state in states]
+        behind = [check_state(state.reordered(order), sizes, decay=True) for state in states]
         lines += [""] + report.summary(states[0].reordered(order), behind, arguments.netlist, "reverse node order")
-        failures += sum(failures_of(result, sizes) for result in behind)
-        holds = holds and all(result.settled and result.holds for result in behind)
+        failures += sum(failures_of(result, sizes) + (not (result.settled and result.holds)) for result in behind)
         ahead, reverse = failing_sets(results, states[0].nodes), failing_sets(behind, states[0].nodes)
         changes = [(stored, names, ahead.get((stored, names), "tolerated"), reverse.get((stored, names), "tolerated"))
                    for stored, names in sorted(set(ahead) | set(reverse))
@@ -137,9 +136,6 @@ def command_netlist(arguments):
     print("\n".join(line.replace("=", ":") for line in lines))
     print()
     print(f"failures = {failures}")
-    if not holds:
-        print("error: a stored state does not hold without an upset", file=sys.stderr)
-        return 1
     return 0
 
 
@@ -160,7 +156,7 @@ def command_compare(arguments):
     ]
     lines += report.comparison_lines(rows, differing)
     print("\n".join(line.replace("=", ":") for line in lines))
-    return 0
+    return 1 if differing else 0
 
 
 def levels_free(pairs):

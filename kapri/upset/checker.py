@@ -34,13 +34,16 @@ class Outcome:
 class Checker:
     """One circuit in one stored state; `run` takes a set of node indices."""
 
-    def __init__(self, circuit, limit=None):
+    def __init__(self, circuit, limit=None, decay=False):
         self.compiled = Compiled(circuit)
         self.circuit = circuit
         self.count = self.compiled.count
         self.upset = [circuit.index(node) for node in circuit.upset_nodes()]
         self.limit = 2 * sum(self.compiled.evaluated) if limit is None else limit
         self.is_settled = self.compiled.settled()
+        self.decay = decay          # a node that nothing drives at the end loses its charge, for drawn cells
+        self.undriven = [j for j in range(self.count)
+                         if decay and self.compiled.evaluated[j] and not self.compiled.driven(j, self.compiled.stored)]
 
     def _passes(self, values, wrong, first, recovering):
         """Passes in node order until one changes nothing, counted as a full scan would; None past the limit.
@@ -116,6 +119,12 @@ class Checker:
             return Outcome(tuple(nodes[j] for j in flipped), UNDECIDED, "recovery", propagated, remaining,
                            (propagation, self.limit), tuple(values))
 
+        if self.decay and self._decay(values, wrong) is None:
+            remaining = tuple(nodes[j] for j in range(self.count) if wrong[j])
+            return Outcome(tuple(nodes[j] for j in flipped), UNDECIDED, "decay", propagated, remaining,
+                           (propagation, recovery), tuple(values))
+        remaining = tuple(nodes[j] for j in range(self.count) if wrong[j])
+
         verdict = TOLERATED
         for j in compiled.outputs:
             if values[j] == X:
@@ -125,6 +134,27 @@ class Checker:
                 verdict = CHANGED
         return Outcome(tuple(nodes[j] for j in flipped), verdict, "", propagated, remaining,
                        (propagation, recovery), tuple(values))
+
+    def _decay(self, values, wrong):
+        """Nodes left undriven after recovery go to X, and the change spreads; None past the pass limit.
+
+        Only a node undriven in the stored state, a node in the false list or one that such a node feeds can
+        be undriven.
+        """
+        compiled = self.compiled
+        fanout = compiled.fanout
+        while True:
+            touched = {j for j, false in enumerate(wrong) if false}
+            touched |= {k for j in list(touched) for k in fanout[j]} | set(self.undriven)
+            undriven = [j for j in sorted(touched)
+                        if compiled.evaluated[j] and values[j] != X and not compiled.driven(j, values)]
+            if not undriven:
+                return True
+            for j in undriven:
+                values[j] = X
+                wrong[j] = True
+            if self._passes(values, wrong, {k for j in undriven for k in fanout[j]}, recovering=True) is None:
+                return None
 
     def run_named(self, names):
         indices = [self.circuit.index(name) for name in names]
@@ -168,8 +198,8 @@ class StateResult:
     tallies: list          # one Tally a size; only failing outcomes are kept
 
 
-def check_state(circuit, sizes, limit=None):
-    checker = Checker(circuit, limit)
+def check_state(circuit, sizes, limit=None, decay=False):
+    checker = Checker(circuit, limit, decay)
     label = stored_label(circuit)
     baseline = checker.run([])
     tallies = []

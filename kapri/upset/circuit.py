@@ -249,6 +249,7 @@ class Compiled:
         self.outputs = [index[node] for node in circuit.outputs]
         self.fight = [ZERO if kind == 0 and circuit.contention == "paper" else X for kind in circuit.types]
         self._cache = [dict() for _ in range(self.count)]
+        self._driven_cache = [dict() for _ in range(self.count)]
 
     def evaluate(self, j, values):
         if self.kind[j] == FLOATING:
@@ -308,6 +309,34 @@ class Compiled:
         if any(inputs[k] != self.stored[fanin[k]] for k in controls):
             return current
         return X
+
+    def driven(self, j, values):
+        """True when a gate, a network or a keeper drives node j for every level its unknown inputs can take."""
+        if self.kind[j] == FLOATING:
+            return False
+        key = tuple(values[i] for i in self.fanin[j])
+        cache = self._driven_cache[j]
+        result = cache.get(key)
+        if result is None:
+            inputs = list(key)
+            unknown = [k for k, value in enumerate(inputs) if value == X]
+            result = True
+            for levels in product((ZERO, ONE), repeat=len(unknown)):
+                for k, level in zip(unknown, levels):
+                    inputs[k] = level
+                if not self._conducts(j, inputs):
+                    result = False
+                    break
+            cache[key] = result
+        return result
+
+    def _conducts(self, j, inputs):
+        data, enable_n, enable_p, gate_data, gate_n, gate_p, sense = self.roles[j]
+        up, down = _networks(self.kind[j], [inputs[k] for k in data])
+        pulls_up = up and (enable_p is None or inputs[enable_p] == ZERO)
+        pulls_down = down and (enable_n is None or inputs[enable_n] == ONE)
+        gate_open = gate_data is not None and (inputs[gate_n] == ONE or inputs[gate_p] == ZERO)
+        return pulls_up or pulls_down or gate_open or sense is not None
 
     def settled(self):
         """True when every node of the stored state already has the value its driver gives."""

@@ -1,5 +1,6 @@
 """Reader of flat SPICE netlists for the recogniser: the kit's MOS devices of one subcircuit, nets joined."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,6 +8,16 @@ from .circuit import ModelError
 
 MOS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 PIECE = "__"          # signoff's extraction names the other pieces of net NET as NET__1, NET__2
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk]?)[a-z]*", re.IGNORECASE)
+
+
+def value(text):
+    """A SPICE number with its scale suffix, or None."""
+    match = NUMBER.fullmatch(text)
+    if match is None:
+        return None
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
 @dataclass(frozen=True)
@@ -16,6 +27,8 @@ class Device:
     drain: str
     gate: str
     source: str
+    width: float      # um, times m
+    length: float     # um
 
 
 @dataclass
@@ -119,7 +132,14 @@ def parse_netlist(text, cell, source="netlist"):
                 fail(number, f"{name} is an instance of {model}, which is not a MOS device of the kit; "
                              "the netlist must be flat")
             drain, gate, source_net, _ = positional[:4]
-            raw.append((name, MOS[model], drain, gate, source_net))
+            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            sizes = {key: value(params.get(key, "")) for key in ("w", "l")}
+            multiplier = value(params.get("m", "1"))
+            if None in sizes.values() or multiplier is None or min(sizes.values()) <= 0 or multiplier <= 0:
+                fail(number, f"{name} needs a positive w, l and m, not w={params.get('w')} l={params.get('l')} "
+                             f"m={params.get('m', '1')}")
+            raw.append((name, MOS[model], drain, gate, source_net,
+                        sizes["w"] * 1e6 * multiplier, sizes["l"] * 1e6))
         elif letter in "rc":
             if len(positional) < 3:
                 fail(number, f"{name} needs two nets and a value")
@@ -133,17 +153,19 @@ def parse_netlist(text, cell, source="netlist"):
     if not raw:
         raise ModelError(f"{source}: subcircuit {cell} has no transistor")
 
-    for _, _, drain, gate, source_net in raw:
-        for net in (drain, gate, source_net):
-            stem = net.partition(PIECE)[0]
-            nets.join(net, stem if stem else net)
+    # a piece must reach its net through the extraction's resistors
+    every = {net for _, _, drain, gate, source_net, *_ in raw for net in (drain, gate, source_net)} | set(nets.parent)
+    for net in sorted(every):
+        stem = net.partition(PIECE)[0]
+        if stem and stem != net and stem in every and nets.find(net) != nets.find(stem):
+            raise ModelError(f"{source}: {net} looks like a piece of net {stem}, but no resistor joins them")
     names = [name for name, *_ in raw]
     doubled = sorted({name for name in names if names.count(name) > 1})
     if doubled:
         raise ModelError(f"{source}: device {doubled[0]} is listed twice")
 
-    devices = [Device(name, polarity, nets.find(drain), nets.find(gate), nets.find(source_net))
-               for name, polarity, drain, gate, source_net in raw]
+    devices = [Device(name, polarity, nets.find(drain), nets.find(gate), nets.find(source_net), width, length)
+               for name, polarity, drain, gate, source_net, width, length in raw]
     pieces = {net: nets.find(net) for net in nets.parent if nets.find(net) != net}
     return Netlist(cell, ports, devices, parasitics, pieces)
 

@@ -7,7 +7,11 @@ from itertools import combinations, permutations, product
 from .checker import TOLERATED, Checker, stored_label
 from .circuit import PIN, TIE, TYPES, X, Circuit, Compiled, Enable, Gate, ModelError, _networks
 
-LARGEST_STAGE = 6          # inputs of a stage; more match no type
+# Strongest keeper path against the weakest main path of the other polarity, in W/L, as kapri_c2_1 draws
+# it (two 0.42/0.13 PMOS against two 0.74/0.13 NMOS, two 0.30/0.13 NMOS against two 1.12/0.13 PMOS). The
+# keeper bench holds that ratio at 21 corners, and the checker takes a keeper as too weak to fight.
+KEEPER_RATIO = {"p": 0.42 / 0.74, "n": 0.30 / 1.12}
+BASES = (3, 0, 1, 2)       # inverter, input-split inverter, C-element, three-input C-element
 
 
 def natural(name):
@@ -20,6 +24,7 @@ class Transistor:
     polarity: str
     gate: str
     ends: tuple       # the two channel nets, sorted
+    strength: float   # W/L, summed over the merged devices
 
 
 @dataclass(frozen=True)
@@ -174,10 +179,49 @@ def _merge_parallel(devices):
     groups = {}
     for device in devices:
         key = (device.polarity, device.gate, tuple(sorted((device.drain, device.source))))
-        groups.setdefault(key, []).append(device.name)
-    transistors = [Transistor(tuple(names), polarity, gate, ends) for (polarity, gate, ends), names in groups.items()]
-    merged = [tuple(names) for names in groups.values() if len(names) > 1]
+        groups.setdefault(key, []).append(device)
+    transistors = [Transistor(tuple(device.name for device in group), polarity, gate, ends,
+                              sum(device.width / device.length for device in group))
+                   for (polarity, gate, ends), group in groups.items()]
+    merged = [tuple(device.name for device in group) for group in groups.values() if len(group) > 1]
     return transistors, merged
+
+
+def _paths(transistors, start, output, rails):
+    """W/L of every simple path from start to output, series devices combined."""
+    strengths = []
+
+    def walk(net, seen, inverse):
+        for transistor in transistors:
+            if net not in transistor.ends or transistor in seen:
+                continue
+            other = transistor.ends[1] if transistor.ends[0] == net else transistor.ends[0]
+            total = inverse + 1 / transistor.strength
+            if other == output:
+                strengths.append(1 / total)
+            elif other not in rails:
+                walk(other, seen | {transistor}, total)
+
+    walk(start, frozenset(), 0.0)
+    return strengths
+
+
+def _check_keeper(cell, group, output, sense, supply, ground):
+    """A keeper may be no stronger against the main stack than the one that the keeper bench holds."""
+    rails = (supply, ground)
+    keeper = [t for t in group if t.gate == sense]
+    main = [t for t in group if t.gate != sense]
+    for polarity, rail, other_rail in (("p", supply, ground), ("n", ground, supply)):
+        weak = _paths([t for t in keeper if t.polarity == polarity], rail, output, rails)
+        strong = _paths([t for t in main if t.polarity != polarity], other_rail, output, rails)
+        if not weak or not strong:
+            continue
+        ratio = max(weak) / min(strong)
+        if ratio > KEEPER_RATIO[polarity] * (1 + 1e-9):
+            devices = ", ".join(name for t in keeper if t.polarity == polarity for name in t.names)
+            raise ModelError(f"{cell}: the keeper of {output} ({devices}) drives {ratio:.3f} of its main "
+                             f"stack's weakest opposite path in W/L, more than {KEEPER_RATIO[polarity]:.3f}, "
+                             "so the checker can't take it as weak")
 
 
 def _inverts(transistors, inverse, source, supply, ground):
@@ -254,6 +298,13 @@ def _conducts(transistors, start, output, levels, rails):
     return False
 
 
+def _most_roles():
+    return max(TYPES[base][1] for base in BASES) + 3
+
+
+MOST_ROLES = _most_roles()     # data inputs, two enables and a keeper; a larger stage matches nothing
+
+
 def _template(base, keeper, enable_n, enable_p):
     """Pull-up and pull-down of a type for role values: data inputs, then enable n, enable p and keeper."""
     arity = TYPES[base][1]
@@ -284,7 +335,7 @@ def _match(transistors, output, inputs, supply, ground):
         table[bits] = (_conducts(transistors, supply, output, levels, rails),
                        _conducts(transistors, ground, output, levels, rails))
     readings = set()
-    for base in (3, 0, 1, 2):
+    for base in BASES:
         for enable_n, enable_p, keeper in product((False, True), repeat=3):
             roles, networks = _template(base, keeper, enable_n, enable_p)
             if roles != len(inputs):
@@ -345,7 +396,7 @@ def recognise(netlist, supply="VDD", ground="VSS"):
         inputs = sorted({transistor.gate for transistor in group}, key=natural)
         if output in inputs:
             raise ModelError(f"{cell}: the stage of {output} ({named(group)}) reads its own output at a gate")
-        readings = _match(group, output, inputs, supply, ground) if len(inputs) <= LARGEST_STAGE else []
+        readings = _match(group, output, inputs, supply, ground) if len(inputs) <= MOST_ROLES else []
         if not readings:
             raise ModelError(f"{cell}: the stage of {output} ({named(group)}) with inputs {', '.join(inputs)} "
                              "matches no type")
@@ -355,14 +406,16 @@ def recognise(netlist, supply="VDD", ground="VSS"):
         stages[output] = Stage(output, kind, data, enable, keeper, tuple(name for t in group for name in t.names),
                                tuple(series))
 
-    # KEEPERS SENSE THEIR NODE THROUGH AN INVERTER
-    for stage in stages.values():
+    # KEEPERS: WEAK, AND SENSING THEIR NODE THROUGH AN INVERTER
+    for group in groups:
+        stage = next(stage for stage in stages.values() if stage.devices[0] in group[0].names)
         if stage.keeper is None:
             continue
         sense = stages.get(stage.keeper)
         if sense is None or sense.kind != 3 or sense.enable or sense.keeper or sense.inputs != (stage.output,):
             raise ModelError(f"{cell}: the stage of {stage.output} has a keeper on {stage.keeper}, "
                              f"which is not an inverter of {stage.output}")
+        _check_keeper(cell, group, stage.output, stage.keeper, supply, ground)
 
     # PORTS
     driven = set(stages)
@@ -428,7 +481,8 @@ def settle(circuit, limit=None):
 def stored_states(drawn, held, write=None):
     """The two stored states: each data input written at 0 and at 1, then held at the other level.
 
-    write: levels of the held inputs while writing; by default each at the level opposite to its hold.
+    write: levels of the held inputs while writing; by default each at the level opposite to its hold. The
+    held inputs change first and the data after them, so the result does not hang on the node order.
     """
     data = [pin for pin in drawn.inputs if pin not in held]
     if not data:
@@ -436,20 +490,28 @@ def stored_states(drawn, held, write=None):
     write = dict(write) if write else {pin: 1 - level for pin, level in held.items()}
     if set(write) != set(held):
         raise ModelError(f"{drawn.cell}: the write levels must name the held inputs {', '.join(sorted(held))}")
+
+    def inner(levels):
+        return {node: level for node, level in levels.items() if node not in drawn.inputs}
+
     states = []
     for value in (0, 1):
         written = settle(drawn.circuit({**write, **{pin: value for pin in data}}))
-        levels = {node: level for node, level in written.items() if node not in drawn.inputs}
+        outputs = [written[node] for node in drawn.outputs]
+        if X in outputs:
+            raise ModelError(f"{drawn.cell}: writing {value} leaves an output at X, so the write levels "
+                             f"{', '.join(f'{pin} {level}' for pin, level in write.items())} do not write")
+        closed = settle(drawn.circuit({**held, **{pin: value for pin in data}}, inner(written)))
         hold = {**held, **{pin: 1 - value for pin in data}}
-        state = settle(drawn.circuit(hold, levels))
+        state = settle(drawn.circuit(hold, inner(closed)))
         undefined = [node for node in drawn.driven() if state[node] == X]
         if undefined:
             raise ModelError(f"{drawn.cell}: after writing {value} the held state leaves "
                              f"{', '.join(undefined)} at X")
-        circuit = drawn.circuit(hold, state)
-        for pin in data:
-            circuit.values[circuit.index(pin)] = 1 - value
-        states.append(circuit)
+        if [state[node] for node in drawn.outputs] != outputs:
+            raise ModelError(f"{drawn.cell}: the outputs written with {value} change when the data changes in "
+                             "the hold, so the hold levels do not hold")
+        states.append(drawn.circuit(hold, state))
     outputs = [tuple(circuit.values[circuit.index(node)] for node in drawn.outputs) for circuit in states]
     if outputs[0] == outputs[1]:
         raise ModelError(f"{drawn.cell}: writing 0 and 1 leaves the outputs at the same levels")
