@@ -150,11 +150,11 @@ tests, tests/test_upset.py alone, took 32 s on one core at commit 45a4fd9.
 
 On the drawn latch the checker runs on 37 nodes, 149,036 sets of one to four
 nodes over both stored values, and again in reverse node order. The command of
-bench upset_hqlat took 23.0 CPU seconds and 21 MB on one core (``taskset -c
-3``) at commit fd9bbb9, so about 13,000 sets a second. signoff runs it once,
-and once more in the feedback_cut fault, where it took 34 s of wall time with
-the rebuild of the layout in a scratch signoff run at the same commit. ``make
-upset-compare`` took 2.8 CPU seconds and tests/test_recognise.py 1.6 s.
+bench upset_hqlat took 29.3 CPU seconds and 21 MB on one core (``taskset -c
+6``) at commit 1defb35, so about 10,000 sets a second. Charge decay costs the
+difference from the 23.0 s of commit fd9bbb9, which had none. signoff runs it
+once, and once more in the feedback_cut fault. ``make upset-compare`` took 2.8
+CPU seconds at fd9bbb9.
 
 Against the plan
 ----------------

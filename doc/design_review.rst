@@ -1129,3 +1129,187 @@ retention and function tables of the note to the digit. Modified schematics
 with the clock gating held on, with no inverter in n1's modified C-element and
 with no keeper on n15 all failed a testbench, and two of them as an ngspice
 abort rather than a named node.
+
+Findings while building the netlist recogniser
+----------------------------------------------
+
+These cases came up while the recogniser, bench upset_hqlat and the
+feedback_cut fault were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - E1
+     - signoff refused bench upset_hqlat run at both corners: a command that
+       prints the same at every corner without reading ``$SIGNOFF_HEADER``
+       is taken as a mistake.
+     - note
+     - The bench has ``no_corners`` with its reason. signoff then judges
+       row hqlat_extracted at both corners from the one run ("2 values").
+     - ``signoff run`` of a configuration with the latch alone,
+       ``--only pex,spec,faults``, at commit fd9bbb9.
+   * - E2
+     - A stage that joins the D inverter and a clock-gated node through a
+       gate whose two devices share CLK was matched, by its pull-up and
+       pull-down alone, as a clock-gated inverter with a keeper on D: the
+       path from D through the gate acts like a keeper.
+     - minor
+     - A keeper is accepted only where its sense net is a plain inverter of
+       the node it keeps, so this stops with a named error. The case in the
+       tests has two such nodes and stops on a stage of two outputs, as in
+       review row R3.
+     - tests/test_recognise.py (the keeper must sense its own node;
+       shared_clock.sp).
+   * - E3
+     - The list of sets whose verdict changes with the order compared the
+       failing sets by their names as each run listed them, so a set of the
+       reverse run never matched its forward twin and every failing set was
+       listed as a change.
+     - minor
+     - Fixed. The names are put in forward node order before the two runs
+       are compared.
+     - tests/test_recognise.py (the clock-gated inverter, six changes).
+   * - E4
+     - The type match reads only which networks conduct, never how strong
+       they are, so a keeper as strong as its main stack would be read as a
+       weak keeper and the verdicts would not show the fight.
+     - note
+     - None in the recogniser. The keeper sizes are fixed in the schematic
+       (0.42 and 0.30 um against 1.12 and 0.74 um), LVS holds the layout to
+       them, and the keeper bench checks the ratio of kapri_c2_1 at 21
+       corners.
+     - None; reasoning only.
+
+Fresh review of the netlist recogniser
+--------------------------------------
+
+One fresh reviewer read the recogniser, the keeper rule, bench upset_hqlat and
+the feedback_cut fault at commit fd9bbb9, with crafted netlists, 31 mutations
+of the code, the fault planted in the layout and extracted, and ngspice runs
+of a C-element whose keeper was scaled and of a keeper against a three-high
+stack. It did not run ``make check``, signoff's faults check or ngspice on the
+extracted latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - Y1
+     - With the bench in place, the pending row kapri:spec:hqlat_extracted
+       had nothing under it, which signoff fails.
+     - serious
+     - Fixed before the review ended. The row, library:package:recogniser and
+       library:bench:upset_hqlat are gone, and library:fault:feedback_cut
+       names only the sets row.
+     - The clean-clone CI run of commit 41bd657 (SIGNOFF OPEN, spec 1 of 3
+       items passed, faults 2 of 2).
+   * - Y2
+     - ``--hold CLK=1`` on the extracted latch, the transparent state, gave
+       ``failures = 0``: the write at CLK = 0 left every node at X and the
+       "hold" was the transparent state.
+     - serious
+     - Fixed. A write that leaves an output at X, and outputs that change
+       when the data changes in the hold, stop the run.
+     - tests/test_recognise.py (a wrong hold level, on the clock-gated
+       inverter and on the latch).
+   * - Y3
+     - The recogniser dropped W and L. A C-element whose keeper was six times
+       wider read as kapri_c2_1, while in ngspice (tt) 72 fC out of yk left Y
+       at 0.905 V with A = B = 1, a single upset that the checker calls
+       tolerated.
+     - serious
+     - Fixed. W, L and m are read, and a keeper stronger against the weakest
+       opposite main path than that of kapri_c2_1, whose ratio the keeper
+       testbench holds, stops the run with its devices named. No verdict on
+       the drawn latch changes, because its keepers are those of kapri_c2_1.
+     - tests/test_recognise.py (kapri_c2_1 at the ratio passes, 0.43 um and
+       2.52 um keepers fail, the weakest main path and the strongest keeper
+       path in both orders, the ratio taken from the schematic of
+       kapri_c2_1).
+   * - Y4
+     - Keeping the charge of an undriven node for the whole run hid the
+       failure of row V4: with the keepers of n10 to n15 removed, the bench
+       still read 0 for sets of one to three nodes.
+     - serious
+     - Fixed. On drawn cells a node that nothing drives after recovery goes
+       to X, and so does one undriven in the stored state (checker note,
+       Circuit model). The hand models keep the paper's hold. On the
+       extracted latch no verdict changes. Under feedback_cut, n1 is
+       undriven in the Q = 1 state and the worked set ends at X.
+     - tests/test_recognise.py (a C-element without a keeper in hold, the
+       latch without keepers fails 30 sets of two nodes for each stored
+       value, every node of the drawn latch is driven in its stored states,
+       the fault on the schematic).
+   * - Y5
+     - ``compare`` always exited 0, so ``make upset-compare`` could not
+       fail. A copy of hqnut.txt with In1 and In2 of n1 swapped gave 20
+       differing sets and exit 0.
+     - minor
+     - Fixed. The command exits 1 when any set differs.
+     - tests/test_recognise.py (the swapped model).
+   * - Y6
+     - The hold changed CLK and D in one settle, in node order, so renaming
+       the local clocks to sort after n1 to n15 stopped the run with nodes at
+       X.
+     - minor
+     - Fixed. The held levels are applied first with the data unchanged, and
+       the data changes after them.
+     - tests/test_recognise.py (the clocks renamed zclk1 to zclk7).
+   * - Y7
+     - Twelve of 31 mutations passed every test: a keeper beating an open
+       gate, gates paired without the inverter check, two gates on one node,
+       no ambiguity check, a stage limit of 20, the write checks, folding one
+       of two private inverters, comparing one stored value, the joins of
+       pieces, and a nested subcircuit.
+     - minor
+     - Fixed with a case for each. The comparison test also checks that
+       both stored values are compared. The stage limit is no longer a
+       separate number: it is the largest number of roles a type has, six.
+     - tests/test_recognise.py (review cases).
+   * - Y8
+     - D is held only at the value opposite to the stored one. That is the
+       worst case in the latch, where every gate takes dn, but not in a cell
+       whose gates take different data, such as the set and clear gates of
+       kapri_hitreg_1.
+     - note
+     - None for the latch. Added to the pending row of kapri_hitreg_1.
+     - None; reasoning only.
+   * - Y9
+     - Pieces NET__k were joined to NET by name alone. A gate between a
+       floating net and a static node is read as driving the floating net.
+     - note
+     - Pieces are now joined only through resistors, and a piece left
+       unjoined stops the run. The gate case reads as intended: a net that
+       nothing else drives is a gate-only node (type 6).
+     - tests/test_recognise.py (a piece joined by a resistor, a piece with
+       no resistor).
+   * - Y10
+     - None. feedback_cut is caught for the right reason: every failing set
+       holds one node of SF1 and has Q = 1, where n1 has no pull-down.
+     - note
+     - None needed.
+     - The reviewer's extraction of the patched layout (936 failing sets
+       before charge decay).
+   * - Y11
+     - The checker note had no keeper rule or recogniser, rows R3 to V4 still
+       said "not built", a Makefile comment said the bench runs at each
+       corner, and the locked row's wording ("sets that change Q") is
+       narrower than the figure, which counts X and undecided sets and each
+       set once an order.
+     - note
+     - The note and rows were brought up to date in commit 41bd657 and the
+       comment in this change. The locked wording can't be edited here, and
+       at a bound of 0 it changes no verdict. The checker note says how the
+       figure is counted.
+     - None.

@@ -78,12 +78,19 @@ sense node is right, and a strike on the sense node turns a held node over,
 because the keeper is the only driver in the hold (design review F4 and
 checker rules review V3). A keeper never fights a driver or a gate in the
 model, because it is weak: in the latch its devices are 0.42 and 0.30 um wide
-against 1.12 and 0.74 um in the main stacks. A node without a keeper holds
-only its charge. The model keeps that charge for the whole run too, and the
-recogniser lists such nodes so that a reader knows which verdicts rest on a
-charge (row V4). In the stored state of the latch each of them is driven.
-Only an upset that leaves a driver's inputs unequal, or turns off its clock
-enable, makes it hold by its charge.
+against 1.12 and 0.74 um in the main stacks, and the recogniser refuses a
+keeper that is stronger than that (see Drawn cells).
+
+A node without a keeper holds only its charge. The hand models keep it for
+the whole run, as the paper does. On a drawn cell the checker runs with charge
+decay: after recovery, every node that no network, gate or keeper drives goes
+to X, the change spreads, and this repeats until every remaining node is
+driven. A node that is undriven in the stored state itself decays in every
+run, the empty set included. A charge lasts about 1 us at the leaky corners
+(design review F5), far shorter than the time a latch holds its data, so a
+verdict must not rest on it (row V4, review row Y4). The recogniser also lists
+the nodes that can hold by their charge. In the stored state of the latch each
+of them is driven.
 
 In the latch, the gates open only while the clock-gated drivers behind them
 are off, so a normal write never meets a fight. A strike on a local clock
@@ -300,10 +307,11 @@ flat SPICE netlist, either a schematic in cells/ or one that ``signoff
 extract`` wrote, recognises its stages, prints them and runs the checker on
 them. The recogniser works in these steps:
 
-1. The subcircuit's devices are read. Only the kit's MOS devices are
-   accepted, and capacitors and resistors are dropped. Two nets that a
-   resistor joins are one net, and so are NET and its pieces NET__1, NET__2
-   of a resistance extraction. The net keeps a port's name, else its plainest
+1. The subcircuit's devices are read with their W, L and m. Only the kit's
+   MOS devices are accepted, and capacitors and resistors are dropped. Two
+   nets that a resistor joins are one net, as the pieces NET__1, NET__2 of a
+   resistance extraction are joined to NET. A piece that no resistor joins to
+   its net stops the run. The net keeps a port's name, else its plainest
    piece.
 2. Parallel devices (same polarity, gate and channel nets) are merged, so the
    two fingers of the latch's D inverter are one device.
@@ -320,7 +328,11 @@ them. The recogniser works in these steps:
    with more than one output, with no output, or with no match or two matches
    stops the run with its devices named.
 6. A keeper is accepted only where its sense net is a plain inverter of the
-   node it keeps.
+   node it keeps, and where it is weak. Its strongest path in W/L (series
+   devices combined) may be at most 0.42/0.74 of the weakest main path of the
+   other polarity for a PMOS keeper, and 0.30/1.12 for an NMOS keeper. These
+   are the ratios of kapri_c2_1, whose keeper the keeper testbench checks at
+   21 corners (review row Y3).
 7. Each transmission gate drives the side whose driver is clock-gated or
    absent, from the side that a rail, an input or a driver without an enable
    holds. A gate that can't be oriented this way stops the run, and so does a
@@ -330,11 +342,14 @@ Ports that a stage or a gate drives are outputs, and the other ports apart
 from the rails are inputs. The ``--hold`` inputs are held, and the others are
 data. The stored state comes from a write: the held inputs at their other
 level (or at ``--write`` levels) and the data at 0, then at 1, evaluated from X
-until nothing changes. The held levels are then applied with the data at the
-opposite value, which is the worst case. A node left at X, a state that does
-not hold, or two writes that leave the outputs alike fail the run. The nodes
-are listed in natural order (clkb1, n1, n2, n10, Q, qn), so that a schematic
-and its extracted netlist give the same circuit.
+until nothing changes. Then the held levels are applied with the data
+unchanged, and last the data goes to the opposite value, which is the worst
+case, as D changes after CLK in the paper's Section 3.3. A write that leaves
+an output at X, a held state with a node at X, outputs that change when the
+data changes in the hold, and two writes that leave the outputs alike all
+stop the run, so a wrong ``--hold`` level can't give a verdict (review row
+Y2). The nodes are listed in natural order (clkb1, n1, n2, n10, Q, qn), so
+that a schematic and its extracted netlist give the same circuit.
 
 The HQNUT latch as drawn
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -370,7 +385,8 @@ Results on the extracted latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These come from ``make upset-hqlat`` (the bench's command on
-build/extracted/kapri_hqlat_1.spice) at commit fd9bbb9:
+build/extracted/kapri_hqlat_1.spice, with charge decay) at commit 1defb35.
+The run at fd9bbb9, before charge decay, gave the same table.
 
 ====  ======  =====  =========  ======  =========
 size  stored  tried  tolerated  failed  recovered
@@ -396,8 +412,11 @@ count because it judges Q after recovery.
 ``make upset-compare`` runs the folded cell against tests/cases/upset/hqnut.txt
 on every set of one to five of the paper's sixteen nodes, with qn standing for
 the paper's Q. The other nodes stay in the circuit and are never flipped, and
-the sixteen come first, in the model's order. At commit fd9bbb9 no set of one
-to five nodes differs in verdict for either stored value. Both fail the same
+the sixteen come first, in the model's order. Both sides keep their charge, as
+the paper's model does, so that the comparison is of circuits and not of
+rules. The command exits 1 when any set differs (review row Y5). At commits
+fd9bbb9 and 1defb35 no set of one to five nodes differs in verdict for either
+stored value. Both fail the same
 216 five-node sets for each stored value, and no smaller set.
 
 The feedback_cut fault
@@ -406,13 +425,16 @@ The feedback_cut fault
 tests/faults/feedback_cut.patch ties the In1 input of n1's modified C-element
 to VSS in the schematic and in the layout generator, so the layout still
 passes LVS. n1's pull-down is then never on, and with Q = 1 the node (at 0)
-holds by its charge alone and can't return to 0 once it is flipped. The
-checker on the patched schematic loses 468 sets of four nodes with Q = 1 and
-none with Q = 0. Among them is the worked set <n1, n8, n11, n12>: its false
-list after recovery still holds n1, n10, n13, n15, qn and Q. 36 of the 468
-sets lie within the paper's sixteen nodes. In signoff, with node order and
-reverse order counted, the bench prints 936 and the fault is caught by row
-hqlat_extracted.
+is undriven in the stored state, holds by its charge alone and can't return to
+0 once it is flipped. With charge decay n1 goes to X in every run of that
+state. The triplicated module masks it on its own, so the stored state still
+holds, but the checker on the patched schematic (commit 1defb35) loses 568
+sets of four nodes with Q = 1, 336 of them with Q changed and 232 with Q at
+X, and none with Q = 0. Among them is the worked set <n1, n8, n11, n12>, which
+ends with Q at X. 45 of the 568 sets lie within the paper's sixteen nodes.
+In signoff, with node order and reverse order counted, the bench prints 1136
+and the fault is caught by row hqlat_extracted. Before charge decay the
+checker lost 468 sets, among them the worked set with Q changed.
 
 Sign-off
 --------
@@ -439,7 +461,10 @@ The bench upset_hqlat in signoff/kapri.toml runs ``python3 -m kapri.upset
 netlist`` on ``$SIGNOFF_NETLIST``, the extracted kapri_hqlat_1, with CLK held
 at 0 and the reverse order. It prints ``failures``, the sets of one to four
 nodes that fail, counted over both stored values in node order and again in
-reverse node order. The locked row hqlat_extracted allows none. Every other
+reverse node order, with charge decay. A set fails when Q ends at its other
+value, at X, or undecided, and a stored state that does not hold adds one. The
+locked row hqlat_extracted allows none. Its wording, "sets that change Q",
+is narrower than the figure, which changes no verdict at a bound of 0. Every other
 line of its output has its equals signs turned into colons, so that signoff
 reads no other figure. The logic model reads no device model, so the bench has
 ``no_corners`` and runs once. signoff asked for this, because a command that
