@@ -10,7 +10,7 @@ import pytest
 from kapri import hqlat
 from kapri.upset.__main__ import main
 from kapri.upset.checker import CHANGED, TOLERATED, UNKNOWN, Checker, check_state
-from kapri.upset.circuit import Compiled, ModelError
+from kapri.upset.circuit import PIN, TIE, Compiled, ModelError
 from kapri.upset.modelfile import format_model, parse, read
 from kapri.upset.netlist import parse_netlist, read_netlist
 from kapri.upset.recognise import (KEEPER_RATIO, Transistor, _check_keeper, _paths, compare, fold, natural, recognise,
@@ -310,6 +310,9 @@ def test_latch_states_agree_with_the_held_state_table(latch):
         table = hqlat.held_state(stored, 1 - stored)
         values = {node: state.values[state.index(node)] for node in table}
         assert values == table
+        assert state.values[state.index("D")] == 1 - stored
+        assert (state.types[state.index("D")], state.types[state.index("CLK")]) == (PIN, TIE)
+    assert states[0].complement().values == states[1].values
 
 
 def test_latch_folds_to_the_paper_and_agrees_with_the_hand_model(latch):
@@ -484,6 +487,16 @@ def test_latch_without_keepers_fails_once_charge_is_lost(tmp_path):
     for state in states:
         assert [tally.failed for tally in check_state(state, (1, 2)).tallies] == [0, 0]
         assert [tally.failed for tally in check_state(state, (1, 2), decay=True).tallies] == [0, 30]
+
+
+def test_netlist_command_lets_charge_decay(tmp_path, capsys):
+    bare = tmp_path / "bare.spice"
+    bare.write_text("\n".join(line for line in SCHEMATIC.read_text().splitlines()
+                              if not re.match(r"X[SW]1[0-5]", line)))
+    assert main(["netlist", str(bare), "--cell", LATCH, "--hold", "CLK=0", "--largest", "2"]) == 0
+    out = capsys.readouterr().out
+    assert out.rstrip().endswith("failures = 60")
+    assert "keeper that hold by their charge while their drivers are off (16)" in out
 
 
 def test_drawn_latch_keeps_every_node_driven_in_its_stored_states(latch):

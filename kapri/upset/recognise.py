@@ -12,6 +12,7 @@ from .circuit import PIN, TIE, TYPES, X, Circuit, Compiled, Enable, Gate, ModelE
 # keeper bench holds that ratio at 21 corners, and the checker takes a keeper as too weak to fight.
 KEEPER_RATIO = {"p": 0.42 / 0.74, "n": 0.30 / 1.12}
 BASES = (3, 0, 1, 2)       # inverter, input-split inverter, C-element, three-input C-element
+MOST_ROLES = max(TYPES[base][1] for base in BASES) + 3    # with two enables and a keeper; more match nothing
 
 
 def natural(name):
@@ -298,13 +299,6 @@ def _conducts(transistors, start, output, levels, rails):
     return False
 
 
-def _most_roles():
-    return max(TYPES[base][1] for base in BASES) + 3
-
-
-MOST_ROLES = _most_roles()     # data inputs, two enables and a keeper; a larger stage matches nothing
-
-
 def _template(base, keeper, enable_n, enable_p):
     """Pull-up and pull-down of a type for role values: data inputs, then enable n, enable p and keeper."""
     arity = TYPES[base][1]
@@ -511,7 +505,7 @@ def stored_states(drawn, held, write=None):
         if [state[node] for node in drawn.outputs] != outputs:
             raise ModelError(f"{drawn.cell}: the outputs written with {value} change when the data changes in "
                              "the hold, so the hold levels do not hold")
-        states.append(drawn.circuit(hold, state))
+        states.append(drawn.circuit(held, state))
     outputs = [tuple(circuit.values[circuit.index(node)] for node in drawn.outputs) for circuit in states]
     if outputs[0] == outputs[1]:
         raise ModelError(f"{drawn.cell}: writing 0 and 1 leaves the outputs at the same levels")
