@@ -154,7 +154,11 @@ bench upset_hqlat took 29.3 CPU seconds and 21 MB on one core (``taskset -c
 6``) at commit 1defb35, so about 10,000 sets a second. Charge decay costs the
 difference from the 23.0 s of commit fd9bbb9, which had none. signoff runs it
 once, and once more in the feedback_cut fault. ``make upset-compare`` took 2.8
-CPU seconds at fd9bbb9.
+CPU seconds at fd9bbb9. In the clean-clone CI run of commit 2555e15 (two
+cores, empty HOME, pytest uninstalled first, 2026-12-20) the sign-off step took
+345 CPU seconds and 222 s of wall time, against 310 and 191 s in the run of
+41bd657, which had no charge decay. signoff's faults check, mce_input_swap and
+feedback_cut together, took 82 s of it, and its spec check 89 s.
 
 Against the plan
 ----------------
