@@ -357,19 +357,28 @@ The HQNUT latch as drawn
 The schematic and the extracted netlist of kapri_hqlat_1 give the same
 circuit, node for node (``make recognise-extracted``):
 
-==========================================  =====  =====================================
-stage                                       count  nodes
-==========================================  =====  =====================================
-C-element of In1 and an inverted In2,       6      n1, n2, n4, n5, n7, n8
-clock-gated (enable n clkbN, p CLK), with
-a transmission gate from dn
-C-element                                   3      n3, n6, n9
-C-element with a keeper                     6      n10 to n15
-clock-gated inverter with a transmission    1      qn (the paper's Q)
-gate from dn
-inverter                                    21     i1, i2, i4, i5, i7, i8, k10 to k15,
-                                                   clkb1 to clkb7, dn, Q
-==========================================  =====  =====================================
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - count
+     - nodes
+   * - C-element of In1 and an inverted In2, clock-gated (enable n clkbN,
+       p CLK), with a transmission gate from dn
+     - 6
+     - n1, n2, n4, n5, n7, n8
+   * - C-element
+     - 3
+     - n3, n6, n9
+   * - C-element with a keeper
+     - 6
+     - n10 to n15
+   * - clock-gated inverter with a transmission gate from dn
+     - 1
+     - qn (the paper's Q)
+   * - inverter
+     - 21
+     - i1, i2, i4, i5, i7, i8, k10 to k15, clkb1 to clkb7, dn, Q
 
 That makes 37 nodes that can be upset, beside the inputs D and CLK. The 56
 nets inside series stacks (n1_na, n10_kp and so on) are no nodes. n1 to n9 and
