@@ -479,20 +479,22 @@ def test_undriven_node_loses_its_charge_on_a_drawn_cell():
     assert Checker(driven, decay=True).undriven == []
 
 
-def test_latch_without_keepers_fails_once_charge_is_lost(tmp_path):
+def latch_without_keepers(tmp_path):
     bare = tmp_path / "bare.spice"
     bare.write_text("\n".join(line for line in SCHEMATIC.read_text().splitlines()
                               if not re.match(r"X[SW]1[0-5]", line)))
-    states = stored_states(recognise(read_netlist(bare, LATCH)), {"CLK": 0})
+    return bare
+
+
+def test_latch_without_keepers_fails_once_charge_is_lost(tmp_path):
+    states = stored_states(recognise(read_netlist(latch_without_keepers(tmp_path), LATCH)), {"CLK": 0})
     for state in states:
         assert [tally.failed for tally in check_state(state, (1, 2)).tallies] == [0, 0]
         assert [tally.failed for tally in check_state(state, (1, 2), decay=True).tallies] == [0, 30]
 
 
 def test_netlist_command_lets_charge_decay(tmp_path, capsys):
-    bare = tmp_path / "bare.spice"
-    bare.write_text("\n".join(line for line in SCHEMATIC.read_text().splitlines()
-                              if not re.match(r"X[SW]1[0-5]", line)))
+    bare = latch_without_keepers(tmp_path)
     assert main(["netlist", str(bare), "--cell", LATCH, "--hold", "CLK=0", "--largest", "2"]) == 0
     out = capsys.readouterr().out
     assert out.rstrip().endswith("failures = 60")

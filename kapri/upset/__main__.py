@@ -114,20 +114,24 @@ def failing_sets(results, nodes):
             for result in results for tally in result.tallies for outcome in tally.failing}
 
 
+def failed_runs(results, sizes):
+    """Failing sets, and one more for each stored state that does not hold without an upset."""
+    return sum(failures(result, sizes) + (not (result.settled and result.holds)) for result in results)
+
+
 def command_netlist(arguments):
     sizes = tuple(range(1, arguments.largest + 1))
     drawn, states = drawn_states(arguments)
     lines = report.drawn_lines(drawn, arguments.netlist) + [""]
 
-    # an empty set that fails, a stored state that does not hold, counts as one more failure
     results = [check_state(state, sizes, decay=True) for state in states]
     lines += report.summary(states[0], results, arguments.netlist)
-    failures = sum(failures_of(result, sizes) + (not (result.settled and result.holds)) for result in results)
+    count = failed_runs(results, sizes)
     if arguments.reverse:
         order = states[0].nodes[::-1]
         behind = [check_state(state.reordered(order), sizes, decay=True) for state in states]
         lines += [""] + report.summary(states[0].reordered(order), behind, arguments.netlist, "reverse node order")
-        failures += sum(failures_of(result, sizes) + (not (result.settled and result.holds)) for result in behind)
+        count += failed_runs(behind, sizes)
         ahead, reverse = failing_sets(results, states[0].nodes), failing_sets(behind, states[0].nodes)
         changes = [(stored, names, ahead.get((stored, names), "tolerated"), reverse.get((stored, names), "tolerated"))
                    for stored, names in sorted(set(ahead) | set(reverse))
@@ -135,7 +139,7 @@ def command_netlist(arguments):
         lines += [""] + report.order_lines(changes, "reverse node order")
     print("\n".join(line.replace("=", ":") for line in lines))
     print()
-    print(f"failures = {failures}")
+    print(f"failures = {count}")
     return 0
 
 
@@ -145,7 +149,7 @@ def command_compare(arguments):
     folded = [fold(state) for state in states]
     names = folded[0][1]
     model = read(arguments.model)
-    rename = levels_free(arguments.rename)
+    rename = renames(arguments.rename)
     rows, differing = compare([circuit for circuit, _ in folded], model, rename, sizes)
     lines = [
         f"{drawn.cell} ({arguments.netlist}) folded: {', '.join(names) or 'no node'} taken as modified C-elements, "
@@ -159,7 +163,7 @@ def command_compare(arguments):
     return 1 if differing else 0
 
 
-def levels_free(pairs):
+def renames(pairs):
     """DRAWN=MODEL node names."""
     result = {}
     for pair in pairs or []:
@@ -168,10 +172,6 @@ def levels_free(pairs):
             raise ModelError(f"--rename {pair}: give DRAWN=MODEL, each drawn node once")
         result[drawn] = model
     return result
-
-
-def failures_of(result, sizes):
-    return sum(tally.failed for tally in result.tallies if tally.size in sizes)
 
 
 def command_benchmark(arguments):
