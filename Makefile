@@ -18,7 +18,7 @@ CPU = /usr/bin/time -a -o build/cpu.txt -f "$(1) %U %S %e"
 export PYTHONPATH := $(CURDIR)
 export JOBS
 
-.PHONY: all setup setup-build views gds lef extract lib verilog block block-report update-views test own-checks pinaccess railclear bench-mc2 bench-keeper bench-latch bench-write bench-retention characterise-check upset-models upset-compare upset-hqlat recognise-extracted upset-benchmark signoff pending budget check clean
+.PHONY: all setup setup-build views gds lef extract lib verilog block block-report update-views test own-checks pinaccess railclear bench-mc2 bench-keeper bench-latch bench-write bench-retention characterise-check upset-models upset-compare upset-hqlat recognise-extracted upset-benchmark strike-qcrit strike-sets signoff pending budget check clean
 
 all: setup-build
 	@$(MAKE) --no-print-directory views
@@ -164,6 +164,16 @@ upset-hqlat: extract
 
 upset-benchmark:
 	$(PYTHON) -m kapri.upset benchmark
+
+# STRIKE BENCHES
+# signoff runs both at each locked corner; these targets run one corner by hand.
+CORNER ?= typ_1p20V_25C
+
+strike-qcrit: extract
+	$(PYTHON) -m kapri.strike qcrit build/extracted/kapri_hqlat_1.spice --corner $(CORNER)
+
+strike-sets: extract
+	$(PYTHON) -m kapri.strike sets build/extracted/kapri_hqlat_1.spice --corner $(CORNER)
 
 # SIGN-OFF
 # kapri.toml signs off the library at the two locked corners; kapri_fast.toml

@@ -11,7 +11,7 @@ KAPRI is a library of upset-hardened storage and counter cells for IHP SG13G2, d
 | kapri_isinv_1 | input-split inverter, A on the PMOS gate, B on the NMOS gate, three-state output | A B Y | 2.40 x 7.56 |
 | kapri_hqlat_1 | HQNUT latch, transparent while CLK = 1, Q follows D | D CLK Q | 32.16 x 7.56 |
 
-Every cell also has VDD and VSS. kapri_hqlat_1 is drawn and passes the drawn checks, but is not characterised yet, so it has no Liberty or Verilog model. The rest of the plan (the latch's characterisation, flip-flop, counter bit, hit register, the strike benches and the test chip) is listed in `signoff/pending`.
+Every cell also has VDD and VSS. kapri_hqlat_1 is drawn and passes the drawn checks, but is not characterised yet, so it has no Liberty or Verilog model. The rest of the plan (the latch's characterisation, flip-flop, counter bit, hit register, spacing and leakage benches and the test chip) is listed in `signoff/pending`.
 
 ## Node-upset checker
 
@@ -25,6 +25,15 @@ Every cell also has VDD and VSS. kapri_hqlat_1 is drawn and passes the drawn che
 Bench upset_hqlat in signoff/kapri.toml runs the checker on the extracted latch, and signoff judges its locked row hqlat_extracted. The [[fault]] feedback_cut, which ties one input of n1's modified C-element to VSS, must fail that row.
 
 The paper's results stand in the locked table `tests/fixtures/hqnut_paper_results.toml`, and `make upset-models`, part of `make check`, judges them. signoff's spec table takes only figures of extracted cells, which a bench reads from the cell's netlist, and the paper models are logic with no netlist.
+
+## Strike benches
+
+`kapri.strike` strikes the extracted kapri_hqlat_1 in ngspice with the double-exponential current of the HQNUT paper's Equation (1), written as a PWL source whose delivered charge every run checks to within 1%. Bench qcrit finds the critical charge of every node of the latch and of the storage nodes of sg13g2_dfrbp_1, and bench sets_hqlat strikes a fixed list of node sets at 60 fC and compares each verdict with the node-upset checker. signoff runs both at each locked corner; the design note on strikes in `doc/` gives the results.
+
+    make strike-qcrit CORNER=typ_1p20V_25C   # critical charge, table in build/strike/qcrit/CORNER
+    make strike-sets CORNER=slow_1p08V_125C  # the fixed sets, table in build/strike/sets/CORNER
+
+The [[fault]] feedback_cut_sets plants the patch of feedback_cut and must fail the locked row hqlat_sets.
 
 ## Set-up on a fresh machine
 
@@ -51,6 +60,7 @@ The project needs the machine's EDA tools (KLayout with its Python module, Magic
 | cells | schematics, written apart from the layouts |
 | block | the routed block: its netlist generator and netlist, constraints and ORFS configuration; kapri/blockplace.py reports its placement |
 | kapri/upset | the node-upset checker: circuit model, Algorithm 1, model files, netlist recogniser, report |
+| kapri/strike | strike source, hold states, critical-charge bisection, fixed node sets and their agreement with the checker |
 | benches | ngspice benches and their runners, among them the write, retention and function benches of the latch |
 | signoff | kapri.toml, kapri_fast.toml, the locked limits copy, the pending list |
 | tests | unit tests; tests/cases for own inputs, tests/fixtures for files from elsewhere (the locked table of paper results), tests/faults for fault patches; tests marked `extracted` read build/extracted and run with the own checks (`make recognise-extracted`) |
