@@ -2,8 +2,8 @@ Design review table
 ===================
 
 This table follows every finding of the design review of the KAPRI plan (rows
-R, B, M and N, and the later change L1) and four cases raised by a second
-review of the plan (S1 to S4).
+R, B, M and N, and the later changes L1 to L6) and four cases raised by a
+second review of the plan (S1 to S4).
 For each one we give the severity, the fix or the reason there is none, and the
 test or run that checks it. We keep the table up to date as the design moves.
 Where the check does not exist yet, the row says "not built yet" and names the
@@ -75,8 +75,10 @@ part that will bring it.
        gives X and fails, a tied input does not, a node whose driver is missing
        does not hold). The feedback_cut entry on row hqlat_extracted is in
        signoff/kapri.toml, and the worked set fails with Q = 1
-       (tests/test_recognise.py, the fault on the schematic). The entry on the
-       sets_hqlat row comes with the strike benches. A fault planted in the
+       (tests/test_recognise.py, the fault on the schematic). The entry
+       feedback_cut_sets on row hqlat_sets is in signoff/kapri.toml too and is
+       caught by three recovery-path sets with Q = 1 at both corners (strike
+       note, Faults; row T1). A fault planted in the
        layout alone must fail lvs instead. The mce_input_swap entry in
        signoff/kapri.toml, which swaps the inputs of a modified C-element in
        its layout generator, is that case.
@@ -115,8 +117,10 @@ part that will bring it.
        Critical charge is found on every node at the typical corner and on the
        sixteen paper nodes at the slow corner. Node sets are struck at one
        stated charge.
-     - Not built yet. A unit test of the charge integral and the qcrit and
-       sets_hqlat times in the CI budget note come with the strike benches.
+     - Built. tests/test_strike.py holds the PWL's charge to Equation (1)
+       within 1% and fails a PWL with too few points, and every run checks
+       the integral of its sources. The qcrit and sets_hqlat times are in the
+       CI budget note (Strike benches).
    * - B3
      - The set charge was taken from the critical charges of the same run, so
        the feedback_cut fault reran the whole strike bench, another 37 minutes.
@@ -124,8 +128,9 @@ part that will bring it.
      - Sets are struck at a stated charge, which a ``[[goal]]`` keeps at three
        times the largest critical charge or more. The fault reruns the sets
        bench only.
-     - Not built yet. The faults time in the CI budget note, with the
-       feedback_cut rerun in it, comes with the strike benches.
+     - Built. The goal set_charge_over_qcrit in signoff/kapri.toml (60 fC
+       against 17.8 fC, 3.37), and the faults time with the rerun of
+       sets_hqlat in the CI budget note (Strike benches).
    * - B4
      - Every set of one to four nodes with both stored values gives 1.05
        million sets at 60 nodes and 28 million at 136. Scanning the adjacency
@@ -187,7 +192,9 @@ part that will bring it.
      - minor
      - Both use one definition, and the lost-state charge of sg13g2_dfrbp_1 is
        reported as a second figure.
-     - Not built yet. The qcrit bench comes with the strike benches.
+     - Built. Bench qcrit prints sg13g2_dfrbp_1_min_fc and
+       sg13g2_dfrbp_1_lost_fc, with each latch of the flip-flop struck in the
+       clock phase in which it stores (strike note, Critical charge).
    * - M5
      - Nets inside a series stack are not stage outputs, so "every internal
        net" could be read two ways.
@@ -202,7 +209,11 @@ part that will bring it.
      - No change to the circuit, because no storage node is disturbed and Q
        returns when the strike ends. The datasheet lists it as a known output
        transient.
-     - Not built yet. The datasheet entry comes with the HQNUT latch.
+     - Measured by bench sets_hqlat (``tg7_transient_ps``, strike note,
+       Output transient of TG7's clock node). At 60 fC Q dips to 0.62 V with
+       Q = 1 at the typical corner, so the transient is shorter and weaker
+       than the strike (row T6). The datasheet is not built yet
+       (signoff/pending).
    * - M7
      - The locked limits held rows for kapri_hqlat_1 only.
      - minor
@@ -390,7 +401,8 @@ OpenROAD and ngspice probes where a case needed one.
      - minor
      - A pending row for the flip-flop sets benches at CLK = 1, with the strike
        after a rising edge.
-     - Not built yet (the strike benches).
+     - The latch's strike benches are built (strike note). The row
+       library:bench:sets_flipflops stands until the flip-flops are drawn.
    * - F9
      - "Floating is X" read literally makes every C-element with unequal
        inputs X. The drawn input-split inverter in contention sits at 0.23 V to
@@ -1313,3 +1325,160 @@ extracted latch.
        at a bound of 0 it changes no verdict. The checker note says how the
        figure is counted.
      - None.
+
+Later changes to the plan
+-------------------------
+
+The plan's own review table (shared design review, Later changes) holds five
+rows beyond L1. This table follows them as the parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - L2
+     - The checker and the strike benches looked only at the hold state, so no
+       check saw a strike captured at a closing edge.
+     - serious
+     - The checker gets a capture mode, and the strike benches strike before
+       each closing edge.
+     - The edge strike of the latch is built: sets_hqlat strikes dn with 60
+       fC 100 ps before the middle of the falling CLK edge, from the open
+       latch, and Q stays correct at both corners and both stored values
+       (strike note, Node sets). The capture mode is not built yet
+       (signoff/pending, library:package:capture).
+   * - L3
+     - Every five-node set of the latch is too many for the spacing study.
+     - serious
+     - Sets are taken in rising span until the first that fails.
+     - Not built yet (library:bench:spacing).
+   * - L4
+     - A write cycle in every strike run costs too much for the flip-flop.
+     - serious
+     - Each write runs once a corner, stored value and clock level, and the
+       strikes start from its saved voltages with ``.ic``.
+     - Built for the latch and sg13g2_dfrbp_1: one state run a corner and
+       hold saves every net, and every strike of qcrit and sets_hqlat starts
+       from it (strike note, Hold state).
+   * - L5
+     - The generators label stack nets, which are no nodes.
+     - minor
+     - A label may name a node or a listed stack net.
+     - Not built yet (library:bench:spacing).
+   * - L6
+     - The checker's rate and a transient read of leakage.
+     - serious
+     - Bit-parallel batches, and leakage at the DC operating point.
+     - Not built yet (library:package:capture and library:bench:leakage).
+
+Findings while building the strike benches
+------------------------------------------
+
+These cases came up while kapri.strike, the benches qcrit and sets_hqlat and
+the fault feedback_cut_sets were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - T1
+     - With the feedback_cut patch planted, every set of the paper's lists
+       and of the 24-set sample kept Q in ngspice at the typical corner, so
+       the fault was not caught on row hqlat_sets. Struck C-elements recover
+       from their own correct inputs before an error passes two ranks, while
+       the floating n1 stays wrong and Q stays right.
+     - serious
+     - The fixed list adds the eight recovery paths, each written node with
+       the C-elements from it to n15. With the fault, three of them change Q
+       with Q = 1. The latch itself tolerates all eight.
+     - signoff's faults check (feedback_cut_sets caught by
+       spec:hqlat_sets, 3 sets at both corners), and the run of the patched
+       latch in the strike note (Faults).
+   * - T2
+     - On the patched latch the strike keeps Q for <n1, n8, n11, n12> and
+       <n1, n10, n11, n12> with Q = 1, while the checker gives X.
+     - note
+     - None. The checker lets an error propagate in full before recovery and
+       decays a floating node to X, so it is the more pessimistic of the
+       two. No set of the drawn latch disagrees.
+     - Bench sets_hqlat prints ``disagreements`` and lists each (strike
+       note, Disagreements).
+   * - T3
+     - The replay's check for a node that is not monotonic in charge could
+       never fire, because a bisection keeps every later charge inside its
+       bracket. A node that is upset at 4 fC but not between 10 and 20 fC
+       would be given a critical charge near 20 fC.
+     - minor
+     - The dead check was taken out. A bisection can't see such a node, so
+       the case stays as a listed miss.
+     - tests/test_strike.py, test_non_monotonic_node_is_a_problem, marked
+       as an expected failure.
+   * - T4
+     - A strike on TG7's clock node that left Q at the other value made the
+       width measurement fail, and the whole chunk of sets stopped with an
+       error instead of counting a failing set.
+     - minor
+     - Fixed. The deck prints each crossing time, 0 where Q does not cross
+       or does not return, and the width is worked out from them.
+     - tests/test_strike.py, test_tg7_strike_that_changes_q_is_a_failure
+       and test_tg7_strike_below_the_level_has_no_width.
+   * - T5
+     - The deck decides on the exact level while the replay reads seven
+       printed digits, so a level within about 0.1 uV of the threshold could
+       make the replay disagree with the deck and stop the bench.
+     - minor
+     - Within 10 uV of the threshold the replay follows the charge that the
+       deck struck next.
+     - tests/test_strike.py, test_replay_follows_the_deck_on_a_tie and
+       test_replay_level_past_the_tie_is_its_own.
+   * - T6
+     - The plan says a strike on TG7's clock node gives an output transient
+       as long as the strike. At 60 fC, Q = 1 dips to 0.62 V at the typical
+       corner and 0.82 V at the slow corner, and Q = 0 barely moves, because
+       the PMOS of TG7 passes a 0 poorly.
+     - note
+     - None in the circuit. The datasheet takes the measured figures.
+     - Bench sets_hqlat (``tg7_transient_ps``), strike note.
+   * - T7
+     - sg13g2_dfrbp_1 is simulated from the kit's SPICE netlist, which has no
+       wiring capacitance, while the latch is extracted. On n3 of the latch
+       the wiring is 3.07 fF of 8.56 fF.
+     - note
+     - None in the bench, because the specification names the kit's netlist.
+       The flip-flop's extraction, searched once by hand, gives 2.28 fC and
+       1.83 fC against 2.09 fC and 1.68 fC, and 7.34 fC and 6.30 fC lost
+       against 6.44 fC and 5.66 fC, so the kit's netlist reads about a tenth
+       low.
+     - ``python3 -m kapri.strike qcrit ... --dfrbp
+       build/extracted/sg13g2_dfrbp_1.spice --dfrbp-only`` at both corners
+       (strike note, Critical charge).
+   * - T8
+     - The goal needs the largest critical charge and the set charge, which
+       no locked row gives, and signoff passes a goal only figures of spec
+       rows (spec.ROW, the worst value over corners).
+     - note
+     - Two stretch rows in signoff/kapri.toml, qcrit_largest and
+       set_charge. qcrit_largest has max = 60, the set charge, so that its
+       worst value is the greatest. Being stretch rows, they gate nothing;
+       the goal does.
+     - signoff's goals check (set_charge_over_qcrit = 3.37).
+   * - T9
+     - A factor of 2 in the strike charge or a crossing judged on the wrong
+       side would not show in a table of critical charges alone.
+     - minor
+     - One critical charge is held against the node's capacitance times
+       VDD/2: n3 with Q = 1, 6.17 fC against 8.56 fF times 0.6 V, a ratio of
+       1.20, held between 1.0 and 1.6.
+     - tests/test_strike_extracted.py (marked extracted, run by ``make
+       recognise-extracted``).
+

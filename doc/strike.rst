@@ -140,6 +140,14 @@ net4   1    5.91    4.97    4.36    3.91    >250    >250    >250    >250
 
 ">250" means that no charge up to the top of the search lost the state.
 
+The kit's netlist has no wiring capacitance, while the latch is extracted. The
+flip-flop's own layout, extracted with ``signoff extract signoff/kapri.toml
+sg13g2_dfrbp_1`` and searched with ``python3 -m kapri.strike qcrit ... --dfrbp
+build/extracted/sg13g2_dfrbp_1.spice --dfrbp-only``, gives a least critical
+charge of 2.28 fC at the typical corner and 1.83 fC at the slow corner, and
+loses its state at 7.34 fC and 6.30 fC. The extraction raises the figures by
+about a tenth, so the comparison below holds for either netlist.
+
 We read these results as follows:
 
 - The least critical charge of the latch is 2.43 fC at the typical corner, on

@@ -39,10 +39,10 @@ EVERY = (
 # the recorded runs
 RECORDED_SEARCHES = (Search("n1", 0), Search("qn", 0))
 SETS_NAMES = (
-    "t0_low", "t0_high", "t0_c0",
-    "t1_low", "t1_high", "t1_c1", "t1_c2", "t1_c3",
-    "t2_low", "t2_high", "t2_c0", "t2_c4", "t2_c5", "t2_c2", "t2_c3",
-    "t3_low", "t3_high", "t3_c6", "t3_peak", "t3_end", "t3_away", "t3_return",
+    "t0_low", "t0_high", "t0_rest", "t0_c0",
+    "t1_low", "t1_high", "t1_rest", "t1_c1", "t1_c2", "t1_c3",
+    "t2_low", "t2_high", "t2_rest", "t2_c0", "t2_c4", "t2_c5", "t2_c2", "t2_c3",
+    "t3_low", "t3_high", "t3_rest", "t3_c6", "t3_peak", "t3_end", "t3_away", "t3_return",
 )
 
 
@@ -176,6 +176,7 @@ def printed(search, threshold=None, index=0, holds=None, output_level=1, flips=N
         went = flips(charge)
         values[f"s{index}_asked{run}"] = float(f"{charge:.6g}")
         values[f"s{index}_charge{run}"] = charge * DELIVERED * 1e-15
+        values[f"s{index}_rest{run}"] = 0.0
         if search.criterion == CROSS:
             level = reading(holds, went, "min" if search.level else "max")
             values[f"s{index}_level{run}"] = level
@@ -335,7 +336,7 @@ def test_control_block_judges_each_level_from_its_own_side():
     ]
     held_zero = [line for line in qcrit.control(latch, searches[2:], VDD, 0) if line.startswith("  let crossed")]
     assert held_zero == ["  let crossed = level gt 0.12"]
-    assert len(qcrit.measurement_names(searches)) == 3 * 8 + 3 * 8 + 4 * 8
+    assert len(qcrit.measurement_names(searches)) == 4 * 8 + 4 * 8 + 5 * 8
 
 
 def result_with(least, node="n1"):
@@ -470,15 +471,15 @@ def test_sets_chunk_judges_the_recorded_run(stand_in_kit, tmp_path):
     assert [strike.node_set for strike in strikes] == recorded_sets()
     assert [strike.tolerated for strike in strikes] == [True, True, False, True]
     assert all(strike.problems == () and strike.checker == "" for strike in strikes)
-    assert strikes[2].low == pytest.approx(6.385792e-08)
-    assert (strikes[3].width, strikes[3].peak) == (pytest.approx(1.2289e-10), pytest.approx(0.6241426))
+    assert strikes[2].low == pytest.approx(6.399292e-08)
+    assert (strikes[3].width, strikes[3].peak) == (pytest.approx(1.409134e-10), pytest.approx(0.4332964))
     assert strikes[0].width is None and strikes[0].peak is None
 
     text = (setting.folder / "sets_hold_q1_clk0_0" / "sets.sp").read_text()
-    assert text.startswith("Node sets of kapri_hqlat_1 at 60 fC, q1_clk0, part 0\n")
+    assert text.startswith("Node sets of kapri_hqlat_1 at 150 fC, q1_clk0, part 0\n")
     assert "\ng0 s0 xdut.n1 shape 0 0\nv0 0 s0 0\n" in text
     assert "\ng6 xdut.clkb7 s6 shape 0 0\nv6 s6 0 0\n" in text
-    assert "\nalter @g5[gain] = 60\n" in text
+    assert "\nalter @g5[gain] = 150\n" in text
     assert "meas tran t3_away when v(q)=1.08 cross=1 td=2e-11" in text
     assert "meas tran t3_return when v(q)=1.08 cross=last td=2e-11" in text
 
@@ -486,7 +487,7 @@ def test_sets_chunk_judges_the_recorded_run(stand_in_kit, tmp_path):
 def test_sets_chunk_fails_on_a_cut_run(stand_in_kit, tmp_path):
     text = SETS_OUTPUT.read_text()
     setting = strike_setting(tmp_path, stand_in_kit, text[: text.index("t2_c5")])
-    with pytest.raises(SpiceError, match=r"sets hold q1_clk0 part 0: .*truncated.*missing measurements: t2_c5"):
+    with pytest.raises(SpiceError, match=r"sets hold q1_clk0 part 0: .*truncated.*missing measurements: t2_rest, t2_c5"):
         run_recorded_sets(setting)
 
 
@@ -498,6 +499,7 @@ def test_tg7_strike_that_changes_q_is_a_failure(stand_in_kit, tmp_path):
         "t3_low              =  6.385792e-08 at=  3.020000e-09\n"
         "t3_high             =  7.677155e-08 at=  2.062556e-09\n"
         "t3_c6               =  6.01587e-14 from=  0.00000e+00 to=  3.02000e-09\n"
+        "t3_rest             =  0.00000e+00 from=  0.00000e+00 to=  3.02000e-09\n"
         "t3_peak             =  5.100000e-08 at=  2.900000e-09\n"
         "t3_end              =  6.100000e-08\n"
         "t3_away             =  7.154984e-11\n"
@@ -515,6 +517,7 @@ def test_tg7_strike_below_the_level_has_no_width(stand_in_kit, tmp_path):
         "t3_low              =  1.200000e+00 at=  2.032982e-09\n"
         "t3_high             =  1.200000e+00 at=  3.020000e-09\n"
         "t3_c6               =  6.01587e-14 from=  0.00000e+00 to=  3.02000e-09\n"
+        "t3_rest             =  0.00000e+00 from=  0.00000e+00 to=  3.02000e-09\n"
         "t3_peak             =  1.090000e+00 at=  1.322413e-10\n"
         "t3_end              =  1.200000e+00\n"
         "t3_away = 0\n"
@@ -538,6 +541,12 @@ FIGURE_9 = [
     ("n1", "n2"),
     ("n1", "n2", "n3"), ("n1", "n2", "n4"), ("n2", "n4", "n7"), ("n2", "n4", "n10"), ("n1", "n10", "n11"),
     ("n1", "n10", "n13"), ("n1", "n13", "n14"),
+]
+
+CLOCK_PATHS = [
+    ("clkb1", "n10", "n13", "n15"), ("clkb6", "n10", "n13", "n15"), ("clkb2", "n11", "n13", "n15"),
+    ("clkb2", "n11", "n14", "n15"), ("clkb3", "n11", "n13", "n15"), ("clkb3", "n11", "n14", "n15"),
+    ("clkb4", "n12", "n14", "n15"), ("clkb5", "n12", "n14", "n15"),
 ]
 
 
@@ -569,9 +578,10 @@ def test_fixed_list_holds_every_set():
     assert listed[-1].edge
 
     assert all("recovery path" in named(nodes) for nodes in sets.RECOVERY_PATHS)
+    assert all("recovery path through the local clock" in named(nodes) for nodes in CLOCK_PATHS)
 
     hand = SECTION_3_3 + [("n1", "n7", "n8", "n11")] + FIGURE_9 + [("n10", "n11", "n12")] + drawn
-    hand += list(sets.RECOVERY_PATHS)
+    hand += list(sets.RECOVERY_PATHS) + CLOCK_PATHS
     hand += [("n1", "n2", "n8", "n11", "n12"), ("clkb7",)]
     distinct = {frozenset(nodes) for nodes in hand}
     assert len(listed) == len(distinct) + 1
@@ -614,8 +624,8 @@ def test_unknown_node_is_refused(dropped):
 def judged_values(stored, fraction, charge=sets.CHARGE * DELIVERED):
     """Q in the judged window at fraction of VDD from its rail, and the charge delivered to n1."""
     if stored:
-        return {"t0_low": VDD * (1 - fraction), "t0_high": VDD, "t0_c0": charge * 1e-15}
-    return {"t0_low": 0.0, "t0_high": VDD * fraction, "t0_c0": charge * 1e-15}
+        return {"t0_low": VDD * (1 - fraction), "t0_high": VDD, "t0_c0": charge * 1e-15, "t0_rest": 0.0}
+    return {"t0_low": 0.0, "t0_high": VDD * fraction, "t0_c0": charge * 1e-15, "t0_rest": 0.0}
 
 
 @pytest.mark.parametrize("stored", [0, 1])
@@ -632,7 +642,7 @@ def test_judge_reports_a_charge_off():
     values = judged_values(1, 0.0, charge=sets.CHARGE * 1.015)
     strike = sets.judge(NodeSet(("n1",), ()), HOLD_ONE, values, {"prefix": "t0", "n1": 0}, sets.CHARGE, VDD)
     assert strike.tolerated
-    assert len(strike.problems) == 1 and strike.problems[0].startswith("n1: delivered 60.9 fC for 60 fC asked")
+    assert len(strike.problems) == 1 and strike.problems[0].startswith("n1: delivered 152.2 fC for 150 fC asked")
 
 
 def test_judge_reads_the_width():
@@ -807,3 +817,71 @@ def test_command_with_header_of_another_corner_fails(tmp_path, capsys):
                  "--dir", str(tmp_path / "runs")])
     assert code == 1
     assert "while corner slow_1p08V_125C has 1.08" in capsys.readouterr().err
+
+
+# DECK CONTENTS
+def test_sets_deck_starts_from_the_saved_state_and_resets_every_gain(stand_in_kit, tmp_path):
+    setting = strike_setting(tmp_path, stand_in_kit, SETS_OUTPUT.read_text())
+    run_recorded_sets(setting)
+    text = (setting.folder / "sets_hold_q1_clk0_0" / "sets.sp").read_text()
+    assert ".ic v(q)=1.2 v(xdut.n1)=0\n" in text
+    struck = re.findall(r"^alter @g(\d+)\[gain\] = 150$", text, re.MULTILINE)
+    cleared = re.findall(r"^alter @g(\d+)\[gain\] = 0$", text, re.MULTILINE)
+    assert struck and sorted(struck) == sorted(cleared)
+    assert "vclk clk 0 0\nvd d 0 0\n" in text
+
+
+def test_edge_strike_deck_closes_the_latch_after_the_strike(stand_in_kit, tmp_path):
+    output = (
+        "t0_low              =  1.200000e+00 at=  2.1e-09\n"
+        "t0_high             =  1.200000e+00 at=  2.1e-09\n"
+        "t0_rest = 0\n"
+        "t0_c0               =  1.50397e-13 from=  0.00000e+00 to=  3.02000e-09\n"
+        f"{sets.DONE}\n"
+    )
+    setting = strike_setting(tmp_path, stand_in_kit, output)
+    latch = cells.latch(("dn",), {})
+    (edge,) = [node_set for node_set in sets.fixed_list(EVERY) if node_set.edge]
+    (strike,) = sets.run_chunk(setting, latch, HOLD_ONE, [edge], {"dn": 0, "q": 1}, {"q": VDD, "dn": 0.0},
+                               sets.CHARGE, Pulse(), 0, True)
+    assert strike.tolerated and strike.problems == ()
+    text = (setting.folder / "sets_edge_q1_clk0_0" / "sets.sp").read_text()
+    # CLK falls through the middle 100 ps after the strike starts, D changes 50 ps later
+    assert "vclk clk 0 pwl(0 1.2 9.5e-11 1.2 1.45e-10 0)\n" in text
+    assert "vd d 0 pwl(0 1.2 1.45e-10 1.2 1.95e-10 0)\n" in text
+    assert "vshape shape 0 pwl(2e-11 0 " in text
+    assert "\ng0 s0 xdut.dn shape 0 0\nv0 0 s0 0\n" in text
+
+
+def test_unstruck_sources_must_deliver_nothing():
+    values = judged_values(1, 0.0) | {"t0_rest": 0.02e-15}
+    strike = sets.judge(NodeSet(("n1",), ()), HOLD_ONE, values, {"prefix": "t0", "n1": 0}, sets.CHARGE, VDD)
+    assert strike.problems == ("the sources not struck delivered 0.02 fC",)
+
+    search = Search("n1", 1)
+    values = printed(search, 12.0)
+    values["s0_rest3"] = -0.02e-15
+    result = qcrit.replay(search, values, 0, VDD)
+    assert result.problems == ("run 3: the sources not struck delivered -0.02 fC",)
+
+
+def test_state_is_saved_a_settling_time_after_the_data_change(tmp_path):
+    latch = cells.latch(("n1",), {})
+    text = cells.state_deck(latch, HOLD_ONE, tmp_path / "header.spice", NETLIST, ("n1",), VDD)
+    closing = cells.EDGE + cells.RAMP / 2
+    saved = closing + cells.DATA_DELAY + cells.RAMP + cells.SETTLE - cells.SAVED_BEFORE_END
+    assert f"find v(xdut.n1) at={saved:.6g}\n" in text
+    assert "vclk clk 0 pwl(0 1.2 1e-10 1.2 1.5e-10 0)\n" in text
+    assert "vd d 0 pwl(0 1.2 1.5e-10 1.2 2e-10 0)\n" in text
+
+
+# The row that feeds the goal takes the set charge as its bound, so that
+# signoff takes its greatest value; the two must not drift apart.
+def test_largest_critical_charge_row_is_bounded_by_the_set_charge():
+    import tomllib
+
+    configuration = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "kapri.toml").read_text())
+    (row,) = [row for row in configuration["spec"] if row["name"] == "qcrit_largest"]
+    assert row["max"] == sets.CHARGE and row["stretch"]
+    (goal,) = [goal for goal in configuration["goal"] if goal["figure"] == "set_charge_over_qcrit"]
+    assert goal["min"] == 3

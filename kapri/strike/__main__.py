@@ -44,8 +44,11 @@ def command_qcrit(arguments, argv):
     where = setting(arguments, "qcrit")
     every, _, _ = bench.checker_states(where.netlist)
     start, cpu = bench.clock(), bench.cpu_seconds()
-    results = bench.measure_qcrit(where, bench.nodes_at(arguments.corner, every))
-    lines = report.qcrit_table(results, where)
+    kit = arguments.dfrbp.resolve() if arguments.dfrbp else None
+    nodes = tuple(every) if arguments.every_node else bench.nodes_at(arguments.corner, every)
+    results = bench.measure_qcrit(where, nodes, kit, not arguments.dfrbp_only)
+    source = str(kit) if kit else "the kit's SPICE netlist"
+    lines = report.qcrit_table(results, where) + ["", f"sg13g2_dfrbp_1 from {source}"]
     figures, problems = report.qcrit_figures(results)
     text = "\n".join(lines) + "\n"
     (where.folder / f"qcrit_{arguments.corner}.txt").write_text(heading(arguments, argv) + text)
@@ -88,6 +91,11 @@ def main(argv=None):
         one.add_argument("--dir", type=Path, help="folder of the runs")
         one.add_argument("--jobs", type=int, help="ngspice processes at once (default JOBS or the cores)")
         one.add_argument("--ngspice", default="ngspice")
+        if name == "qcrit":
+            one.add_argument("--dfrbp", type=Path, help="netlist of sg13g2_dfrbp_1 (default: the kit's SPICE netlist)")
+            one.add_argument("--dfrbp-only", action="store_true", help="sg13g2_dfrbp_1 alone, without the latch")
+            one.add_argument("--every-node", action="store_true",
+                             help="every upset node of the latch at any corner (default: the paper's sixteen at slow)")
         if name == "sets":
             one.add_argument("--charge", type=float, default=sets.CHARGE, help="charge of each struck node, fC")
     arguments = parser.parse_args(argv)

@@ -145,20 +145,24 @@ def prepare(setting: Setting, cell: Cell, netlist: Path, starts: dict, open_cell
             for hold in cell.holds}
 
 
-def measure_qcrit(setting: Setting, nodes) -> dict:
-    """Results by cell; the latch at the given nodes, sg13g2_dfrbp_1 on its storage nodes."""
+def measure_qcrit(setting: Setting, nodes, kit_netlist: Path | None = None, latch_too: bool = True) -> dict:
+    """Results by cell; the latch at the given nodes, sg13g2_dfrbp_1 on its storage nodes.
+
+    kit_netlist: a netlist of sg13g2_dfrbp_1 in place of the kit's SPICE netlist, such as its extraction.
+    """
     pulse = Pulse()
-    latch, levels = latch_cell(setting.netlist, nodes)
     kit = cells.dfrbp()
-    kit_netlist = dfrbp_netlist(setting.folder)
-    latch_starts = {Hold(stored, 0): open_levels(levels[stored], stored) for stored in (0, 1)}
-    states = {
-        latch.name: prepare(setting, latch, setting.netlist, latch_starts),
-        kit.name: prepare(setting, kit, kit_netlist, {}),
-    }
+    if kit_netlist is None:
+        kit_netlist = dfrbp_netlist(setting.folder)
+    spice.check_subckt(kit_netlist, DFRBP, ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"))
+    states = {kit.name: prepare(setting, kit, kit_netlist, {})}
     jobs = []
-    for hold in latch.holds:
-        jobs += qcrit_jobs(latch, hold, setting.netlist, states[latch.name][hold][1], (qcrit.CROSS,))
+    if latch_too:
+        latch, levels = latch_cell(setting.netlist, nodes)
+        latch_starts = {Hold(stored, 0): open_levels(levels[stored], stored) for stored in (0, 1)}
+        states[latch.name] = prepare(setting, latch, setting.netlist, latch_starts)
+        for hold in latch.holds:
+            jobs += qcrit_jobs(latch, hold, setting.netlist, states[latch.name][hold][1], (qcrit.CROSS,))
     for hold in kit.holds:
         jobs += qcrit_jobs(kit, hold, kit_netlist, states[kit.name][hold][1], (qcrit.CROSS, qcrit.LOST))
     runs = {index: partial(run_qcrit_job, setting, job, states[job.cell.name][job.hold][0], pulse)
@@ -166,7 +170,7 @@ def measure_qcrit(setting: Setting, nodes) -> dict:
     results, errors = spice.run_pool(runs, setting.jobs)
     if errors:
         raise SpiceError(short(errors))
-    found = {latch.name: [], kit.name: []}
+    found = {name: [] for name in ((hqlat.CELL,) if latch_too else ()) + (kit.name,)}
     for index, job in enumerate(jobs):
         found[job.cell.name] += [(job.hold, result) for result in results[index]]
     return found

@@ -26,6 +26,7 @@ LOST_WINDOW = 1e-9  # for this long
 MAX_STEP = 20e-12
 TOLERANCE = 1e-4  # relative, between a charge the deck printed and the one the replay computes
 TIE = 1e-5  # V, a level this close to its threshold is taken as the deck judged it
+REST_LIMIT = 0.01  # fC that the sources not struck in a run may deliver
 DONE = "qcrit done"
 
 CROSS = "cross"  # the struck node passes VDD/2
@@ -57,7 +58,7 @@ def stop_time(searches) -> float:
 def names(index: int, search: Search) -> list[str]:
     found = []
     for run in range(search.steps):
-        found += [f"s{index}_asked{run}", f"s{index}_charge{run}"]
+        found += [f"s{index}_asked{run}", f"s{index}_charge{run}", f"s{index}_rest{run}"]
         if search.criterion == CROSS:
             found.append(f"s{index}_level{run}")
         else:
@@ -87,6 +88,12 @@ def control(cell: Cell, searches: tuple, vdd: float, output_level: int) -> list[
             f"  echo \"s{index}_asked$&run = $&charge\"",
             f"  meas tran s{index}_charge$&run integ i(v{index}) from=0 to={stop}",
         ]
+        others = [k for k in range(len(searches)) if k != index]
+        if others:
+            lines += ["  let rest = " + " + ".join(f"i(v{k})" for k in others),
+                      f"  meas tran s{index}_rest$&run integ rest from=0 to={stop}"]
+        else:
+            lines.append(f"  echo \"s{index}_rest$&run = 0\"")
         if search.criterion == CROSS:
             extreme = "min" if search.level else "max"
             lines += [
@@ -172,6 +179,9 @@ def replay(search: Search, values: dict, index: int, vdd: float, output_level: i
             check_charge(delivered, asked)
         except ChargeError as error:
             problems.append(f"run {run}: {error}")
+        rest = measured(values, f"s{index}_rest{run}") / 1e-15
+        if abs(rest) > REST_LIMIT:
+            problems.append(f"run {run}: the sources not struck delivered {rest:.3g} fC")
         went, margin = crossed(search, values, index, run, vdd, output_level)
         if margin < TIE and run + 1 < search.steps:
             following = measured(values, f"s{index}_asked{run + 1}")

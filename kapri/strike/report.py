@@ -42,7 +42,7 @@ def lost_text(result) -> str:
     if result is None:
         return ""
     if result.least is None and not result.problems:
-        return f">{result.runs[-1][0]:.3g}"
+        return f">{max(charge for charge, _, _ in result.runs):.4g}"
     return femto(result.least)
 
 

@@ -18,7 +18,7 @@ from .pulse import ChargeError, Pulse, asked, check_charge
 
 # Our own stated charge for every struck node. The goal in signoff/kapri.toml
 # holds it to at least three times the largest critical charge measured.
-CHARGE = 60.0  # fC
+CHARGE = 150.0  # fC
 
 STRIKE = 20e-12  # strike start after the saved state
 JUDGED_AFTER = 2e-9  # after the strike start, Q must be correct from here
@@ -27,6 +27,7 @@ MAX_STEP = 50e-12
 EDGE_LEAD = 100e-12  # an edge strike starts this long before the middle of the closing edge
 END_BEFORE = 1e-12  # the last level of Q is read this long before the end, where ngspice finds it
 CHUNK = 12  # sets in one ngspice process
+REST_LIMIT = 0.01  # fC that the sources not struck in a run may deliver
 DONE = "sets done"
 
 SEED = 1
@@ -78,6 +79,10 @@ RECOVERY_PATHS = (
     ("n5", "n12", "n14", "n15"),
     ("n7", "n12", "n14", "n15"),
 )
+# A strike on the local clock of a written node's gate opens the gate and
+# turns its driver off, so it stands in for the node on the same paths.
+LOCAL_CLOCK = {"n1": "clkb1", "n2": "clkb2", "n4": "clkb3", "n5": "clkb4", "n7": "clkb5", "n8": "clkb6"}
+CLOCK_PATHS = tuple((LOCAL_CLOCK[path[0]],) + path[1:] for path in RECOVERY_PATHS)
 TG7_CLOCK = ("clkb7",)
 EDGE_NODE = ("dn",)
 
@@ -119,6 +124,7 @@ def fixed_list(every) -> list[NodeSet]:
     entries += [(f"Figure 9 {kind}", ours(nodes)) for kind, nodes in FIGURE_9]
     entries.append(("Figure 9 TNU, printed <n10, n11, n10>", MISPRINT))
     entries += [("recovery path", nodes) for nodes in RECOVERY_PATHS]
+    entries += [("recovery path through the local clock", nodes) for nodes in CLOCK_PATHS]
     entries += [("sample", nodes) for nodes in sample(every)]
     entries.append(("five-node set of Section 3.2", FIVE_NODE))
     entries.append(("clock node of TG7", TG7_CLOCK))
@@ -149,10 +155,21 @@ def control(cell: Cell, chosen: list, targets: tuple, charge: float, stop: float
         lines.append(f"meas tran t{number_}_low min v(q) from={judged} to={number(stop)}")
         lines.append(f"meas tran t{number_}_high max v(q) from={judged} to={number(stop)}")
         lines += [f"meas tran t{number_}_c{k} integ i(v{k}) from=0 to={number(stop)}" for k in struck]
+        lines += rest_lines(f"t{number_}_rest", [k for k in range(len(targets)) if k not in struck], stop)
         if node_set.width:
             lines += width_lines(f"t{number_}", STRIKE, stop, vdd, stored)
         lines += [f"alter @g{k}[gain] = 0" for k in struck]
     return lines + [f"echo {DONE}", ".endc", ".end"]
+
+
+def rest_lines(name: str, others: list, stop: float) -> list[str]:
+    """Charge of the sources that this run does not strike, which must be nothing."""
+    if not others:
+        return [f"echo \"{name} = 0\""]
+    return [
+        "let rest = " + " + ".join(f"i(v{k})" for k in others),
+        f"meas tran {name} integ rest from=0 to={number(stop)}",
+    ]
 
 
 def width_lines(name: str, start: float, stop: float, vdd: float, stored: int) -> list[str]:
@@ -226,6 +243,9 @@ def judge(node_set: NodeSet, hold: Hold, values: dict, names: dict, charge: floa
             check_charge(delivered, charge)
         except ChargeError as error:
             problems.append(f"{node}: {error}")
+    rest = measured(values, f"{prefix}_rest") / 1e-15
+    if abs(rest) > REST_LIMIT:
+        problems.append(f"the sources not struck delivered {rest:.3g} fC")
     stop = STRIKE + JUDGED_AFTER + JUDGED_FOR
     spent = width(values, prefix, hold.stored, vdd, stop) if node_set.width else None
     peak = measured(values, f"{prefix}_peak") if node_set.width else None
@@ -264,7 +284,7 @@ def run_chunk(setting, cell: Cell, hold: Hold, chosen: list, levels: dict, volta
     text = "\n".join(lines + control(cell, chosen, targets, charge, stop, setting.vdd, hold.stored)) + "\n"
     names = []
     for k, (found, node_set) in enumerate(zip(numbered, chosen)):
-        names += [f"t{k}_low", f"t{k}_high"] + [f"t{k}_c{found[node]}" for node in node_set.nodes]
+        names += [f"t{k}_low", f"t{k}_high", f"t{k}_rest"] + [f"t{k}_c{found[node]}" for node in node_set.nodes]
         if node_set.width:
             names += [f"t{k}_{part}" for part in ("peak", "end", "away", "return")]
     tag = "edge" if open_cell else "hold"

@@ -28,7 +28,7 @@ The paper's results stand in the locked table `tests/fixtures/hqnut_paper_result
 
 ## Strike benches
 
-`kapri.strike` strikes the extracted kapri_hqlat_1 in ngspice with the double-exponential current of the HQNUT paper's Equation (1), written as a PWL source whose delivered charge every run checks to within 1%. Bench qcrit finds the critical charge of every node of the latch and of the storage nodes of sg13g2_dfrbp_1, and bench sets_hqlat strikes a fixed list of node sets at 60 fC and compares each verdict with the node-upset checker. signoff runs both at each locked corner; the design note on strikes in `doc/` gives the results.
+`kapri.strike` strikes the extracted kapri_hqlat_1 in ngspice with the double-exponential current of the HQNUT paper's Equation (1), written as a PWL source whose delivered charge every run checks to within 1%. Bench qcrit finds the critical charge of every node of the latch and of the storage nodes of sg13g2_dfrbp_1, and bench sets_hqlat strikes a fixed list of node sets at 150 fC a node and compares each verdict with the node-upset checker. signoff runs both at each locked corner; the design note on strikes in `doc/` gives the results.
 
     make strike-qcrit CORNER=typ_1p20V_25C   # critical charge, table in build/strike/qcrit/CORNER
     make strike-sets CORNER=slow_1p08V_125C  # the fixed sets, table in build/strike/sets/CORNER
