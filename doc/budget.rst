@@ -10,15 +10,16 @@ and prints the figures last, so every CI log carries its own budget.
 Measured steps
 --------------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 47a1180,
+The figures below come from ``bash .ci/run`` on a clean clone of commit 046181c,
 with an empty HOME, restricted to two cores (``taskset -c 0,1``), with pytest
-uninstalled first, on 2026-12-20. The whole run took 17 min 30 s of wall time
-and 29.8 CPU minutes (user and system). The run of commit 73c7943, with the
-first drawing of the latch and 16 write cases, took 10 min 32 s and 18.2 CPU
-minutes. Most of the difference is the machine: the unit tests, which hardly
-changed, took 92 CPU s against 59, and the same characterisation decks 206.9
-ngspice-seconds against 137.1. Figures from run to run on this machine can
-differ by half.
+uninstalled first and a copy of shared/ beside the clone, on 2026-12-20. The
+whole run took 30 min 50 s of wall time and 57.1 CPU minutes (user and
+system). The run of the previous commit ce61107, with the same benches at 60
+fC a set node and eight sets fewer, took 26 min 59 s and 50.0 CPU minutes. The
+run of commit 47a1180, before the strike benches, took 17 min 30 s and 29.8
+CPU minutes. Figures from run to run on this machine can differ by half, as
+the own checks show (6.4 CPU minutes at ce61107, 9.5 at 046181c, with the
+same benches).
 
 .. list-table::
    :header-rows: 1
@@ -28,43 +29,47 @@ differ by half.
      - CPU min
      - wall min
    * - install
-     - pytest 9.2.0 from PyPI, Debian packages only where a tool is missing
-     - 0.06
-     - 0.06
+     - pytest from PyPI, Debian packages only where a tool is missing
+     - 0.07
+     - 0.07
    * - unit tests
-     - 910 tests, a few of which run ngspice
-     - 1.53
-     - 1.51
+     - 1,138 tests, a few of which run ngspice
+     - 1.63
+     - 1.62
    * - views
      - GDS and LEF of the four cells, ``signoff extract``, characterisation
        of three cells at three corners (45 ngspice processes on two workers)
        and the Verilog
-     - 3.60
-     - 1.90
+     - 3.57
+     - 1.86
    * - routed block
      - ``make block``: ORFS from synthesis to the final GDS, NUM_CORES = 2
-     - 6.37
-     - 4.51
+     - 4.93
+     - 3.35
    * - own checks
      - pin access, rail clearance, the modified C-element bench (3 corners),
-       the keeper bench (63 ngspice runs), the three latch benches, the
-       characterisation cross-check at three corners, the paper models and
-       the block's placement report
-     - 13.22
-     - 6.82
+       the keeper bench (63 ngspice runs), the three latch testbenches, the
+       characterisation cross-check at three corners, the paper models, the
+       tests marked extracted, the checker's comparison and the block's
+       placement report
+     - 9.52
+     - 5.07
    * - sign-off
-     - ``signoff run signoff/kapri.toml`` whole, including the logic, Liberty,
-       arc and routed checks and the mce_input_swap fault
-     - 4.76
-     - 2.49
+     - ``signoff run signoff/kapri.toml`` whole: the drawn, logic, Liberty,
+       arc and routed checks, the benches upset_hqlat, qcrit and sets_hqlat
+       at both corners, the goal and the faults mce_input_swap, feedback_cut
+       and feedback_cut_sets
+     - 37.13
+     - 18.70
    * - sign-off, fast Liberty
      - ``signoff run signoff/kapri_fast.toml``: logic, Liberty and arcs at
        fast_1p32V_m40C
-     - 0.29
-     - 0.17
+     - 0.19
+     - 0.12
 
-The routed check, inside the sign-off step, took 136 s of that step's wall
-time for the kit's KLayout DRC and the LVS of the block's GDS.
+signoff runs its checks side by side, so their wall times overlap: spec took
+868 s of the sign-off step's wall time, arcs 747 s, routed 377 s (the kit's
+KLayout DRC and the LVS of the block's GDS), drc 348 s and faults 252 s.
 
 HQNUT latch
 -----------
@@ -75,14 +80,13 @@ with these ngspice times in the same CI run:
 ============================  =========  =========================
 testbench                     processes  time
 ============================  =========  =========================
-``make bench-write``          20         166.3 CPU s
-``make bench-retention``      6          258.6 CPU s
-``make bench-latch``          2          6.8 s wall on two workers
+``make bench-write``          20         113.6 CPU s
+``make bench-retention``      6          144.0 CPU s
+``make bench-latch``          2          4.8 s wall on two workers
 ============================  =========  =========================
 
-In the run of 73c7943 the write testbench, then 16 cases, took 74.3 CPU s and
-the retention testbench 112.4 CPU s, with the same retention decks, so the
-testbenches are of the order of 3 to 7 CPU minutes together.
+In the run of 47a1180 the same testbenches took 166.3 and 258.6 CPU s, so they
+are of the order of 3 to 7 CPU minutes together.
 
 Its drawn checks run inside signoff. ``signoff run`` of a configuration that
 lists the latch alone, with ``--only drc,lvs,pex,lef,original`` on one core,
@@ -101,22 +105,22 @@ time. These are the figures of the same CI run.
 =============  ===============  =========  =======
 cell           corner           processes  seconds
 =============  ===============  =========  =======
-kapri_c2_1     typ_1p20V_25C    5          21.2
-kapri_c2_1     slow_1p08V_125C  5          20.8
-kapri_c2_1     fast_1p32V_m40C  5          33.8
-kapri_mc2_1    typ_1p20V_25C    5          27.8
-kapri_mc2_1    slow_1p08V_125C  5          39.2
-kapri_mc2_1    fast_1p32V_m40C  5          42.7
-kapri_isinv_1  typ_1p20V_25C    5          5.2
-kapri_isinv_1  slow_1p08V_125C  5          8.8
-kapri_isinv_1  fast_1p32V_m40C  5          7.5
-total                           45         206.9
+kapri_c2_1     typ_1p20V_25C    5          28.5
+kapri_c2_1     slow_1p08V_125C  5          27.1
+kapri_c2_1     fast_1p32V_m40C  5          29.5
+kapri_mc2_1    typ_1p20V_25C    5          31.9
+kapri_mc2_1    slow_1p08V_125C  5          35.8
+kapri_mc2_1    fast_1p32V_m40C  5          31.5
+kapri_isinv_1  typ_1p20V_25C    5          7.2
+kapri_isinv_1  slow_1p08V_125C  5          7.8
+kapri_isinv_1  fast_1p32V_m40C  5          5.7
+total                           45         204.9
 =============  ===============  =========  =======
 
-The fast corner (design review S4) adds 84 ngspice-seconds for the three
-cells, under half of the total.
+The fast corner (design review S4) adds 67 ngspice-seconds for the three
+cells, a third of the total.
 
-A C-element takes about 16 to 43 s a corner over the two runs: four arcs of 16 points each, and
+A C-element takes about 16 to 43 s a corner over the runs so far: four arcs of 16 points each, and
 one process for pin capacitance, input-edge energy and leakage. Most of it is
 the 300 fF column, whose transients run for up to 15 ns. The plan's line of 40
 CPU minutes for eight cells at two corners allows 150 s for each cell and
@@ -160,11 +164,43 @@ cores, empty HOME, pytest uninstalled first, 2026-12-20) the sign-off step took
 41bd657, which had no charge decay. signoff's faults check, mce_input_swap and
 feedback_cut together, took 82 s of it, and its spec check 89 s.
 
-Against the plan
-----------------
+Strike benches
+--------------
 
-The plan's table gives CPU minutes for the finished library. Of its lines,
-only these are exercised so far, with the figures of the run above.
+signoff runs qcrit and sets_hqlat once a corner, and the fault
+feedback_cut_sets runs sets_hqlat again at both corners on the patched latch.
+Each command prints its own ngspice time. These are the figures of the CI run
+of 046181c, each command with two workers (JOBS = 2):
+
+==========================  ===============  ========  =======  =======
+bench                       corner           runs      CPU s    wall s
+==========================  ===============  ========  =======  =======
+qcrit                       typ_1p20V_25C    720       615.0    496
+qcrit                       slow_1p08V_125C  384       310.1    312
+sets_hqlat                  typ_1p20V_25C    152       241.6    184
+sets_hqlat                  slow_1p08V_125C  152       249.0    174
+sets_hqlat, fault run       typ_1p20V_25C    152       215.4    143
+sets_hqlat, fault run       slow_1p08V_125C  152       192.7    98
+total                                                  1823.8
+==========================  ===============  ========  =======  =======
+
+A run of qcrit is one bisection step: 74 searches of the latch and 16 of
+sg13g2_dfrbp_1 at the typical corner, 32 and 16 at the slow one, eight steps
+each. One step on the extracted latch costs about 1.0 CPU s and one struck set
+about 1.6 CPU s, most of it in the PSP model evaluations at the time points
+that the PWL's 43 breakpoints force. The state runs and the start of each
+ngspice process add about 2%. The strike benches and their fault take 30.4
+CPU minutes, against the plan's 20 for the qcrit and sets benches and 7 for
+faults.
+
+The plan for the whole library
+------------------------------
+
+The plan's table gives CPU minutes for the finished library, eight cells at
+two corners. The run of 046181c gives these figures for the parts built so
+far, and the next column adds our estimate for the four open issues: the
+latch's Liberty at three corners, spacing and leakage, the batched checker
+with capture mode, and kapri_hqdff_1 drawn with its upset and write benches.
 
 .. list-table::
    :header-rows: 1
@@ -172,38 +208,92 @@ only these are exercised so far, with the figures of the run above.
    * - step
      - plan
      - now
+     - with the open issues
    * - clone and install
      - 3
-     - 0.06
+     - 0.1
+     - 0.1
    * - unit tests
      - 2
-     - 1.53
+     - 1.6
+     - 2.5
    * - layouts, LEF, extraction
      - 3
-     - about 0.2 (the views step less the characterisation)
-   * - characterisation, eight cells, two corners
+     - 0.2
+     - 0.3
+   * - characterisation
      - 40
-     - 3.45 for three cells at three corners
+     - 3.4 (three cells, three corners)
+     - 26
+   * - upset benches
+     - 3
+     - 0.5 (upset_hqlat)
+     - 3
+   * - qcrit and sets benches
+     - 20
+     - 23.6
+     - 23.6
    * - routed block
      - 12
-     - 6.37 for ORFS; its DRC and LVS are in the sign-off step
+     - 4.9
+     - 6
    * - signoff checks
      - 20
-     - 5.05 (both configurations)
+     - 5.4 (without benches and faults)
+     - 12
    * - faults
      - 7
-     - under 0.2, inside the sign-off step
+     - about 7.6 (6.8 of it the rerun of sets_hqlat)
+     - 8
    * - own checks
-     - no line
-     - 13.22
+     - none
+     - 9.5
+     - 18
+   * - total
+     - 110
+     - 57.1
+     - 100
 
-The paper models take about a second of the own checks. The upset bench of
-the latch takes about half a CPU minute in the sign-off step and as much again
-in its fault, against the plan's 3 minutes for the upset benches of every
-storage cell. The strike benches are not built yet. The own checks have no line
-in the plan, and the keeper bench and the latch's write and retention
-testbenches are most of them. The routed block will grow
-with each new cell, by about one lane's worth of instances a cell. The plan
-has to be drawn up again before the storage cells, because the fast corner of
-every storage cell, the upset and sets benches at CLK = 1 and the keepers on
-n10 to n15 all add time (listed in signoff/pending).
+The estimates take one bisection step or one set on the latch at 1 to 1.6 CPU
+s and a characterisation point of the latch at about 2.5 CPU s:
+
+- The latch's Liberty at three corners needs about 180 points a corner (delay
+  tables of D to Q and CLK to Q, setup and hold at 2 by 2 for both data values
+  with six steps each, pulse width, energy and leakage), so about 22 CPU
+  minutes, and signoff's logic and arc checks simulate it again.
+- The flip-flop has about twice the devices of the latch. Its write testbench
+  runs at both edges (about 6 CPU minutes) and its upset bench at both clock
+  levels and in capture mode (about 2 batched).
+- The fast corner of every storage cell adds a third to its characterisation,
+  as it does for the C-elements now.
+
+That leaves about 10 CPU minutes, far too little for the strike benches of the
+flip-flop, the counter bit and the hit register, which at the latch's scope
+would take about 90 CPU minutes for the flip-flop alone (twice the devices,
+twice the nodes, both clock levels). So the following give way, in this
+order, and each is taken when the cell that needs it is drawn:
+
+1. The strike PWL drops from 43 to 29 points (steps of 0.1 ps to 0.5 ps, then
+   22% growth), which delivers 0.40% more charge than Equation (1). A run by
+   hand of four searches of the latch at 046181c took 20.1 CPU s against 29.2
+   with 43 points, 31% less, and moved one of the four critical charges by one
+   bisection step.
+2. Bisections start from the node's capacitance: six steps over 1 to 2 times
+   C times VDD/2, as the check of n3 bounds the ratio (strike note), instead
+   of eight over 1 fC to 256 fC. That is 25% less qcrit and a finer bracket.
+   One AC analysis a hold state gives every node's capacitance.
+3. The critical charge of a flip-flop is searched at the typical corner on
+   every node and at the slow corner on the paper's sixteen nodes of each
+   latch, as for the latch. Its sets run from one saved state a corner, stored
+   value and clock level (design review L4), with the sample of four-node
+   sets at 24 at the typical corner and 12 at the slow one.
+4. The fast corner of the storage cells, which serves only hold timing in the
+   block, takes 3 by 3 delay tables and constraint searches of four steps
+   seeded from the typical corner.
+5. The counter bit and the hit register reuse the flip-flop's and the latch's
+   storage core, so their strike benches strike the nodes that differ from
+   the core's (next-state logic, set and clear gates) and the paper's sets
+   and recovery paths on the core.
+
+No check is dropped. The retention testbench keeps its six corners (design
+review F5) and every storage cell keeps its fault.

@@ -77,8 +77,8 @@ part that will bring it.
        signoff/kapri.toml, and the worked set fails with Q = 1
        (tests/test_recognise.py, the fault on the schematic). The entry
        feedback_cut_sets on row hqlat_sets is in signoff/kapri.toml too and is
-       caught by three recovery-path sets with Q = 1 at both corners (strike
-       note, Faults; row T1). A fault planted in the
+       caught by five sets with Q = 1 at the typical corner and four at the
+       slow one (strike note, Faults; row T1). A fault planted in the
        layout alone must fail lvs instead. The mce_input_swap entry in
        signoff/kapri.toml, which swaps the inputs of a modified C-element in
        its layout generator, is that case.
@@ -128,8 +128,8 @@ part that will bring it.
      - Sets are struck at a stated charge, which a ``[[goal]]`` keeps at three
        times the largest critical charge or more. The fault reruns the sets
        bench only.
-     - Built. The goal set_charge_over_qcrit in signoff/kapri.toml (60 fC
-       against 17.8 fC, 3.37), and the faults time with the rerun of
+     - Built. The goal set_charge_over_qcrit in signoff/kapri.toml (150 fC
+       against 17.8 fC, 8.4), and the faults time with the rerun of
        sets_hqlat in the CI budget note (Strike benches).
    * - B4
      - Every set of one to four nodes with both stored values gives 1.05
@@ -210,9 +210,9 @@ part that will bring it.
        returns when the strike ends. The datasheet lists it as a known output
        transient.
      - Measured by bench sets_hqlat (``tg7_transient_ps``, strike note,
-       Output transient of TG7's clock node). At 60 fC Q dips to 0.62 V with
-       Q = 1 at the typical corner, so the transient is shorter and weaker
-       than the strike (row T6). The datasheet is not built yet
+       Output transient of TG7's clock node). At 150 fC Q dips to 0.43 V with
+       Q = 1 at the typical corner for 141 ps past 10% of VDD, and with Q = 0
+       it hardly moves (row T6). The datasheet is not built yet
        (signoff/pending).
    * - M7
      - The locked limits held rows for kapri_hqlat_1 only.
@@ -391,9 +391,9 @@ OpenROAD and ngspice probes where a case needed one.
        third corner, CLK = 1 runs and larger node sets.
      - serious
      - The budget is planned again before the storage cells, with the grids,
-       windows or batching that give way. Listed in signoff/pending.
-     - The CI budget note for the measured steps; the new plan is not written
-       yet.
+       windows or batching that give way.
+     - The CI budget note (The plan for the whole library), from the
+       clean-clone CI run of commit 046181c with the strike benches.
    * - F8
      - S3 had a pending row for the flip-flop upset benches at CLK = 1 but
        none for the sets benches, whose strike timing is defined after a
@@ -1392,18 +1392,21 @@ the fault feedback_cut_sets were built.
      - fix or reason for none
      - test or run
    * - T1
-     - With the feedback_cut patch planted, every set of the paper's lists
-       and of the 24-set sample kept Q in ngspice at the typical corner, so
-       the fault was not caught on row hqlat_sets. Struck C-elements recover
-       from their own correct inputs before an error passes two ranks, while
-       the floating n1 stays wrong and Q stays right.
+     - With the feedback_cut patch planted and 60 fC a node, every set of the
+       paper's lists and of the 24-set sample kept Q in ngspice at the typical
+       corner (run by hand before commit b4d701d), so the fault was not caught
+       on row hqlat_sets. Struck
+       C-elements recover from their own correct inputs before an error passes
+       two ranks, while the floating n1 stays wrong and Q stays right.
      - serious
-     - The fixed list adds the eight recovery paths, each written node with
-       the C-elements from it to n15. With the fault, three of them change Q
-       with Q = 1. The latch itself tolerates all eight.
+     - The fixed list adds the recovery paths, each written node or its local
+       clock with the C-elements from it to n15, and the set charge is 150 fC
+       (A2). With the fault, three recovery paths and one clock path change Q
+       with Q = 1 at both corners, and the paper's Case Q2 set at the typical
+       corner. The latch itself tolerates them all.
      - signoff's faults check (feedback_cut_sets caught by
-       spec:hqlat_sets, 3 sets at both corners), and the run of the patched
-       latch in the strike note (Faults).
+       spec:hqlat_sets), and the run of the patched latch in the strike note
+       (Faults).
    * - T2
      - On the patched latch the strike keeps Q for <n1, n8, n11, n12> and
        <n1, n10, n11, n12> with Q = 1, while the checker gives X.
@@ -1443,9 +1446,10 @@ the fault feedback_cut_sets were built.
        test_replay_level_past_the_tie_is_its_own.
    * - T6
      - The plan says a strike on TG7's clock node gives an output transient
-       as long as the strike. At 60 fC, Q = 1 dips to 0.62 V at the typical
-       corner and 0.82 V at the slow corner, and Q = 0 barely moves, because
-       the PMOS of TG7 passes a 0 poorly.
+       as long as the strike. At 150 fC, Q = 1 dips to 0.43 V at the typical
+       corner and 0.69 V at the slow corner, for 141 ps and 176 ps past 10% of
+       VDD, and Q = 0 barely moves, because the PMOS of TG7 passes a 0
+       poorly.
      - note
      - None in the circuit. The datasheet takes the measured figures.
      - Bench sets_hqlat (``tg7_transient_ps``), strike note.
@@ -1468,10 +1472,12 @@ the fault feedback_cut_sets were built.
        rows (spec.ROW, the worst value over corners).
      - note
      - Two stretch rows in signoff/kapri.toml, qcrit_largest and
-       set_charge. qcrit_largest has max = 60, the set charge, so that its
-       worst value is the greatest. Being stretch rows, they gate nothing;
-       the goal does.
-     - signoff's goals check (set_charge_over_qcrit = 3.37).
+       set_charge. qcrit_largest has max = 150, the set charge, so that its
+       worst value is the greatest, and a unit test holds the two equal.
+       Being stretch rows, they gate nothing. The goal does.
+     - signoff's goals check (set_charge_over_qcrit = 8.4), and
+       tests/test_strike.py,
+       test_largest_critical_charge_row_is_bounded_by_the_set_charge.
    * - T9
      - A factor of 2 in the strike charge or a crossing judged on the wrong
        side would not show in a table of critical charges alone.
@@ -1481,4 +1487,111 @@ the fault feedback_cut_sets were built.
        1.20, held between 1.0 and 1.6.
      - tests/test_strike_extracted.py (marked extracted, run by ``make
        recognise-extracted``).
+
+Fresh review of the strike benches
+----------------------------------
+
+One fresh reviewer read the strike package, the two benches, the goal, the
+fault and their tests at commit ce61107, with the architecture, the plan's
+review and the paper. It ran small ngspice cases of its own on the extracted
+latch and the kit flip-flop, a copy of the latch without the keeper of n15,
+and nine mutations of the package against tests/test_strike.py. It did not run
+``make check`` or a whole ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - A1
+     - The comparison with sg13g2_dfrbp_1 was not like for like. Its netlist
+       has no wiring capacitance, the latch was searched on every node at the
+       typical corner but on sixteen at the slow one (where its clock nodes
+       cross at 2.00 fC, below the row's 4.18 fC), and the flip-flop only on
+       its storage nodes.
+     - serious
+     - The strike note compares storage nodes with storage nodes, gives the
+       latch's every-node figure at both corners from a run with
+       ``--every-node``, and gives the flip-flop on its own extraction too.
+       The bench keeps the specified scope, so the row's figure at the slow
+       corner covers the sixteen nodes, as the note says. The reviewer's own
+       renaming of signoff's internal extraction gave 2.59 fC for net2; the
+       netlist that ``signoff extract`` writes gives 2.28 fC, which we use.
+     - ``qcrit --every-node`` at the slow corner and ``qcrit --dfrbp
+       build/extracted/sg13g2_dfrbp_1.spice --dfrbp-only`` at both corners,
+       by hand at commit 046181c (strike note, Critical charge).
+   * - A2
+     - At 60 fC the paper's own sets did not catch feedback_cut, while at
+       100 fC and more the Case Q2 set <n1, n10, n11, n12> did. The verdict
+       rested on the charge.
+     - serious
+     - The set charge is 150 fC. The drawn latch keeps Q for every set of one
+       to four nodes at both corners. With the fault, five sets change Q at the
+       typical corner, the paper's Case Q2 set among them, and four at the
+       slow one. The recovery paths stay in the list.
+     - Bench sets_hqlat and signoff's fault run of feedback_cut_sets in the
+       clean-clone CI run of 046181c (strike note, Faults).
+   * - A3
+     - With the keeper of n15 taken out, the checker fails 2,240 sets, but the
+       sets bench fails none, because a node held by nothing does not move in
+       the 3 ns judged. Eight strikes disagree with the checker, and
+       disagreements gate nothing.
+     - serious
+     - None in the bench. The issue that built it requires that no
+       disagreement fails CI. Loss of a keeper is caught by row
+       hqlat_extracted (the checker with charge decay), which gates, and the
+       strike note lists the case under Limits.
+     - The reviewer's copy of the extracted latch without the keeper of n15.
+   * - A4
+     - The strike benches took about 26 CPU minutes in sign-off and the fault
+       rerun 8 more, over the plan's lines, and the CI budget note had no
+       section for them, while the pending row for the new plan had been
+       taken out.
+     - serious
+     - The row stayed until the CI budget note gave the measured times and
+       the new plan with what gives way (CI budget note, Strike benches and
+       The plan for the whole library).
+     - The clean-clone CI run named in the CI budget note.
+   * - A5
+     - The charge check covered only the struck sources, so a gain left on
+       between sets would go unseen, and it checks the charge and not the
+       shape (a 10 ps fall passes within 1%).
+     - minor
+     - Every run now integrates the sources it does not strike, which must
+       give less than 0.01 fC together. The shape is left to the unit tests,
+       which hold the PWL to Equation (1), because every deck takes its PWL
+       from that one function.
+     - tests/test_strike.py, test_unstruck_sources_must_deliver_nothing and
+       the tests of the strike source.
+   * - A6
+     - These broken benches passed tests/test_strike.py: a sets deck without
+       ``.ic``, gains never reset, the set charge halved, the edge strike 300
+       ps early, the state saved 100 ps after the data change.
+     - minor
+     - Tests of the deck text check the ``.ic`` line, that every gain set for
+       a set is reset after it, the clock and data waveforms of the edge
+       strike and the time the state is saved. A halved charge is caught by
+       the goal, and a gain left on by the check of A5.
+     - tests/test_strike.py, the tests under DECK CONTENTS.
+   * - A7
+     - None. The hold state was sound: every net is in the ``.ic``, and a run
+       with no charge stayed within 0.1 mV of the saved state on every
+       storage node. Only the mid-stack nets of the clock-gated drivers moved,
+       by up to 52 mV over 3 ns.
+     - note
+     - None needed. The strike note says so.
+     - The reviewer's run with no charge.
+   * - A8
+     - None. The windows missed no upset: the crossings come during the pulse,
+       every node was at a rail at 3 ns in the reviewer's 38 strikes at the
+       slow corner, and dn struck with 60 fC at 40, 20, 10 and 0 ps before and
+       10 ps after the closing edge never changed Q at the typical corner.
+     - note
+     - None needed. The bench strikes 100 ps before the edge, as the plan
+       says, and the strike note lists the other times under Limits.
+     - The reviewer's runs.
 

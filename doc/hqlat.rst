@@ -116,8 +116,8 @@ Its cost is the transistor count. It is 7.9 times the area of sg13g2_dlhq_1
 and 4.6 times that of sg13g2_dfrbp_1. A smaller latch would take fewer or
 narrower devices, not a denser drawing. The C-elements of n3, n6 and n9 and the
 gated stacks only restore a node after an upset, so they could be narrowed,
-but that lowers the critical charge of their nodes, which the strike benches
-will measure first.
+but that lowers the critical charge of their nodes. Today n3, n6 and n9 need
+6.0 fC to 6.6 fC at the typical corner (strike note, Critical charge).
 
 Layout
 ------
@@ -387,6 +387,7 @@ Findings
   on the extracted netlist and removed in the layout (review row H2).
 
 The testbenches do not cover mismatch, CLK or D slews other than 50 ps, loads
-other than 5 fF, data that changes while CLK is high, retention at other
-temperatures, or strikes. The latch has no Liberty yet, so its setup, hold,
-pulse width and delays are not characterised.
+other than 5 fF, data that changes while CLK is high, or retention at other
+temperatures. Strikes are the subject of the strike note. The latch has no
+Liberty yet, so its setup, hold, pulse width and delays are not
+characterised.

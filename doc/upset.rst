@@ -416,7 +416,8 @@ A strike on a local clock node opens one gate and turns off one driver's
 NMOS, so it acts as an upset of the one written node behind it. A strike on
 clkb7 lets Q follow dn until qn's driver takes over again in recovery, the
 output transient that the architecture lists, which the checker does not
-count because it judges Q after recovery.
+count because it judges Q after recovery. The strike benches measure that
+transient, and set the checker's verdicts beside struck sets (strike note).
 
 ``make upset-compare`` runs the folded cell against tests/cases/upset/hqnut.txt
 on every set of one to five of the paper's sixteen nodes, with qn standing for
