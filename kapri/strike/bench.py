@@ -13,7 +13,7 @@ from kapri.upset.netlist import read_netlist, value
 from kapri.upset.recognise import recognise, stored_states
 
 from . import cells, qcrit
-from .cells import DFRBP, PAPER_NODES, Cell, Hold
+from .cells import DFRBP, PAPER_NODES, Cell, Hold, net_of
 from .deck import preamble, start_lines
 from .pulse import Pulse
 
@@ -61,15 +61,14 @@ def latch_cell(netlist: Path, nodes) -> tuple[Cell, dict]:
         raise SpiceError(f"{netlist}: {', '.join(unknown)} are not upset nodes of {hqlat.CELL}")
     expected = {}
     for stored in (0, 1):
-        found = {node.lower() if node == "Q" else node: level for node, level in levels[stored].items()}
-        expected[Hold(stored, 0)] = found
-    cell = cells.latch(tuple(node.lower() if node == "Q" else node for node in nodes), expected)
+        expected[Hold(stored, 0)] = {net_of(node): level for node, level in levels[stored].items()}
+    cell = cells.latch(tuple(net_of(node) for node in nodes), expected)
     return cell, levels
 
 
 def open_levels(levels: dict, stored: int) -> dict:
     """The latch open with D at the stored value: local clocks low, dn at !stored."""
-    found = {node.lower() if node == "Q" else node: level for node, level in levels.items()}
+    found = {net_of(node): level for node, level in levels.items()}
     found.update({net: 0 for net in hqlat.CLOCKS})
     found["dn"] = 1 - stored
     return found

@@ -59,6 +59,11 @@ def internal_nets(path: Path, cell: str) -> tuple:
     return tuple(sorted(net for net in nets if net.upper() not in ports))
 
 
+def net_of(node: str) -> str:
+    """The net of a checker node, whose output Q is the top-level net q."""
+    return "q" if node == "Q" else node
+
+
 # HOLD STATES
 @dataclass(frozen=True)
 class Hold:
@@ -125,7 +130,7 @@ class Cell:
         return number(vdd * hold.clock), number(vdd * (1 - hold.stored))
 
 
-def latch(nodes: dict, expected: dict) -> Cell:
+def latch(nodes: tuple, expected: dict) -> Cell:
     holds = tuple(Hold(stored, 0) for stored in (0, 1))
     return Cell(
         hqlat.CELL,

@@ -7,7 +7,7 @@ from pathlib import Path
 from kapri.characterise.cells import CORNERS
 from kapri.spice import SpiceError
 
-from .cells import Cell, initial_conditions, number
+from .cells import Cell, initial_conditions, number, probe
 from .pulse import Pulse
 
 OPTIONS = ".option klu method=gear"
@@ -61,15 +61,11 @@ def checked_vdd(corner_name: str, header: Path) -> float:
     return vdd
 
 
-def struck_probe(cell: Cell, node: str) -> str:
-    return f"v({node})" if node == cell.output or node in cell.loads else f"v(xdut.{node})"
-
-
 def strike_lines(cell: Cell, targets: tuple, pulse: Pulse, start: float) -> list[str]:
     """A shape source of one femtocoulomb and a switched-off source for each target, each with a sense source."""
     lines = [f"vshape shape 0 {pulse.pwl(start)}"]
     for index, target in enumerate(targets):
-        node = struck_probe(cell, target.node)[2:-1]
+        node = probe(cell, target.node)[2:-1]
         if target.level:
             lines += [f"g{index} {node} s{index} shape 0 0", f"v{index} s{index} 0 0"]
         else:

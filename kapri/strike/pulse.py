@@ -6,6 +6,7 @@ from dataclasses import dataclass
 RISE = 0.1e-12  # tau1, s
 FALL = 3e-12  # tau2, s
 TOLERANCE = 0.01  # relative, delivered charge against the charge asked for
+REST_LIMIT = 0.01  # fC that the sources a run does not strike may deliver together
 FEMTO = 1e-15
 
 # PWL POINTS
@@ -94,3 +95,16 @@ def check_charge(delivered_fc: float, asked_fc: float, tolerance: float = TOLERA
         raise ChargeError(
             f"delivered {delivered_fc:.4g} fC for {asked_fc:.4g} fC asked, {error:+.2%} against a {tolerance:.0%} limit"
         )
+
+
+def charge_problems(delivered: dict, asked_fc: float, rest_fc: float) -> list[str]:
+    """What is wrong with the charges of one run: each struck source's in fC by name, and the rest's."""
+    problems = []
+    for name, charge in delivered.items():
+        try:
+            check_charge(charge, asked_fc)
+        except ChargeError as error:
+            problems.append(f"{name}: {error}" if name else str(error))
+    if abs(rest_fc) > REST_LIMIT:
+        problems.append(f"the sources not struck delivered {rest_fc:.3g} fC")
+    return problems

@@ -5,9 +5,9 @@ from dataclasses import dataclass
 
 from kapri.spice import SpiceError, measured
 
-from .cells import RAIL_LIMIT, Cell, Hold, number
-from .deck import STEP, Target, struck_probe, strike_lines
-from .pulse import ChargeError, Pulse, check_charge
+from .cells import RAIL_LIMIT, Cell, Hold, number, probe
+from .deck import STEP, Target, strike_lines
+from .pulse import Pulse, charge_problems
 
 # SEARCH
 # Geometric bisection between LOW and HIGH. After STEPS runs the bracket is
@@ -26,7 +26,6 @@ LOST_WINDOW = 1e-9  # for this long
 MAX_STEP = 20e-12
 TOLERANCE = 1e-4  # relative, between a charge the deck printed and the one the replay computes
 TIE = 1e-5  # V, a level this close to its threshold is taken as the deck judged it
-REST_LIMIT = 0.01  # fC that the sources not struck in a run may deliver
 DONE = "qcrit done"
 
 CROSS = "cross"  # the struck node passes VDD/2
@@ -71,11 +70,11 @@ def control(cell: Cell, searches: tuple, vdd: float, output_level: int) -> list[
     stop = number(stop_time(searches))
     judged = number(STRIKE + LOST_AFTER)
     half = number(vdd / 2)
-    watched = {struck_probe(cell, search.node) for search in searches} | {f"v({cell.output})"}
+    watched = {probe(cell, search.node) for search in searches} | {f"v({cell.output})"}
     lines = [".control", "save " + " ".join(sorted(watched)) + " " + " ".join(f"i(v{k})" for k in range(len(searches)))]
     lines += ["let low = 0", "let high = 0", "let charge = 0", "let level = 0", "let crossed = 0", "let run = 0"]
     for index, search in enumerate(searches):
-        probe = struck_probe(cell, search.node)
+        node = probe(cell, search.node)
         lines += [
             f"* {search.node} holds {search.level}, {search.criterion}",
             f"let low = {number(search.low)}",
@@ -97,7 +96,7 @@ def control(cell: Cell, searches: tuple, vdd: float, output_level: int) -> list[
         if search.criterion == CROSS:
             extreme = "min" if search.level else "max"
             lines += [
-                f"  meas tran s{index}_level$&run {extreme} {probe} from={number(STRIKE)} to={stop}",
+                f"  meas tran s{index}_level$&run {extreme} {node} from={number(STRIKE)} to={stop}",
                 f"  let level = s{index}_level$&run",
                 f"  let crossed = level {'lt' if search.level else 'gt'} {half}",
             ]
@@ -175,13 +174,8 @@ def replay(search: Search, values: dict, index: int, vdd: float, output_level: i
         if abs(asked - planned) > TOLERANCE * planned:
             raise SpiceError(f"{search.node}: run {run} struck {asked:g} fC where the search gives {planned:g} fC")
         delivered = measured(values, f"s{index}_charge{run}") / 1e-15
-        try:
-            check_charge(delivered, asked)
-        except ChargeError as error:
-            problems.append(f"run {run}: {error}")
         rest = measured(values, f"s{index}_rest{run}") / 1e-15
-        if abs(rest) > REST_LIMIT:
-            problems.append(f"run {run}: the sources not struck delivered {rest:.3g} fC")
+        problems += [f"run {run}: {problem}" for problem in charge_problems({"": delivered}, asked, rest)]
         went, margin = crossed(search, values, index, run, vdd, output_level)
         if margin < TIE and run + 1 < search.steps:
             following = measured(values, f"s{index}_asked{run + 1}")

@@ -12,9 +12,9 @@ from kapri.upset.checker import TOLERATED, Checker
 from kapri.upset.circuit import ModelError
 
 from . import bench, cells
-from .cells import RAIL_LIMIT, Cell, Hold, number
+from .cells import RAIL_LIMIT, Cell, Hold, net_of, number
 from .deck import STEP, Target, preamble, start_lines, strike_lines
-from .pulse import ChargeError, Pulse, asked, check_charge
+from .pulse import Pulse, asked, charge_problems
 
 # Our own stated charge for every struck node. The goal in signoff/kapri.toml
 # holds it to at least three times the largest critical charge measured.
@@ -27,7 +27,6 @@ MAX_STEP = 50e-12
 EDGE_LEAD = 100e-12  # an edge strike starts this long before the middle of the closing edge
 END_BEFORE = 1e-12  # the last level of Q is read this long before the end, where ngspice finds it
 CHUNK = 12  # sets in one ngspice process
-REST_LIMIT = 0.01  # fC that the sources not struck in a run may deliver
 DONE = "sets done"
 
 SEED = 1
@@ -139,16 +138,12 @@ def fixed_list(every) -> list[NodeSet]:
 
 
 # DECKS
-def lowered(node: str) -> str:
-    return "q" if node == "Q" else node
-
-
 def control(cell: Cell, chosen: list, targets: tuple, charge: float, stop: float, vdd: float, stored: int) -> list[str]:
     index = {target.node: position for position, target in enumerate(targets)}
     judged = number(STRIKE + JUDGED_AFTER)
     lines = [".control", "save v(q) " + " ".join(f"i(v{k})" for k in range(len(targets)))]
     for number_, node_set in enumerate(chosen):
-        struck = [index[lowered(node)] for node in node_set.nodes]
+        struck = [index[net_of(node)] for node in node_set.nodes]
         lines.append(f"* {node_set.label}")
         lines += [f"alter @g{k}[gain] = {number(charge)}" for k in struck]
         lines.append(f"tran {number(STEP)} {number(stop)} 0 {number(MAX_STEP)}")
@@ -236,16 +231,8 @@ def judge(node_set: NodeSet, hold: Hold, values: dict, names: dict, charge: floa
         tolerated = low >= (1 - RAIL_LIMIT) * vdd
     else:
         tolerated = high <= RAIL_LIMIT * vdd
-    problems = []
-    for node in node_set.nodes:
-        delivered = measured(values, f"{prefix}_c{names[node]}") / 1e-15
-        try:
-            check_charge(delivered, charge)
-        except ChargeError as error:
-            problems.append(f"{node}: {error}")
-    rest = measured(values, f"{prefix}_rest") / 1e-15
-    if abs(rest) > REST_LIMIT:
-        problems.append(f"the sources not struck delivered {rest:.3g} fC")
+    delivered = {node: measured(values, f"{prefix}_c{names[node]}") / 1e-15 for node in node_set.nodes}
+    problems = charge_problems(delivered, charge, measured(values, f"{prefix}_rest") / 1e-15)
     stop = STRIKE + JUDGED_AFTER + JUDGED_FOR
     spent = width(values, prefix, hold.stored, vdd, stop) if node_set.width else None
     peak = measured(values, f"{prefix}_peak") if node_set.width else None
@@ -261,7 +248,7 @@ class Outcome:
 
 def run_chunk(setting, cell: Cell, hold: Hold, chosen: list, levels: dict, voltages: dict, charge: float,
               pulse: Pulse, part: int, open_cell: bool):
-    wanted = list(dict.fromkeys(lowered(node) for node_set in chosen for node in node_set.nodes))
+    wanted = list(dict.fromkeys(net_of(node) for node_set in chosen for node in node_set.nodes))
     targets = tuple(Target(node, levels[node]) for node in wanted)
     if open_cell:
         closing = STRIKE + EDGE_LEAD
@@ -280,7 +267,7 @@ def run_chunk(setting, cell: Cell, hold: Hold, chosen: list, levels: dict, volta
     numbered = [dict(prefix=f"t{k}") for k in range(len(chosen))]
     position = {target.node: k for k, target in enumerate(targets)}
     for found, node_set in zip(numbered, chosen):
-        found.update({node: position[lowered(node)] for node in node_set.nodes})
+        found.update({node: position[net_of(node)] for node in node_set.nodes})
     text = "\n".join(lines + control(cell, chosen, targets, charge, stop, setting.vdd, hold.stored)) + "\n"
     names = []
     for k, (found, node_set) in enumerate(zip(numbered, chosen)):
