@@ -40,6 +40,23 @@ def heading(arguments, argv) -> str:
     return f"{command}, run on {date.today().isoformat()}\n\n"
 
 
+def publish(arguments, argv, where, name: str, lines: list, done: str, figures: dict, problems: list) -> int:
+    """The table to its file and to the output, then the figures; problems go to stderr and fail the run."""
+    text = "\n".join(lines) + "\n"
+    (where.folder / f"{name}_{arguments.corner}.txt").write_text(heading(arguments, argv) + text)
+    print(text)
+    print(f"{done}, table in {where.folder}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    for problem in problems:
+        print(f"{name}: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def timing(where, start: float, cpu: float) -> str:
+    return f"in {bench.clock() - start:.1f} s with {where.jobs} jobs, {bench.cpu_seconds() - cpu:.1f} CPU s in ngspice"
+
+
 def command_qcrit(arguments, argv):
     where = setting(arguments, "qcrit")
     every, _, _ = bench.checker_states(where.netlist)
@@ -50,33 +67,17 @@ def command_qcrit(arguments, argv):
     source = str(kit) if kit else "the kit's SPICE netlist"
     lines = report.qcrit_table(results, where) + ["", f"sg13g2_dfrbp_1 from {source}"]
     figures, problems = report.qcrit_figures(results)
-    text = "\n".join(lines) + "\n"
-    (where.folder / f"qcrit_{arguments.corner}.txt").write_text(heading(arguments, argv) + text)
-    print(text)
-    print(f"{sum(len(found) for found in results.values())} searches in {bench.clock() - start:.1f} s with"
-          f" {where.jobs} jobs, {bench.cpu_seconds() - cpu:.1f} CPU s in ngspice, table in {where.folder}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for problem in problems:
-        print(f"qcrit: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+    done = f"{sum(len(found) for found in results.values())} searches {timing(where, start, cpu)}"
+    return publish(arguments, argv, where, "qcrit", lines, done, figures, problems)
 
 
 def command_sets(arguments, argv):
     where = setting(arguments, "sets")
     start, cpu = bench.clock(), bench.cpu_seconds()
     outcome = sets.measure(where, arguments.charge)
-    lines = report.sets_table(outcome, where)
-    text = "\n".join(lines) + "\n"
-    (where.folder / f"sets_{arguments.corner}.txt").write_text(heading(arguments, argv) + text)
-    print(text)
-    print(f"{len(outcome.runs)} strikes in {bench.clock() - start:.1f} s with {where.jobs} jobs,"
-          f" {bench.cpu_seconds() - cpu:.1f} CPU s in ngspice, table in {where.folder}")
-    for name, value in report.sets_figures(outcome).items():
-        print(f"{name} = {value:.6g}")
-    for problem in outcome.problems:
-        print(f"sets: {problem}", file=sys.stderr)
-    return 1 if outcome.problems else 0
+    done = f"{len(outcome.runs)} strikes {timing(where, start, cpu)}"
+    return publish(arguments, argv, where, "sets", report.sets_table(outcome, where), done,
+                   report.sets_figures(outcome), outcome.problems)
 
 
 def main(argv=None):

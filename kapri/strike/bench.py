@@ -203,8 +203,7 @@ def capacitance_deck(setting: Setting, cell: Cell, hold: Hold, netlist: Path, vo
     clock, data = cell.settled_sources(hold, setting.vdd)
     lines = preamble(f"Capacitance of {node} in {cell.name}, {hold.name}", cell, setting.header, (netlist,), clock,
                      data)
-    terms = [f"{cells.probe(cell, net)}={cells.number(volts)}" for net, volts in voltages.items()]
-    lines.append(".nodeset " + "\n+ ".join(" ".join(terms[start:start + 6]) for start in range(0, len(terms), 6)))
+    lines.append(cells.voltage_card(".nodeset", cell, voltages))
     probe = cells.probe(cell, node)
     lines += [
         f"iac 0 {probe[2:-1]} dc 0 ac 1",

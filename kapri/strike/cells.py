@@ -99,17 +99,17 @@ class Cell:
         lines = [self.instance] + [f"cload_{net} {net} 0 {number(LOAD)}" for net in self.loads]
         return lines + list(self.extras)
 
-    def clock_edges(self, hold: Hold) -> list[tuple[float, int, int]]:
+    def clock_edges(self, hold: Hold, start: float = EDGE) -> list[tuple[float, int, int]]:
         """(start, level before, level after) of each CLK edge of the state run; the last one closes the cell."""
         if self.name == hqlat.CELL:
-            return [(EDGE, 1, 0)]
+            return [(start, 1, 0)]
         if hold.clock:
-            return [(EDGE, 0, 1)]
-        return [(EDGE, 0, 1), (EDGE + RAMP + OPEN, 1, 0)]
+            return [(start, 0, 1)]
+        return [(start, 0, 1), (start + RAMP + OPEN, 1, 0)]
 
-    def stimulus(self, hold: Hold, vdd: float) -> Stimulus:
+    def stimulus(self, hold: Hold, vdd: float, start: float = EDGE) -> Stimulus:
         """Sources that write the stored value, close the cell at hold.clock and then change the data."""
-        edges = self.clock_edges(hold)
+        edges = self.clock_edges(hold, start)
         points = [f"0 {number(vdd * edges[0][1])}"]
         for start, before, after in edges:
             points.append(f"{number(start)} {number(vdd * before)} {number(start + RAMP)} {number(vdd * after)}")
@@ -238,6 +238,11 @@ def check_state(cell: Cell, hold: Hold, voltages: dict, vdd: float, expected: di
     return levels
 
 
+def voltage_card(keyword: str, cell: Cell, voltages: dict) -> str:
+    """A .ic or .nodeset card of node voltages, six to a line."""
+    terms = [f"{probe(cell, net)}={number(volts)}" for net, volts in voltages.items()]
+    return f"{keyword} " + "\n+ ".join(" ".join(terms[start:start + 6]) for start in range(0, len(terms), 6))
+
+
 def initial_conditions(cell: Cell, voltages: dict, vdd: float) -> str:
-    terms = [f"{probe(cell, net)}={number(max(0.0, min(vdd, volts)))}" for net, volts in voltages.items()]
-    return ".ic " + "\n+ ".join(" ".join(terms[start:start + 6]) for start in range(0, len(terms), 6))
+    return voltage_card(".ic", cell, {net: max(0.0, min(vdd, volts)) for net, volts in voltages.items()})

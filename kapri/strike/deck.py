@@ -73,6 +73,16 @@ def strike_lines(cell: Cell, targets: tuple, pulse: Pulse, start: float) -> list
     return lines
 
 
+def rest_lines(name: str, others: list, stop: str, indent: str = "") -> list[str]:
+    """Charge of the sources that a run does not strike, which must be nothing."""
+    if not others:
+        return [f"{indent}echo \"{name} = 0\""]
+    return [
+        f"{indent}let rest = " + " + ".join(f"i(v{k})" for k in others),
+        f"{indent}meas tran {name} integ rest from=0 to={stop}",
+    ]
+
+
 def preamble(title: str, cell: Cell, header: Path, netlists: tuple, clock: str, data: str) -> list[str]:
     lines = [title, f'.include "{header}"']
     lines += [f'.include "{path}"' for path in netlists]

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from kapri.spice import SpiceError, measured
 
 from .cells import RAIL_LIMIT, Cell, Hold, number, probe
-from .deck import STEP, Target, strike_lines
+from .deck import STEP, Target, rest_lines, strike_lines
 from .pulse import Pulse, charge_problems
 
 # SEARCH
@@ -87,12 +87,7 @@ def control(cell: Cell, searches: tuple, vdd: float, output_level: int) -> list[
             f"  echo \"s{index}_asked$&run = $&charge\"",
             f"  meas tran s{index}_charge$&run integ i(v{index}) from=0 to={stop}",
         ]
-        others = [k for k in range(len(searches)) if k != index]
-        if others:
-            lines += ["  let rest = " + " + ".join(f"i(v{k})" for k in others),
-                      f"  meas tran s{index}_rest$&run integ rest from=0 to={stop}"]
-        else:
-            lines.append(f"  echo \"s{index}_rest$&run = 0\"")
+        lines += rest_lines(f"s{index}_rest$&run", [k for k in range(len(searches)) if k != index], stop, "  ")
         if search.criterion == CROSS:
             extreme = "min" if search.level else "max"
             lines += [

@@ -13,7 +13,7 @@ from kapri.upset.circuit import ModelError
 
 from . import bench, cells
 from .cells import RAIL_LIMIT, Cell, Hold, net_of, number
-from .deck import STEP, Target, preamble, start_lines, strike_lines
+from .deck import STEP, Target, preamble, rest_lines, start_lines, strike_lines
 from .pulse import Pulse, asked, charge_problems
 
 # Our own stated charge for every struck node. The goal in signoff/kapri.toml
@@ -23,6 +23,7 @@ CHARGE = 150.0  # fC
 STRIKE = 20e-12  # strike start after the saved state
 JUDGED_AFTER = 2e-9  # after the strike start, Q must be correct from here
 JUDGED_FOR = 1e-9  # and stay so this long
+STOP = STRIKE + JUDGED_AFTER + JUDGED_FOR
 MAX_STEP = 50e-12
 EDGE_LEAD = 100e-12  # an edge strike starts this long before the middle of the closing edge
 END_BEFORE = 1e-12  # the last level of Q is read this long before the end, where ngspice finds it
@@ -150,21 +151,11 @@ def control(cell: Cell, chosen: list, targets: tuple, charge: float, stop: float
         lines.append(f"meas tran t{number_}_low min v(q) from={judged} to={number(stop)}")
         lines.append(f"meas tran t{number_}_high max v(q) from={judged} to={number(stop)}")
         lines += [f"meas tran t{number_}_c{k} integ i(v{k}) from=0 to={number(stop)}" for k in struck]
-        lines += rest_lines(f"t{number_}_rest", [k for k in range(len(targets)) if k not in struck], stop)
+        lines += rest_lines(f"t{number_}_rest", [k for k in range(len(targets)) if k not in struck], number(stop))
         if node_set.width:
             lines += width_lines(f"t{number_}", STRIKE, stop, vdd, stored)
         lines += [f"alter @g{k}[gain] = 0" for k in struck]
     return lines + [f"echo {DONE}", ".endc", ".end"]
-
-
-def rest_lines(name: str, others: list, stop: float) -> list[str]:
-    """Charge of the sources that this run does not strike, which must be nothing."""
-    if not others:
-        return [f"echo \"{name} = 0\""]
-    return [
-        "let rest = " + " + ".join(f"i(v{k})" for k in others),
-        f"meas tran {name} integ rest from=0 to={number(stop)}",
-    ]
 
 
 def width_lines(name: str, start: float, stop: float, vdd: float, stored: int) -> list[str]:
@@ -233,8 +224,7 @@ def judge(node_set: NodeSet, hold: Hold, values: dict, names: dict, charge: floa
         tolerated = high <= RAIL_LIMIT * vdd
     delivered = {node: measured(values, f"{prefix}_c{names[node]}") / 1e-15 for node in node_set.nodes}
     problems = charge_problems(delivered, charge, measured(values, f"{prefix}_rest") / 1e-15)
-    stop = STRIKE + JUDGED_AFTER + JUDGED_FOR
-    spent = width(values, prefix, hold.stored, vdd, stop) if node_set.width else None
+    spent = width(values, prefix, hold.stored, vdd, STOP) if node_set.width else None
     peak = measured(values, f"{prefix}_peak") if node_set.width else None
     return Strike(node_set, hold, low, high, tolerated, spent, peak, tuple(problems))
 
@@ -251,15 +241,10 @@ def run_chunk(setting, cell: Cell, hold: Hold, chosen: list, levels: dict, volta
     wanted = list(dict.fromkeys(net_of(node) for node_set in chosen for node in node_set.nodes))
     targets = tuple(Target(node, levels[node]) for node in wanted)
     if open_cell:
-        closing = STRIKE + EDGE_LEAD
-        change = closing + cells.DATA_DELAY - cells.RAMP / 2
-        value, other = number(setting.vdd * hold.stored), number(setting.vdd * (1 - hold.stored))
-        clock = (f"pwl(0 {number(setting.vdd)} {number(closing - cells.RAMP / 2)} {number(setting.vdd)}"
-                 f" {number(closing + cells.RAMP / 2)} 0)")
-        data = f"pwl(0 {value} {number(change)} {value} {number(change + cells.RAMP)} {other})"
+        edge = cell.stimulus(hold, setting.vdd, STRIKE + EDGE_LEAD - cells.RAMP / 2)
+        clock, data = edge.clock, edge.data
     else:
         clock, data = cell.settled_sources(hold, setting.vdd)
-    stop = STRIKE + JUDGED_AFTER + JUDGED_FOR
     lines = preamble(f"Node sets of {cell.name} at {number(charge)} fC, {hold.name}, part {part}", cell,
                      setting.header, (setting.netlist,), clock, data)
     lines += start_lines(cell, voltages, setting.vdd)
@@ -268,7 +253,7 @@ def run_chunk(setting, cell: Cell, hold: Hold, chosen: list, levels: dict, volta
     position = {target.node: k for k, target in enumerate(targets)}
     for found, node_set in zip(numbered, chosen):
         found.update({node: position[net_of(node)] for node in node_set.nodes})
-    text = "\n".join(lines + control(cell, chosen, targets, charge, stop, setting.vdd, hold.stored)) + "\n"
+    text = "\n".join(lines + control(cell, chosen, targets, charge, STOP, setting.vdd, hold.stored)) + "\n"
     names = []
     for k, (found, node_set) in enumerate(zip(numbered, chosen)):
         names += [f"t{k}_low", f"t{k}_high", f"t{k}_rest"] + [f"t{k}_c{found[node]}" for node in node_set.nodes]
