@@ -1,8 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CELLS := kapri_c2_1 kapri_mc2_1 kapri_isinv_1 kapri_hqlat_1
-# cells with Liberty and Verilog; the latch is not characterised yet
-MODEL_CELLS := kapri_c2_1 kapri_mc2_1 kapri_isinv_1
+MODEL_CELLS := $(CELLS)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/kapri_double.lef
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C

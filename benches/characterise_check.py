@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import itertools
 import json
 import math
 import os
@@ -13,9 +14,10 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))  # the bench runs as a script, outside the package path
 
-from kapri import spice
-from kapri.characterise import decks
-from kapri.characterise.cells import CELLS, CORNERS, LOADS, SLEWS
+from kapri import hqlat, spice
+from kapri.characterise import constraint, decks
+from kapri.characterise.cells import CELLS, CONSTRAINT_SLEWS, CORNERS, LOADS, SLEWS
+from kapri.characterise.constraint import ConstraintError
 from kapri.characterise.liberty import when_state
 from kapri.verilog import VerilogError, parse
 
@@ -49,6 +51,14 @@ ENERGY_SLEW = 1
 DISABLE_ARC = "A_rise_y_fall_disable"  # of kapri_isinv_1
 DISABLE_POINT = (2, 2)
 ENABLE_ARC = "A_fall_y_rise_enable"  # of kapri_isinv_1, whose energy signoff does not simulate
+LATCH = CELLS["kapri_hqlat_1"]
+LATCH_CORNER = "typ_1p20V_25C"
+CLOCK_ARC = "CLK_rise_y_rise"
+CLOCK_POINT = (2, 2)
+SETUP_TABLE = "setup_falling_rise"
+SETUP_POINT = 0
+SETUP_SLEW = CONSTRAINT_SLEWS[0]  # ns, of D and CLK at that point
+CHECKED = (C2.name, MC2.name, ISINV.name, LATCH.name)
 
 # OWN DECKS
 RAMP_PER_SLEW = 1 / 0.6  # the slew is the 20% to 80% time of a straight ramp
@@ -68,6 +78,20 @@ SETTLED = 0.01  # fraction of VDD from the rail at the end of an energy run
 STARTED = 0.1  # fraction of VDD from the rail before an edge
 REFINE = 10  # time step division of the disable deck
 LAST = 20e-12  # before the stop time, where the last level is read
+
+# OWN LATCH DECKS
+# Both start from the operating point of a transparent latch with D = 0, which
+# sets Q and every storage node without any .ic.
+STORED = hqlat.STORAGE + ("qn",)
+CLOSE = 0.2e-9  # CLK falls, holding Q = 0
+DATA = 0.6e-9  # then D rises behind the closed latch
+LATCH_EDGE = 1.5e-9  # the CLK edge of the delay check
+SETUP_DATA = 0.2e-9  # 50% point of D's edge in a setup run
+SETUP_PASSING, SETUP_FAILING = 3e-9, 0.0  # s, bounds of the setup search
+SETUP_HALVINGS = 9
+SEPARATION_TOLERANCE = 0.5e-12  # between the asked separation and the one measured
+SAME = 1e-6  # ns, between two records of one separation in results.json
+WAVES = "waves.txt"
 
 UNITS = {"fF": 1e15, "pW": 1e12, "ps": 1e12, "fJ": 1e15}
 
@@ -95,6 +119,24 @@ class Limit:
         if self.floor:
             text += f" or {self.floor * UNITS[unit]:g} {unit}"
         return text
+
+
+@dataclass(frozen=True)
+class Window:
+    low: float  # on the check value itself
+    high: float
+
+    @classmethod
+    def around(cls, passing: float, failing: float) -> "Window":
+        """The final bracket of a search, widened by its width on both sides."""
+        step = abs(passing - failing)
+        return cls(min(passing, failing) - step, max(passing, failing) + step)
+
+    def passes(self, characterised: float, check: float) -> bool:
+        return self.low <= check <= self.high
+
+    def text(self, unit: str) -> str:
+        return f"{self.low * UNITS[unit]:.4g}..{self.high * UNITS[unit]:.4g} {unit}"
 
 
 PIN_LIMIT = Limit(0.75, 1.33)
@@ -177,6 +219,31 @@ def table_point(results, corner, cell, arc, kind, slew, load) -> float:
     return figure(results, *keys, slew, load)
 
 
+def setup_bracket(results, corner_name):
+    """Passing and failing end of the characterised final bracket of the setup point, in seconds."""
+    keys = (corner_name, LATCH.name, "searches", SETUP_TABLE, SETUP_POINT)
+    slews = lookup(results, *keys, "slews")
+    if slews != [SETUP_SLEW, SETUP_SLEW]:
+        raise CheckError(f"results.json {path_text(keys)} is at slews {slews!r}, not both {SETUP_SLEW} ns")
+    value = figure(results, *keys, "value_ns")
+    runs = lookup(results, *keys, "runs")
+    if not isinstance(runs, list) or not runs:
+        raise CheckError(f"results.json {path_text(keys)} has no runs")
+    passed, failed = [], []
+    for index in range(len(runs)):
+        separation = figure(results, *keys, "runs", index, "separation_ns")
+        verdict = lookup(results, *keys, "runs", index, "failed")
+        if not isinstance(verdict, bool):
+            raise CheckError(f"results.json {path_text(keys)}/runs/{index}/failed is not true or false ({verdict!r})")
+        (failed if verdict else passed).append(separation)
+    if not passed or abs(min(passed) - value) > SAME:
+        raise CheckError(f"results.json {path_text(keys)}: value {value} ns is not its least passing separation")
+    below = [separation for separation in failed if separation < value]
+    if not below:
+        raise CheckError(f"results.json {path_text(keys)}: no run below {value} ns failed")
+    return value * 1e-9, max(below) * 1e-9
+
+
 # NETLISTS
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3}
@@ -216,12 +283,12 @@ def subckt(text: str, name: str, source: str):
     return ports, elements
 
 
-def read_netlist(path: Path, cell: str):
+def read_netlist(path: Path, cell: str, expected=PORTS):
     if not path.is_file():
         raise CheckError(f"{path} not found, run signoff extract signoff/kapri.toml")
     ports, elements = subckt(path.read_text(), cell, str(path))
-    if tuple(port.upper() for port in ports) != PORTS:
-        raise CheckError(f"{path}: ports of {cell} are {' '.join(ports)}, expected {' '.join(PORTS)}")
+    if tuple(port.upper() for port in ports) != expected:
+        raise CheckError(f"{path}: ports of {cell} are {' '.join(ports)}, expected {' '.join(expected)}")
     return elements
 
 
@@ -410,7 +477,7 @@ def leakage_deck(cell, corner, netlist, state) -> str:
     lines = header(f"leakage check: {cell.name} {when_state(cell, state, state['Y'])}", corner, netlist)
     lines += [f"v{pin.lower()} {pin.lower()} 0 {number(state[pin] * corner.vdd)}" for pin in cell.inputs]
     lines += [f"xcell a b y vdd vss {cell.name}"]
-    levels = {"y": state["Y"]} | {f"xcell.{net}": rule(state["Y"]) for net, rule in cell.internal.items()}
+    levels = {"y": state["Y"]} | {f"xcell.{net}": value for net, value in cell.inner(state).items()}
     lines.append(".nodeset " + " ".join(f"v({net})={number(value * corner.vdd)}" for net, value in levels.items()))
     sources = ["vvdd", "vvss"] + [f"v{pin.lower()}" for pin in cell.inputs]
     node = {"vvdd": "vdd", "vvss": "vss"}
@@ -476,6 +543,54 @@ def disable_deck(cell, arc, corner, netlist, slew_ns, load_pf) -> str:
     return "\n".join(lines + ending(control)) + "\n"
 
 
+def clock_deck(corner, netlist, slew_ns, load_pf) -> str:
+    """CLK opens a latch that holds Q = 0 with D = 1."""
+    rise = ramp(slew_ns)
+    stop = LATCH_EDGE + rise + TAIL
+    half = number(corner.vdd / 2)
+    edge = f"rise=1 td={number(LATCH_EDGE)}"
+    data = [(0, 0), (DATA, 0), (DATA + MOVE_RAMP, 1)]
+    clock = [(0, 1), (CLOSE, 1), (CLOSE + MOVE_RAMP, 0), (LATCH_EDGE, 0), (LATCH_EDGE + rise, 1)]
+    lines = header(f"CLK to Q check: {LATCH.name} {CLOCK_ARC}", corner, netlist)
+    lines += [
+        f"vd d 0 {pwl(data, corner.vdd)}",
+        f"vclk clk 0 {pwl(clock, corner.vdd)}",
+        f"xcell d clk q vdd vss {LATCH.name}",
+        f"cload q 0 {number(load_pf * 1e-12)}",
+        f".tran 1p {number(stop)} 0 5p",
+        f".meas tran level find v(q) at={number(LATCH_EDGE)}",
+        *(f".meas tran {net} find v(xcell.{net}) at={number(LATCH_EDGE)}" for net in STORED),
+        f".meas tran delay trig v(clk) val={half} {edge} targ v(q) val={half} {edge}",
+        f".meas tran slew trig v(q) val={number(0.2 * corner.vdd)} {edge} targ v(q) val={number(0.8 * corner.vdd)} {edge}",
+        f".meas tran final find v(q) at={number(stop - LAST)}",
+    ]
+    return "\n".join(lines + ending(["run"])) + "\n"
+
+
+CLOCK_NAMES = ("level", *STORED, "delay", "slew", "final")
+
+
+def setup_deck(corner, netlist, separation) -> str:
+    """D rises, and CLK falls separation later, 50% to 50%."""
+    edge = ramp(SETUP_SLEW)
+    fall = SETUP_DATA + separation
+    stop = fall + edge / 2 + TAIL
+    data = [(0, 0), (SETUP_DATA - edge / 2, 0), (SETUP_DATA + edge / 2, 1)]
+    clock = [(0, 1), (fall - edge / 2, 1), (fall + edge / 2, 0)]
+    half = number(corner.vdd / 2)
+    vectors = " ".join(["v(q)"] + [f"v(xcell.{net})" for net in STORED])
+    lines = header(f"setup check: {LATCH.name} {SETUP_TABLE}, CLK {separation * 1e12:.4f} ps after D", corner, netlist)
+    lines += [
+        f"vd d 0 {pwl(data, corner.vdd)}",
+        f"vclk clk 0 {pwl(clock, corner.vdd)}",
+        f"xcell d clk q vdd vss {LATCH.name}",
+        f"cload q 0 {number(LOADS[0] * 1e-12)}",
+        f".tran 1p {number(stop)} 0 5p",
+        f".meas tran separation trig v(d) val={half} rise=1 targ v(clk) val={half} fall=1",
+    ]
+    return "\n".join(lines + ending(["run", f"wrdata {WAVES} {vectors}"])) + "\n"
+
+
 # RUNS
 def run_deck(ngspice, deck, folder, names, label):
     return ngspice.measure(deck, folder / "deck.sp", spice.Measurements(tuple(names), DONE), label)
@@ -488,35 +603,105 @@ def arc_of(cell, name):
     raise CheckError(f"{cell.name} has no arc {name}")
 
 
-def simulations(corner, netlists, build, ngspice):
+def late_nets(times, vectors, vdd):
+    """Q and the storage nodes that did not settle where a captured 1 puts them."""
+    before, after = hqlat.held_state(0, 0), hqlat.held_state(1, 1)
+    nets = [("q", 0, 1, constraint.LIMIT)]
+    nets += [(net, before[net], after[net], constraint.NODE_FALLBACK) for net in STORED]
+    if len(vectors) != len(nets):
+        raise CheckError(f"{len(vectors)} waveforms, not {len(nets)}")
+    late = []
+    for (net, old, new, fallback), values in zip(nets, vectors):
+        if not near_rail(values[0], old, vdd, STARTED):
+            raise CheckError(f"{net} started at {values[0]:.3f} V, not where a transparent latch with D = 0 holds it")
+        if not constraint.settle(times, values, old * vdd, new * vdd, fallback=fallback).passed:
+            late.append(net)
+    return late
+
+
+def setup_run(ngspice, corner, netlist, folder, separation):
+    """The nets that did not settle in one run of the setup search."""
+    label = f"{corner.name} setup at {separation * 1e12:.4f} ps"
+    (folder / WAVES).unlink(missing_ok=True)
+    shown = run_deck(ngspice, setup_deck(corner, netlist, separation), folder, ("separation",), label)["separation"]
+    if abs(shown - separation) > SEPARATION_TOLERANCE:
+        raise CheckError(f"{label}: D and CLK cross 50% {shown * 1e12:.4f} ps apart")
+    try:
+        times, vectors = constraint.read_vectors(folder / WAVES, 1 + len(STORED))
+        return late_nets(times, vectors, corner.vdd)
+    except (ConstraintError, CheckError) as error:
+        raise CheckError(f"{label}: {error}") from None
+
+
+def bisect_setup(passes, passing, failing, halvings, label="setup"):
+    """The passing and failing end of the final bracket."""
+    if not passes(passing):
+        raise CheckError(f"{label}: the passing bound {passing * 1e12:g} ps fails")
+    if passes(failing):
+        raise CheckError(f"{label}: the failing bound {failing * 1e12:g} ps passes")
+    for _ in range(halvings):
+        middle = (passing + failing) / 2
+        if passes(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing, failing
+
+
+def setup_search(ngspice, corner, netlist, folder):
+    numbers = itertools.count()
+
+    def passes(separation):
+        return not setup_run(ngspice, corner, netlist, folder / f"run_{next(numbers)}", separation)
+
+    passing, failing = bisect_setup(passes, SETUP_PASSING, SETUP_FAILING, SETUP_HALVINGS, f"{corner.name} setup")
+    return {"passing": passing, "failing": failing}
+
+
+def simulations(corner, netlists, build, ngspice, cells=CHECKED):
     slew, load = TIMING_POINT
     disable_slew, disable_load = DISABLE_POINT
+    clock_slew, clock_load = CLOCK_POINT
     energy_load = LOADS[largest_index(LOADS)]
-    disable = arc_of(ISINV, DISABLE_ARC)
-    decks_by_name = {
-        "leakage": (leakage_deck(C2, corner, netlists[C2.name], HELD), ("power", "level")),
-        "timing": (
-            timing_deck(MC2, arc_of(MC2, TIMING_ARC), corner, netlists[MC2.name], SLEWS[slew], LOADS[load]),
-            ("level", "delay", "slew", "final"),
-        ),
-        "energy": (
+    folder = build / corner.name
+    latch = LATCH.name in cells and corner.name == LATCH_CORNER
+    runs = {}
+
+    # the search runs its simulations one after another, so it starts first
+    if latch:
+        runs[(corner.name, "setup")] = partial(setup_search, ngspice, corner, netlists[LATCH.name], folder / "setup")
+
+    decks_by_name = {}
+    if latch:
+        decks_by_name["clock"] = (
+            clock_deck(corner, netlists[LATCH.name], SLEWS[clock_slew], LOADS[clock_load]),
+            CLOCK_NAMES,
+        )
+    if C2.name in cells:
+        decks_by_name["leakage"] = (leakage_deck(C2, corner, netlists[C2.name], HELD), ("power", "level"))
+        decks_by_name["energy"] = (
             energy_deck(C2, arc_of(C2, RISE_ARC), corner, netlists[C2.name], SLEWS[ENERGY_SLEW], energy_load),
             ("level", "charge", "final"),
-        ),
-        "enable_energy": (
+        )
+    if MC2.name in cells:
+        decks_by_name["timing"] = (
+            timing_deck(MC2, arc_of(MC2, TIMING_ARC), corner, netlists[MC2.name], SLEWS[slew], LOADS[load]),
+            ("level", "delay", "slew", "final"),
+        )
+    if ISINV.name in cells:
+        disable = arc_of(ISINV, DISABLE_ARC)
+        decks_by_name["enable_energy"] = (
             energy_deck(ISINV, arc_of(ISINV, ENABLE_ARC), corner, netlists[ISINV.name], SLEWS[ENERGY_SLEW], energy_load),
             ("level", "charge", "final"),
-        ),
-        "output": (output_deck(ISINV, corner, netlists[ISINV.name]), ("low", "high")),
-        "disable": (
+        )
+        decks_by_name["output"] = (output_deck(ISINV, corner, netlists[ISINV.name]), ("low", "high"))
+        decks_by_name["disable"] = (
             disable_deck(ISINV, disable, corner, netlists[ISINV.name], SLEWS[disable_slew], LOADS[disable_load]),
             ("on", "delay"),
-        ),
-    }
-    runs = {}
+        )
     for name, (deck, names) in decks_by_name.items():
         label = f"{corner.name} {name}"
-        runs[(corner.name, name)] = partial(run_deck, ngspice, deck, build / corner.name / name, names, label)
+        runs[(corner.name, name)] = partial(run_deck, ngspice, deck, folder / name, names, label)
     return runs
 
 
@@ -605,25 +790,59 @@ def disable_rows(results, corner, values):
     return [Comparison("disable delay", ISINV.name, corner.name, point, characterised, delay, DISABLE_LIMIT, "ps")]
 
 
-def compare(results, corner, values, elements, kit):
+def clock_rows(results, corner, values):
+    held = hqlat.held_state(0, 1)
+    if not near_rail(values["level"], 0, corner.vdd, STARTED):
+        raise CheckError(f"Q was at {values['level']:.3f} V before the edge")
+    for net in STORED:
+        if not near_rail(values[net], held[net], corner.vdd, STARTED):
+            raise CheckError(f"{net} was at {values[net]:.3f} V before the edge, not held at {held[net]}")
+    if not near_rail(values["final"], 1, corner.vdd, STARTED):
+        raise CheckError(f"Q ended at {values['final']:.3f} V")
+    point = f"{CLOCK_ARC} [{CLOCK_POINT[0]}][{CLOCK_POINT[1]}]"
+    rows = []
+    for kind in ("delay", "slew"):
+        characterised = table_point(results, corner.name, LATCH.name, CLOCK_ARC, kind, *CLOCK_POINT) * 1e-9
+        rows.append(Comparison(kind, LATCH.name, corner.name, point, characterised, values[kind], TIMING_LIMIT, "ps"))
+    return rows
+
+
+def setup_rows(results, corner, values):
+    passing, failing = setup_bracket(results, corner.name)
+    # results.json holds ns, so a step read back from it may differ in the last bits
+    if 4 * abs(values["passing"] - values["failing"]) > abs(passing - failing) * (1 + 1e-6):
+        raise CheckError("the check's final step is coarser than a quarter of the characterised one")
+    point = f"{SETUP_TABLE} point {SETUP_POINT}"
+    window = Window.around(passing, failing)
+    return [Comparison("setup", LATCH.name, corner.name, point, passing, values["passing"], window, "ps")]
+
+
+BUILDERS = {  # check: cell and comparison
+    "leakage": (C2, leakage_rows),
+    "timing": (MC2, timing_rows),
+    "energy": (C2, energy_rows),
+    "enable_energy": (ISINV, enable_energy_rows),
+    "output": (ISINV, output_rows),
+    "disable": (ISINV, disable_rows),
+    "clock": (LATCH, clock_rows),
+    "setup": (LATCH, setup_rows),
+}
+
+
+def compare(results, corner, values, elements, kit, cells=CHECKED):
     """Rows of one corner, and the reason of every comparison that could not be made."""
     rows, problems = [], []
-    try:
-        rows += pin_rows(results, corner, elements, kit)
-    except CheckError as error:
-        problems.append(f"{corner.name} pin capacitance: {error}")
+    if C2.name in cells:
+        try:
+            rows += pin_rows(results, corner, elements, kit)
+        except CheckError as error:
+            problems.append(f"{corner.name} pin capacitance: {error}")
 
-    builders = {
-        "leakage": leakage_rows,
-        "timing": timing_rows,
-        "energy": energy_rows,
-        "enable_energy": enable_energy_rows,
-        "output": output_rows,
-        "disable": disable_rows,
-    }
-    for name, build in builders.items():
+    for name, (cell, build) in BUILDERS.items():
+        if cell.name not in cells or (cell is LATCH and corner.name != LATCH_CORNER):
+            continue
         if name not in values:
-            problems.append(f"{corner.name} {name}: its ngspice run failed")
+            problems.append(f"{corner.name} {name}: its run failed")
             continue
         try:
             rows += build(results, corner, values[name])
@@ -649,6 +868,8 @@ def format_table(rows) -> str:
         "",
         "load energy: own supply energy of the rising edge less the characterised internal energy, against C*VDD^2",
         "fall energy: characterised internal energy of the falling edge, against C*VDD^2 of the same load",
+        "setup: own bisection to a quarter of the characterised step, whose result must lie in the limit,"
+        " the characterised final bracket widened by its width on both sides",
     ]
     return "\n".join(text + notes) + "\n"
 
@@ -659,22 +880,27 @@ def main(argv=None) -> int:
     parser.add_argument("--netlists", type=Path, default=NETLISTS, help="folder of the extracted CELL.spice")
     parser.add_argument("--build-dir", type=Path, default=BUILD)
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="default: every corner")
+    parser.add_argument("--cell", action="append", choices=CHECKED, help="default: every cell")
     parser.add_argument("--jobs", type=int, help="ngspice processes at once (default JOBS or one a core)")
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
     corners = [CORNERS[name] for name in dict.fromkeys(args.corner or CORNERS)]
+    cells = tuple(dict.fromkeys(args.cell or CHECKED))
 
     # SETUP
     try:
         if args.jobs is None:
             args.jobs = spice.jobs_from_environment(os.cpu_count() or 1)
         results = load_results(args.results)
-        netlists = {name: (args.netlists / f"{name}.spice").resolve() for name in (C2.name, MC2.name, ISINV.name)}
-        elements = {name: read_netlist(path, name) for name, path in netlists.items()}
+        netlists = {name: (args.netlists / f"{name}.spice").resolve() for name in cells}
+        elements = {
+            name: read_netlist(path, name, hqlat.PORTS if name == LATCH.name else PORTS)
+            for name, path in netlists.items()
+        }
         ngspice = spice.find_ngspice(args.ngspice, TIMEOUT)
         runs = {}
         for corner in corners:
-            runs.update(simulations(corner, netlists, args.build_dir, ngspice))
+            runs.update(simulations(corner, netlists, args.build_dir, ngspice, cells))
     except spice.SpiceError as error:
         print(f"characterise_check: {error}", file=sys.stderr)
         return 1
@@ -689,7 +915,7 @@ def main(argv=None) -> int:
     rows, problems = [], []
     for corner in corners:
         corner_values = {name: found for (corner_name, name), found in values.items() if corner_name == corner.name}
-        found, reasons = compare(results, corner, corner_values, elements[C2.name], kit)
+        found, reasons = compare(results, corner, corner_values, elements.get(C2.name, []), kit, cells)
         rows += found
         problems += reasons
 
@@ -701,7 +927,7 @@ def main(argv=None) -> int:
     print(table, end="")
     usage = os.times()
     cpu = usage.user + usage.system + usage.children_user + usage.children_system
-    print(f"\n{len(runs)} runs in {elapsed:.1f} s, {cpu:.1f} s of CPU, table in {table_path}")
+    print(f"\n{len(runs)} checks run in {elapsed:.1f} s, {cpu:.1f} s of CPU, table in {table_path}")
 
     failed = [row for row in rows if not row.passed]
     for row in failed:
@@ -711,6 +937,8 @@ def main(argv=None) -> int:
         print(f"characterise_check: {error}", file=sys.stderr)
     for problem in problems:
         print(f"characterise_check: cannot check {problem}", file=sys.stderr)
+    if not rows and not problems:
+        print("characterise_check: no comparison was made", file=sys.stderr)
     return 1 if failed or errors or problems or not rows else 0
 
 

@@ -5,8 +5,7 @@ export PLATFORM       = ihp-sg13g2
 export DESIGN_NAME    = kapri_block
 export DESIGN_NICKNAME = kapri_block
 
-# the latch has no Liberty yet, so synthesis reads its ports from a blackbox
-export VERILOG_FILES  = $(KAPRI)/block/kapri_block.v $(KAPRI)/block/blackbox.v
+export VERILOG_FILES  = $(KAPRI)/block/kapri_block.v
 export SDC_FILE       = $(KAPRI)/block/kapri_block.sdc
 
 KAPRI_CELLS = kapri_c2_1 kapri_mc2_1 kapri_isinv_1 kapri_hqlat_1
@@ -35,3 +34,6 @@ export OR_SEED = 1
 # OpenROAD's dead-logic pass misreads the bus holders (see pre_floorplan.tcl)
 export PRE_FLOORPLAN_TCL  = $(KAPRI)/block/pre_floorplan.tcl
 export POST_FLOORPLAN_TCL = $(KAPRI)/block/post_floorplan.tcl
+
+# paths through the latches at each corner, beside ORFS's worst paths
+export POST_FINAL_REPORT_TCL = $(KAPRI)/block/latch_paths.tcl

@@ -50,7 +50,7 @@ module kapri_block (clk, rst_n, din, hold, q0, q1, q2, q3, q4, q5, q6, q7, q8, q
   sg13g2_inv_1 lane0_invb (.A(s1), .Y(lane0_b));
   kapri_c2_1 lane0_c2 (.A(lane0_a), .B(lane0_b), .Y(lane0_c));
   kapri_mc2_1 lane0_mc2 (.A(lane0_c), .B(s2), .Y(lane0_m));
-  kapri_hqlat_1 lane0_lat (.D(lane0_m), .CLK(s3), .Q(lane0_l));
+  kapri_hqlat_1 lane0_lat (.D(lane0_m), .CLK(clk), .Q(lane0_l));
   sg13g2_or2_1 lane0_ora (.A(lane0_l), .B(hold), .X(lane0_ea));
   sg13g2_and2_1 lane0_andb (.A(lane0_l), .B(hold_n), .X(lane0_eb));
   kapri_isinv_1 lane0_isinv (.A(lane0_ea), .B(lane0_eb), .Y(lane0_y));
@@ -62,7 +62,7 @@ module kapri_block (clk, rst_n, din, hold, q0, q1, q2, q3, q4, q5, q6, q7, q8, q
   sg13g2_inv_1 lane1_invb (.A(s3), .Y(lane1_b));
   kapri_c2_1 lane1_c2 (.A(lane1_a), .B(lane1_b), .Y(lane1_c));
   kapri_mc2_1 lane1_mc2 (.A(lane1_c), .B(s4), .Y(lane1_m));
-  kapri_hqlat_1 lane1_lat (.D(lane1_m), .CLK(s5), .Q(lane1_l));
+  kapri_hqlat_1 lane1_lat (.D(lane1_m), .CLK(clk), .Q(lane1_l));
   sg13g2_or2_1 lane1_ora (.A(lane1_l), .B(hold), .X(lane1_ea));
   sg13g2_and2_1 lane1_andb (.A(lane1_l), .B(hold_n), .X(lane1_eb));
   kapri_isinv_1 lane1_isinv (.A(lane1_ea), .B(lane1_eb), .Y(lane1_y));
@@ -74,7 +74,7 @@ module kapri_block (clk, rst_n, din, hold, q0, q1, q2, q3, q4, q5, q6, q7, q8, q
   sg13g2_inv_1 lane2_invb (.A(s5), .Y(lane2_b));
   kapri_c2_1 lane2_c2 (.A(lane2_a), .B(lane2_b), .Y(lane2_c));
   kapri_mc2_1 lane2_mc2 (.A(lane2_c), .B(s6), .Y(lane2_m));
-  kapri_hqlat_1 lane2_lat (.D(lane2_m), .CLK(s7), .Q(lane2_l));
+  kapri_hqlat_1 lane2_lat (.D(lane2_m), .CLK(clk), .Q(lane2_l));
   sg13g2_or2_1 lane2_ora (.A(lane2_l), .B(hold), .X(lane2_ea));
   sg13g2_and2_1 lane2_andb (.A(lane2_l), .B(hold_n), .X(lane2_eb));
   kapri_isinv_1 lane2_isinv (.A(lane2_ea), .B(lane2_eb), .Y(lane2_y));
@@ -86,7 +86,7 @@ module kapri_block (clk, rst_n, din, hold, q0, q1, q2, q3, q4, q5, q6, q7, q8, q
   sg13g2_inv_1 lane3_invb (.A(s7), .Y(lane3_b));
   kapri_c2_1 lane3_c2 (.A(lane3_a), .B(lane3_b), .Y(lane3_c));
   kapri_mc2_1 lane3_mc2 (.A(lane3_c), .B(s8), .Y(lane3_m));
-  kapri_hqlat_1 lane3_lat (.D(lane3_m), .CLK(s9), .Q(lane3_l));
+  kapri_hqlat_1 lane3_lat (.D(lane3_m), .CLK(clk), .Q(lane3_l));
   sg13g2_or2_1 lane3_ora (.A(lane3_l), .B(hold), .X(lane3_ea));
   sg13g2_and2_1 lane3_andb (.A(lane3_l), .B(hold_n), .X(lane3_eb));
   kapri_isinv_1 lane3_isinv (.A(lane3_ea), .B(lane3_eb), .Y(lane3_y));
@@ -98,7 +98,7 @@ module kapri_block (clk, rst_n, din, hold, q0, q1, q2, q3, q4, q5, q6, q7, q8, q
   sg13g2_inv_1 lane4_invb (.A(s9), .Y(lane4_b));
   kapri_c2_1 lane4_c2 (.A(lane4_a), .B(lane4_b), .Y(lane4_c));
   kapri_mc2_1 lane4_mc2 (.A(lane4_c), .B(s10), .Y(lane4_m));
-  kapri_hqlat_1 lane4_lat (.D(lane4_m), .CLK(s11), .Q(lane4_l));
+  kapri_hqlat_1 lane4_lat (.D(lane4_m), .CLK(clk), .Q(lane4_l));
   sg13g2_or2_1 lane4_ora (.A(lane4_l), .B(hold), .X(lane4_ea));
   sg13g2_and2_1 lane4_andb (.A(lane4_l), .B(hold_n), .X(lane4_eb));
   kapri_isinv_1 lane4_isinv (.A(lane4_ea), .B(lane4_eb), .Y(lane4_y));
@@ -110,7 +110,7 @@ module kapri_block (clk, rst_n, din, hold, q0, q1, q2, q3, q4, q5, q6, q7, q8, q
   sg13g2_inv_1 lane5_invb (.A(s11), .Y(lane5_b));
   kapri_c2_1 lane5_c2 (.A(lane5_a), .B(lane5_b), .Y(lane5_c));
   kapri_mc2_1 lane5_mc2 (.A(lane5_c), .B(s12), .Y(lane5_m));
-  kapri_hqlat_1 lane5_lat (.D(lane5_m), .CLK(s13), .Q(lane5_l));
+  kapri_hqlat_1 lane5_lat (.D(lane5_m), .CLK(clk), .Q(lane5_l));
   sg13g2_or2_1 lane5_ora (.A(lane5_l), .B(hold), .X(lane5_ea));
   sg13g2_and2_1 lane5_andb (.A(lane5_l), .B(hold_n), .X(lane5_eb));
   kapri_isinv_1 lane5_isinv (.A(lane5_ea), .B(lane5_eb), .Y(lane5_y));
@@ -122,7 +122,7 @@ module kapri_block (clk, rst_n, din, hold, q0, q1, q2, q3, q4, q5, q6, q7, q8, q
   sg13g2_inv_1 lane6_invb (.A(s13), .Y(lane6_b));
   kapri_c2_1 lane6_c2 (.A(lane6_a), .B(lane6_b), .Y(lane6_c));
   kapri_mc2_1 lane6_mc2 (.A(lane6_c), .B(s14), .Y(lane6_m));
-  kapri_hqlat_1 lane6_lat (.D(lane6_m), .CLK(s15), .Q(lane6_l));
+  kapri_hqlat_1 lane6_lat (.D(lane6_m), .CLK(clk), .Q(lane6_l));
   sg13g2_or2_1 lane6_ora (.A(lane6_l), .B(hold), .X(lane6_ea));
   sg13g2_and2_1 lane6_andb (.A(lane6_l), .B(hold_n), .X(lane6_eb));
   kapri_isinv_1 lane6_isinv (.A(lane6_ea), .B(lane6_eb), .Y(lane6_y));
@@ -134,7 +134,7 @@ module kapri_block (clk, rst_n, din, hold, q0, q1, q2, q3, q4, q5, q6, q7, q8, q
   sg13g2_inv_1 lane7_invb (.A(s15), .Y(lane7_b));
   kapri_c2_1 lane7_c2 (.A(lane7_a), .B(lane7_b), .Y(lane7_c));
   kapri_mc2_1 lane7_mc2 (.A(lane7_c), .B(s16), .Y(lane7_m));
-  kapri_hqlat_1 lane7_lat (.D(lane7_m), .CLK(s17), .Q(lane7_l));
+  kapri_hqlat_1 lane7_lat (.D(lane7_m), .CLK(clk), .Q(lane7_l));
   sg13g2_or2_1 lane7_ora (.A(lane7_l), .B(hold), .X(lane7_ea));
   sg13g2_and2_1 lane7_andb (.A(lane7_l), .B(hold_n), .X(lane7_eb));
   kapri_isinv_1 lane7_isinv (.A(lane7_ea), .B(lane7_eb), .Y(lane7_y));
@@ -146,7 +146,7 @@ module kapri_block (clk, rst_n, din, hold, q0, q1, q2, q3, q4, q5, q6, q7, q8, q
   sg13g2_inv_1 lane8_invb (.A(s17), .Y(lane8_b));
   kapri_c2_1 lane8_c2 (.A(lane8_a), .B(lane8_b), .Y(lane8_c));
   kapri_mc2_1 lane8_mc2 (.A(lane8_c), .B(s18), .Y(lane8_m));
-  kapri_hqlat_1 lane8_lat (.D(lane8_m), .CLK(s19), .Q(lane8_l));
+  kapri_hqlat_1 lane8_lat (.D(lane8_m), .CLK(clk), .Q(lane8_l));
   sg13g2_or2_1 lane8_ora (.A(lane8_l), .B(hold), .X(lane8_ea));
   sg13g2_and2_1 lane8_andb (.A(lane8_l), .B(hold_n), .X(lane8_eb));
   kapri_isinv_1 lane8_isinv (.A(lane8_ea), .B(lane8_eb), .Y(lane8_y));
@@ -158,7 +158,7 @@ module kapri_block (clk, rst_n, din, hold, q0, q1, q2, q3, q4, q5, q6, q7, q8, q
   sg13g2_inv_1 lane9_invb (.A(s19), .Y(lane9_b));
   kapri_c2_1 lane9_c2 (.A(lane9_a), .B(lane9_b), .Y(lane9_c));
   kapri_mc2_1 lane9_mc2 (.A(lane9_c), .B(s20), .Y(lane9_m));
-  kapri_hqlat_1 lane9_lat (.D(lane9_m), .CLK(s21), .Q(lane9_l));
+  kapri_hqlat_1 lane9_lat (.D(lane9_m), .CLK(clk), .Q(lane9_l));
   sg13g2_or2_1 lane9_ora (.A(lane9_l), .B(hold), .X(lane9_ea));
   sg13g2_and2_1 lane9_andb (.A(lane9_l), .B(hold_n), .X(lane9_eb));
   kapri_isinv_1 lane9_isinv (.A(lane9_ea), .B(lane9_eb), .Y(lane9_y));
@@ -170,7 +170,7 @@ module kapri_block (clk, rst_n, din, hold, q0, q1, q2, q3, q4, q5, q6, q7, q8, q
   sg13g2_inv_1 lane10_invb (.A(s21), .Y(lane10_b));
   kapri_c2_1 lane10_c2 (.A(lane10_a), .B(lane10_b), .Y(lane10_c));
   kapri_mc2_1 lane10_mc2 (.A(lane10_c), .B(s22), .Y(lane10_m));
-  kapri_hqlat_1 lane10_lat (.D(lane10_m), .CLK(s23), .Q(lane10_l));
+  kapri_hqlat_1 lane10_lat (.D(lane10_m), .CLK(clk), .Q(lane10_l));
   sg13g2_or2_1 lane10_ora (.A(lane10_l), .B(hold), .X(lane10_ea));
   sg13g2_and2_1 lane10_andb (.A(lane10_l), .B(hold_n), .X(lane10_eb));
   kapri_isinv_1 lane10_isinv (.A(lane10_ea), .B(lane10_eb), .Y(lane10_y));
@@ -182,7 +182,7 @@ module kapri_block (clk, rst_n, din, hold, q0, q1, q2, q3, q4, q5, q6, q7, q8, q
   sg13g2_inv_1 lane11_invb (.A(s23), .Y(lane11_b));
   kapri_c2_1 lane11_c2 (.A(lane11_a), .B(lane11_b), .Y(lane11_c));
   kapri_mc2_1 lane11_mc2 (.A(lane11_c), .B(s0), .Y(lane11_m));
-  kapri_hqlat_1 lane11_lat (.D(lane11_m), .CLK(s1), .Q(lane11_l));
+  kapri_hqlat_1 lane11_lat (.D(lane11_m), .CLK(clk), .Q(lane11_l));
   sg13g2_or2_1 lane11_ora (.A(lane11_l), .B(hold), .X(lane11_ea));
   sg13g2_and2_1 lane11_andb (.A(lane11_l), .B(hold_n), .X(lane11_eb));
   kapri_isinv_1 lane11_isinv (.A(lane11_ea), .B(lane11_eb), .Y(lane11_y));

@@ -16,8 +16,6 @@ def instance(master, name, **pins):
 def netlist(lanes=LANES):
     # The OR and AND gates keep kapri_isinv_1 out of A = 0, B = 1 in every
     # steady state. While hold = 1 it is off and sg13g2_sighold keeps its output.
-    # The latch takes its clock from the shift register rather than from clk,
-    # because it has no Liberty yet and the clock tree would not know its pin.
     if lanes < 1:
         raise ValueError(f"the block needs at least one lane, not {lanes}")
     bits = 2 * lanes
@@ -47,7 +45,7 @@ def netlist(lanes=LANES):
         lines.append(instance("sg13g2_inv_1", f"{n}_invb", A=f"s{2 * lane + 1}", Y=f"{n}_b"))
         lines.append(instance("kapri_c2_1", f"{n}_c2", A=f"{n}_a", B=f"{n}_b", Y=f"{n}_c"))
         lines.append(instance("kapri_mc2_1", f"{n}_mc2", A=f"{n}_c", B=f"s{(2 * lane + 2) % bits}", Y=f"{n}_m"))
-        lines.append(instance("kapri_hqlat_1", f"{n}_lat", D=f"{n}_m", CLK=f"s{(2 * lane + 3) % bits}", Q=f"{n}_l"))
+        lines.append(instance("kapri_hqlat_1", f"{n}_lat", D=f"{n}_m", CLK="clk", Q=f"{n}_l"))
         lines.append(instance("sg13g2_or2_1", f"{n}_ora", A=f"{n}_l", B="hold", X=f"{n}_ea"))
         lines.append(instance("sg13g2_and2_1", f"{n}_andb", A=f"{n}_l", B="hold_n", X=f"{n}_eb"))
         lines.append(instance("kapri_isinv_1", f"{n}_isinv", A=f"{n}_ea", B=f"{n}_eb", Y=f"{n}_y"))

@@ -6,7 +6,8 @@ the ihp-sg13g2 platform, with every row cell of the library beside kit cells.
 signoff's routed check then runs the kit's DRC and LVS on its GDS. The block
 exists to show that the cells place, abut, route and pass DRC and LVS in a real
 block, at every Metal2 track offset they can meet (design review M1) and under
-the via stacks that the power grid drops on the rails (fresh review F1).
+the via stacks that the power grid drops on the rails (fresh review F1), and
+that paths through the latch are timed between kit flip-flops.
 
 Netlist
 -------
@@ -22,7 +23,7 @@ sg13g2_buf_1     s<2i>
 sg13g2_inv_1     s<2i+1>
 kapri_c2_1       the buffer and the inverter
 kapri_mc2_1      A from kapri_c2_1, B from s<2i+2>
-kapri_hqlat_1    D from kapri_mc2_1, CLK from s<2i+3>
+kapri_hqlat_1    D from kapri_mc2_1, CLK from clk
 sg13g2_or2_1     kapri_hqlat_1 and hold
 sg13g2_and2_1    kapri_hqlat_1 and the inverted hold
 kapri_isinv_1    A from the OR gate, B from the AND gate
@@ -35,15 +36,16 @@ A = 0 with B = 1, the input its Liberty excludes, cannot occur in a steady state
 while hold = 0 it inverts, and while hold = 1 it is off and the kit's bus holder
 keeps its output. When the inverter's input rises, the AND gate may switch
 before the OR gate, so a short overlap of A = 0 and B = 1 can still occur
-during an edge. The latch has no Liberty yet, so synthesis reads its ports
-from the blackbox module in block/blackbox.v, OpenROAD places it from its LEF
-alone, and no path through it is timed. Its CLK comes from the shift register,
-because the clock tree would not know the pin of a cell without Liberty (review
-row H4). The outputs of kapri_c2_1 and kapri_mc2_1 now end at the latch, so
-their arcs are on no timed path either, and the resizer does not see the
-latch's input load (review row W6). Names are flat, with no buses or escaped names. A new row cell
-joins each lane, and a test fails while a cell of the library is missing from
-the netlist, block/config.mk or the Makefile.
+during an edge.
+
+Synthesis reads the latch from our Liberty, as it does the other row cells.
+Its CLK is on the block's clock, so the clock tree buffers it together with
+the flip-flops, and the outputs of kapri_c2_1 and kapri_mc2_1 are timed into
+the latch's D with its input load seen by the resizer (review rows H4 and W6).
+Names are flat, with no buses or escaped names. A new row cell joins each
+lane. A test fails while a cell of the library is missing from the netlist,
+block/config.mk or the Makefile, while block/blackbox.v exists, and while the
+CLK of a latch is on a net other than the clock of block/kapri_block.sdc.
 
 Flow
 ----
@@ -69,6 +71,8 @@ FILL_CELLS                  the platform's, sg13g2_fill_1, sg13g2_fill_2,
 PDN_TCL                     block/pdn.tcl, the platform's grid with TopMetal1
                             straps every 7.56 um instead of every 37.8 um
 OR_SEED                     1, the detailed router's seed
+POST_FINAL_REPORT_TCL       block/latch_paths.tcl, the paths through the
+                            latches at each corner
 NUM_CORES                   ``nproc``, set by the Makefile
 clock                       10 ns, 20% of it as input and output delay
 ==========================  ====================================================
@@ -92,6 +96,58 @@ fan-in and the shift register. block/pre_floorplan.tcl sets ``dont_touch`` on
 the held nets before that pass and block/post_floorplan.tcl takes it off after
 the floorplan, so that the later steps may buffer and resize those nets as any
 other. No cell or check was changed for it.
+
+Timing through the latch
+------------------------
+
+The latches are clocked from clk, the clock of the flip-flops around them. A
+bit that the shift register launches at a rising edge reaches D while the
+latch is transparent, passes to Q and is held from the falling edge, half a
+period later. The latch's long setup time (up to 1.67 ns in the slow Liberty)
+therefore has the whole high phase, and the hold check at D is against the
+falling edge half a period before the launch, so it cannot race. We did not
+use an inverted clock, which would put the closing edge on the flip-flops'
+launching edge, a hold race made worse by the inverter's delay, nor a
+shift-register bit, which would need a generated clock in the SDC. The SDC
+needs no exception.
+
+OpenSTA times the latch as positive level-sensitive. Data that reaches D after
+the rising edge borrows the difference from the latch, and the borrowed time is
+handed to the path out of Q. OpenSTA then reports a slack of 0.000 on the path
+into D, and the margin there is the borrow limit less the borrow. ORFS reports
+only the worst paths of the block, so block/latch_paths.tcl writes the worst
+setup and hold paths into and out of the latches at each corner, and the
+block's worst clock pulse width, to 6_latch_paths.rpt in ORFS's reports
+(build/block/flow/reports/ihp-sg13g2/kapri_block/base). The timing is read with
+the parasitics that ORFS extracts from the routed block.
+
+======  =====  =============  =============  ====================  ===========  =================  ==========
+corner  check  startpoint     endpoint       latch arc (ns)        borrow (ns)  borrow limit (ns)  slack (ns)
+======  =====  =============  =============  ====================  ===========  =================  ==========
+slow    setup  shift23/CLK    lane11_lat/D   setup_falling, 1.088  0.849        3.829              0.000
+slow    setup  lane4_lat/D    lane4_out/D    D to Q, 0.474         0.815 given                     8.123
+slow    hold   shift16/CLK    lane7_lat/D    hold_falling, -0.291                                  5.927
+slow    hold   lane5_lat/CLK  lane5_out/D    CLK to Q, 0.312                                       0.391
+fast    setup  shift23/CLK    lane11_lat/D   setup_falling, 0.441  0.328        4.522              0.000
+fast    setup  lane4_lat/D    lane4_out/D    D to Q, 0.179         0.314 given                     9.232
+fast    hold   shift16/CLK    lane7_lat/D    hold_falling, -0.107                                  5.364
+fast    hold   lane5_lat/CLK  lane5_out/D    CLK to Q, 0.119                                       0.158
+======  =====  =============  =============  ====================  ===========  =================  ==========
+
+The flip-flops are the kit's sg13g2_dfrbpq_1 (shift*, lane*_out), and "given"
+is the time that the latch borrowed and handed to the path out of it. The
+longest path into a latch runs from shift23 through lane 11's inverter,
+kapri_c2_1 and kapri_mc2_1, and borrows 0.849 ns of the 3.829 ns that the slow
+corner allows, which leaves 2.980 ns. The tightest hold through a latch is on
+the path out of it, because the latch opens on the rising edge at which
+lane5_out captures. It holds 0.158 ns at the fast corner, beside 0.13 ns
+between two flip-flops of the shift register. The worst clock pulse width is
+the high phase at lane11_lat/CLK, 4.917 ns against the 1.134 ns required, with
+3.783 ns of slack.
+
+These figures come from 6_latch_paths.rpt of ``make block`` (ORFS, two cores
+under ``taskset -c 4,5``) on the tree committed with this section, with the
+Liberty files committed with it.
 
 Placement
 ---------
@@ -121,36 +177,39 @@ kapri cell the whole side, and "none" is a side that nothing touches.
 ==============  =========  ============  ====================================  ==========  ==========  ============================================
 cell            instances  orientations  Metal2 offsets (um)                   VDD stack   VSS stack   neighbours, by sides
 ==============  =========  ============  ====================================  ==========  ==========  ============================================
-kapri_c2_1      12         FS 8, N 4     0.18 0.24 0.30 0.36                   3           5           kit logic 19, kit fill 19, kapri 5
-kapri_mc2_1     12         FS 6, N 6     0.00 0.06 0.24 0.30 0.36              4           4           kit logic 7, kit fill 27, kapri 7
-kapri_isinv_1   12         FS 7, N 5     0.00 0.06 0.12 0.18 0.24 0.30 0.36    2           3           kit logic 18, kit fill 16, kapri 7
-kapri_hqlat_1   12         FS 5, N 7     0.00 0.06 0.18 0.24 0.30 0.36         12          12          kit logic 7, kit fill 27, kapri 5, none 2
+kapri_c2_1      12         FS 7, N 5     0.12 0.18 0.24 0.30 0.36              2           3           kit logic 22, kit fill 12, kapri 7
+kapri_mc2_1     12         FS 7, N 5     0.00 0.06 0.12 0.18 0.24 0.30 0.36    6           2           kit logic 19, kit fill 9, kapri 10
+kapri_isinv_1   12         FS 3, N 9     0.06 0.12 0.18 0.24 0.30 0.36         4           3           kit logic 18, kit fill 14, kapri 8
+kapri_hqlat_1   12         FS 6, N 6     0.06 0.12 0.18 0.24 0.30 0.36         12          12          kit logic 11, kit fill 27, kapri 5
 ==============  =========  ============  ====================================  ==========  ==========  ============================================
 
 The stack columns count the instances with a power-grid via stack on a VDD
 rail and on a VSS rail, and "kit fill" counts fill and decap cells.
 
-kapri_isinv_1 met all seven offsets, kapri_hqlat_1 six (not 0.12 um),
-kapri_mc2_1 five and kapri_c2_1 four. ``make pinaccess`` checks every pin at
-all seven offsets on the layout, so the routed block is not the only evidence
-for an offset. The kit logic cells beside the row cells include
-sg13g2_dfrbpq_1, sg13g2_inv_1, sg13g2_buf_1, sg13g2_buf_4, sg13g2_and2_1 and
-sg13g2_sighold. Each latch meets via stacks on both supplies, because it spans
-several straps, and two latches sit at the core's left edge with nothing on
-that side. The core is large for its cells because of the power ring, so most
-of the other sides face fill or decap cells.
+kapri_mc2_1 met all seven offsets, kapri_isinv_1 and kapri_hqlat_1 six (not
+0.00 um) and kapri_c2_1 five (not 0.00 or 0.06 um). ``make pinaccess`` checks
+every pin at all seven offsets on the layout, so the routed block is not the
+only evidence for an offset. The kit logic cells beside the row cells are
+sg13g2_dfrbpq_1, sg13g2_inv_1, sg13g2_buf_1, sg13g2_buf_4, sg13g2_and2_1,
+sg13g2_or2_1, sg13g2_sighold and sg13g2_inv_16, the load inverter that the
+clock tree places on its leaf nets. Each latch meets via stacks on both
+supplies, because it spans several straps. The core is large for its cells
+because of the power ring, so many of the other sides face fill or decap
+cells.
 
-These figures come from ``bash .ci/run`` on a clean clone of commit 47a1180,
-restricted to two cores (NUM_CORES = 2), and ``make block-report`` at commit
-3741c42 on this machine gave the same placement.
+These figures come from ``make block-report`` after the run of ``make block``
+named under Timing through the latch. An earlier run of the same command gave
+the same placement.
 
 Sign-off
 --------
 
-signoff's routed check passed on the same block in the sign-off step of that
-CI run: each of the four cells is used as now drawn, the kit's KLayout DRC
-found no violation in the block's GDS, and its LVS matched 4522 devices, decap
-cells included. The check does not judge the block's timing, antennas or
-density. ORFS's own final report of that block gives a worst setup slack of
-6.90 ns against the 10 ns clock, which is not a signoff figure, and no path
-through a latch is timed (review row H4).
+``signoff run signoff/kapri.toml --only routed`` passed on the same block:
+each of the four cells is used as now drawn, the kit's KLayout DRC found no
+violation in the block's GDS, and its LVS matched 4506 devices, decap cells
+included. The check does not judge the block's timing, antennas or density.
+
+ORFS's own final report of that block (6_finish.rpt) counts no setup or hold
+violation. Its worst setup slack of 0.00 ns is the latch's borrow on shift23
+to lane11_lat, and its worst hold slack is 0.13 ns, from shift13 to shift14 at
+the fast corner. These are not signoff figures.

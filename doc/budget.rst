@@ -92,8 +92,7 @@ Its drawn checks run inside signoff. ``signoff run`` of a configuration that
 lists the latch alone, with ``--only drc,lvs,pex,lef,original`` on one core,
 took 26.7 CPU s at commit 73c7943, 25 s of it in the kit's DRC deck, and
 ``signoff extract`` of the latch alone took 2.3 CPU s. In the routed block the
-latch adds 12 instances. The latch is not characterised yet, so its arcs,
-constraints and their searches are still to come (listed in signoff/pending).
+latch adds 12 instances. Its characterisation is described below.
 
 Characterisation
 ----------------
@@ -124,8 +123,37 @@ A C-element takes about 16 to 43 s a corner over the runs so far: four arcs of 1
 one process for pin capacitance, input-edge energy and leakage. Most of it is
 the 300 fF column, whose transients run for up to 15 ns. The plan's line of 40
 CPU minutes for eight cells at two corners allows 150 s for each cell and
-corner, and the storage cells will add setup, hold and pulse-width searches to
-their arcs.
+corner.
+
+The latch
+~~~~~~~~~
+
+The latch takes 23 processes a corner: four arcs, six constraint tables, and
+its leakage and each of its twelve pin copies apart. ``python3 -m
+kapri.characterise`` with six workers (``--jobs 6``) on this machine, on the
+tree committed with the latch's Liberty, gave these ngspice seconds:
+
+===============  ====  ======  ====  =====
+corner           arcs  tables  pins  total
+===============  ====  ======  ====  =====
+typ_1p20V_25C    188   235     76    496
+slow_1p08V_125C  181   243     69    497
+fast_1p32V_m40C  186   291     77    556
+===============  ====  ======  ====  =====
+
+That is 25.8 CPU minutes at the three corners, against about 22 in the plan
+below, and 28.7 for the whole library. An arc point of the latch costs about
+2.9 s and a search run about 1.6 s (setup and hold tables of 32 runs, pulse
+tables of 16). The three C-elements together stay at about 3 CPU minutes.
+
+With the kit's grid of 7 by 7 delay tables, every arc would take 49 points
+instead of 16 and every input edge seven slews instead of four. That adds
+about 380 s a corner for the latch's arcs, 70 s for the C-elements and 30 s
+for the quiet edges, so about 24 CPU minutes at three corners. The kit's 4 by
+4 constraint tables would add 12 points to each of the latch's six tables,
+about 770 s a corner or 38 CPU minutes more. Together the library's
+characterisation would take about 90 CPU minutes, most of the 110 that CI has,
+so we keep 4 by 4 delay and 2 by 2 constraint tables.
 
 Node-upset checker
 ------------------

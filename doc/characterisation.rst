@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The Liberty and Verilog views of kapri_c2_1, kapri_mc2_1 and kapri_isinv_1 are measured with ngspice on the netlists that ``signoff extract`` writes from the layouts, so they carry the wiring capacitance of the drawn cells.
+The Liberty and Verilog views of kapri_c2_1, kapri_mc2_1, kapri_isinv_1 and kapri_hqlat_1 are measured with ngspice on the netlists that ``signoff extract`` writes from the layouts, so they carry the wiring capacitance of the drawn cells.
 ``python3 -m kapri.characterise`` (``make lib``) writes one Liberty file for each locked corner and one for the kit's fast corner, and ``python3 -m kapri.verilog`` (``make verilog``) writes a Verilog model of each cell from the typical one.
 
 =================  =======  =====  ===========  =================================
@@ -84,9 +84,7 @@ disable delay       kapri_isinv_1   ten times finer time step        17.76 ps   
 
 The hand pin capacitance takes the kit's sg13g2_inv_1 (2.867 fF over 1.86 um of gate), removes one gate-drain overlap of each device (about 0.45 fF/um from the model's overlap length and oxide), because that inverter's output swings against its input while the devices on A of kapri_c2_1 have no drain on Y, and adds the 0.54 fF of extracted wiring on A.
 
-The constraint measurement for the storage cells is in kapri.characterise.constraint and has no user yet.
-A point passes only if the output comes within 10% of the swing of its new level and never returns more than 10% of the swing toward the old one, because close to the clock edge a latch output can follow D through the input gate and then fall back (design review R2).
-The bisection takes at most six steps after checking both bounds, and can start from the result of the neighbouring point.
+The latch's constraints are described under The latch below.
 
 Results
 -------
@@ -112,3 +110,94 @@ Y rises about 50% later than the NOR output and falls about as fast as the NAND 
 The rise pays for the keeper's NMOS pair, which the pull-up must overpower, and for the sense inverter and keeper drains on Y.
 kapri_mc2_1 is slower from B by its input inverter.
 The cells are three to four times the area of the kit's two-input gates, because of the keeper, the double-height template and the poly bridges over the VDD rail.
+
+The latch
+---------
+
+kapri_hqlat_1 is a Liberty ``latch`` group (enable CLK, data_in D) with ``function : "IQ"`` on Q and ``clock : true`` on CLK.
+Its arcs are D to Q while CLK = 1 (``combinational``, ``when : "CLK"``) and CLK to Q on the opening edge (``rising_edge``, one timing group for Q rising with D = 1 and one for Q falling with D = 0).
+Pin D carries ``setup_falling`` and ``hold_falling`` against CLK, and pin CLK the ``min_pulse_width`` of CLK = 1.
+Leakage is given for the six legal states (D, CLK and Q, with Q = D while CLK = 1), and the energy of CLK edges that leave Q alone (both edges, with D = Q) and of D edges while CLK = 0 goes on the input pins with its ``when``.
+Every run starts from an ``.ic`` of all named nets of the latch (n1 to n15, qn, dn, the inverter nets i and k and the local clocks clkb1 to clkb7), taken from the held-state table with the local clocks at 0 while CLK = 1.
+
+Eighteen copies of the latch in one pin deck took 400 CPU s at the typical corner, so the latch runs leakage and each of its twelve pin copies as processes of their own (74 CPU s in all).
+An arc run ends 1 ns after the edge plus 15 kohm times the load for the latch, where the C-elements take 40 kohm.
+At 300 fF the latch's Q has a 20% to 80% slew of 1.2 ns at the typical corner, about 3 kohm, so 15 kohm leaves five times the slow corner's need.
+
+Constraints
+~~~~~~~~~~~
+
+Constraint tables are 2 by 2, on the slews 0.0186 ns and 1.263 ns of the constrained pin (``index_1``) and of CLK (``index_2``), with Q loaded by 1 fF.
+The pulse width table has the two CLK slews.
+
+==================  ===============================================================  ======================
+Table               Run                                                              Data captured
+==================  ===============================================================  ======================
+setup, rise         D rises with CLK = 1, CLK falls the separation later               1
+setup, fall         D falls with CLK = 1, CLK falls the separation later               0
+hold, rise          CLK falls with D = 0, D rises the separation later                 0
+hold, fall          CLK falls with D = 1, D falls the separation later                 1
+pulse width         D at the new value, CLK rises and falls the separation later       the new value of D
+==================  ===============================================================  ======================
+
+Separations run from 50% to 50%.
+A pulse shorter than its ramps is a triangle whose edges still cross 50% the separation apart.
+The pulse width in Liberty is the larger of the widths that write a 1 and a 0 at each slew.
+
+A run passes only when Q and every storage node (n1 to n15 and qn) reach the level each holds for the captured data and stay there to the end of the run, 1 ns after the later edge (design review S2).
+Q must come within 10% of the swing of its new level and never fall back more than 10% (design review R2).
+A storage node must come within 10% of its new level, never fall back past half the swing and end within 10%.
+The falling CLK couples 13% to 15% of the swing into n1, n2, n4, n5, n7 and qn where they hold 1, and an edge of D up to 16% into n8, at any separation, so the 10% rule of Q would fail every hold point on the nodes (design review D1).
+In the passing runs of the typical corner every net was within 10% of its level by 180 ps after the later edge had ended, so the 1 ns window holds five times that.
+
+Each table of each corner is one ngspice process.
+It runs the bisection of kapri.characterise.constraint in the control language: both bounds, then six steps, the first point of a table from its bounds alone and each further point from the result of the point before (the points are taken in the order 0.0186/0.0186, 0.0186/1.263, 1.263/1.263, 1.263/0.0186, so each neighbours the one before).
+A seeded point runs the seed and the edge of a bracket of one eighth of the bounds on the side where the change must lie, and halves what remains.
+The result is the passing end of the last bracket.
+
+==================  =================  ===================  ===========================
+Search              Passing bound      Failing bound        Last bracket
+==================  =================  ===================  ===========================
+setup               2.5 ns             0                    39 ps, 20 ps when seeded
+hold, first point   0.2 ns             -0.5 ns              11 ps
+hold, other points  0.5 ns             -1.5 ns              16 ps when seeded
+pulse width         2.5 ns             0.02 ns              39 ps, 19 ps when seeded
+==================  =================  ===================  ===========================
+
+The first hold point has its own narrow bounds because the hold at the fastest slews is only 0.06 ns to 0.24 ns, and a 31 ps bracket lay beyond the 30% of it that signoff's arc check allows (design review D3).
+A search run uses ``reltol=1e-3`` and a largest time step of 20 ps, where the arc decks use ``reltol=1e-4`` and a fifth of their first step.
+With the 1 ns window they left the first two setup points of the typical corner where the arc decks' settings and a 2 ns window put them, at 30% of the CPU time.
+
+Every run writes the waveforms of D, CLK, Q and the sixteen nodes with ``wrdata``.
+The replay in Python judges every run again with the criterion above, checks that ngspice came to the same verdict and that the edges in the waveforms lie as far apart as the search asked (within 0.5 ps), and replays the bisection to check that it asks for the same separations in the same order.
+Any difference stops the characterisation.
+
+``python3 -m kapri.characterise.study`` searches the setup tables twice, by every node and by Q alone under the same 10% rule, and lists the runs in which Q settled and a storage node did not.
+These are its results at the typical and slow corners, on the tree that made the Liberty files now committed:
+
+=================  ==================  ===========  ===========  =========  ===========  ===========  =========
+Table              Slews D / CLK (ns)  typ, nodes   typ, Q       more       slow, nodes  slow, Q      more
+=================  ==================  ===========  ===========  =========  ===========  ===========  =========
+setup, rise        0.0186 / 0.0186     664.1 ps     664.1 ps     0          1054.7 ps    1015.6 ps    39.1 ps
+setup, rise        0.0186 / 1.263      800.8 ps     800.8 ps     0          1093.8 ps    1093.8 ps    0
+setup, rise        1.263 / 1.263       1286.6 ps    1286.6 ps    0          1611.3 ps    1611.3 ps    0
+setup, rise        1.263 / 0.0186      1110.8 ps    1110.8 ps    0          1552.7 ps    1552.7 ps    0
+setup, fall        0.0186 / 0.0186     664.1 ps     664.1 ps     0          1054.7 ps    1054.7 ps    0
+setup, fall        0.0186 / 1.263      468.8 ps     468.8 ps     0          781.3 ps     781.3 ps     0
+setup, fall        1.263 / 1.263       888.7 ps     888.7 ps     0          1269.5 ps    1269.5 ps    0
+setup, fall        1.263 / 0.0186      1084.0 ps    1084.0 ps    0          1543.0 ps    1543.0 ps    0
+=================  ==================  ===========  ===========  =========  ===========  ===========  =========
+
+Only one point moves.
+At the slow corner, with a 1 captured at the fastest slews, Q settles at 1015.6 ps while qn, the paper's Q node, falls back past half its swing, and the search by every node needs one step more.
+n15 and the SF modules were never the last to settle in these searches, and the setup of the latch is set by Q itself: with D late, Q first follows D through TG7 and falls back when the storage core takes over after the edge (design review R2).
+At the fast corner a search by hand of the first hold point (D falling) found the same thing, with qn failing and Q passing at -100.6 ps.
+The setup is long beside the kit's latch because the storage core must be written through its transmission gates before the edge.
+
+signoff's arc check judges outputs only, with a glitch of up to half the swing and a push-out of the delay under 1% allowed, and calls a limit too pessimistic when the cell still works 30% short of it.
+At every setup, hold and pulse-width point it simulated in the runs of the committed files, the latch stored its value at the limit and was disturbed 30% short of it, so the two definitions did not part and [models] differs is not set (design review D3).
+
+The Verilog model is a level-sensitive primitive, open while CLK = 1, with the paths (D => Q) and (posedge CLK => (Q +: D)) at the same table point as the other cells.
+``$setuphold(negedge CLK, D, ...)`` and ``$width(posedge CLK, ...)`` take the typical corner's entries at both slews 0.0186 ns, the larger of the rise and fall tables, rounded up to 0.1 ps.
+A limit taken at one point lies inside the tables of every corner, where the largest typical entry (1.31 ns) lay beyond the fast corner's tables (0.30 ns to 0.94 ns) and failed signoff's Liberty check there.
+The hold limit is negative (-0.0843 ns). A simulator that does not take negative timing checks clamps it to zero, which is the safe side.

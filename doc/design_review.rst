@@ -41,8 +41,9 @@ part that will bring it.
      - tests/test_constraint.py runs the criterion of
        kapri.characterise.constraint on a synthetic output that reaches the
        new level and falls back, which must fail, and on fall-backs of 9.5% and
-       10.5% of the swing. The setup of kapri_hqlat_1 at the slow corner is not
-       built yet and comes with the latch's characterisation.
+       10.5% of the swing. The latch's setup at every corner is searched with
+       this rule on Q (``make lib``), and tests/test_search.py holds it on
+       recorded runs of the extracted latch.
    * - R3
      - Grouping the extracted latch by channel connection merges the D buffer,
        seven transmission gates, six C-element stacks and the Q inverter into
@@ -163,8 +164,9 @@ part that will bring it.
      - tests/test_pin_access.py checks every signal pin in the GDS of each
        built cell for a Via1 landing under a Metal2 track at each of the seven
        offsets. The routed block (``make block``, signoff's routed check)
-       routes 12 instances of each cell; kapri_c2_1 and kapri_isinv_1 met all
-       seven offsets there and kapri_mc2_1 six (row K3).
+       routes 12 instances of each cell; since the latches are clocked from
+       the block's clock, kapri_mc2_1 met all seven offsets there,
+       kapri_isinv_1 and kapri_hqlat_1 six and kapri_c2_1 five (row K3).
    * - M2
      - On the ihp-sg13g2 platform ADDITIONAL_LIBS never reaches synthesis, and
        Yosys stops with "is not part of the design".
@@ -273,8 +275,9 @@ part that will bring it.
      - serious
      - A setup, hold or pulse-width point passes only when Q and every storage
        node (n1 to n15 of each holding latch) settle at the captured value.
-     - Not built yet. It comes with the characterisation of the HQNUT latch
-       and the storage cells.
+     - Built for kapri_hqlat_1 (kapri.characterise.search, rule in row D1).
+       The other storage cells are not drawn, so
+       library:study:constraint_nodes stays in signoff/pending for them.
    * - S3
      - Flip-flop upset benches run with CLK low only, where the master latch
        (transparent at CLK = 0) is not holding. Its holding phase is never
@@ -346,9 +349,13 @@ OpenROAD and ngspice probes where a case needed one.
        the S2 criterion is called too pessimistic. Several nodes also hold the
        complement of the captured data.
      - serious
-     - The criterion reads "the value each node holds for the captured data",
-       and [models] differs states the reason for setup, hold and pulse width.
-     - Not built yet (characterisation of the storage cells).
+     - The criterion reads "the value each node holds for the captured data".
+       [models] differs is kept for a point where the two definitions part,
+       and none has been found (row D3).
+     - signoff's arcs check in ``signoff run signoff/kapri.toml`` and
+       ``signoff/kapri_fast.toml`` judges each setup, hold and pulse width of
+       the latch at one point, and the study of row D2 compares the two
+       definitions over every setup point.
    * - F4
      - A C-element with a keeper is one channel-connected stage of eight
        devices with inputs A, B and yk, which matches no checker type, so the
@@ -569,6 +576,9 @@ These cases came up while the routed block was built.
    * - K3
      - kapri_mc2_1 met six of the seven Metal2 offsets in the block, not
        0.00 um, so its routes at that offset are not shown in a real block.
+       With the latches on the block's clock the placement moved, and now
+       kapri_c2_1 misses 0.00 and 0.06 um, and kapri_isinv_1 and
+       kapri_hqlat_1 miss 0.00 um.
      - minor
      - None in the block, whose placement repeats from run to run. Pin access
        at every offset is checked on the layout.
@@ -1047,12 +1057,14 @@ the plan was asked for.
      - The latch has no Liberty yet, but the routed block must use every row
        cell. Synthesis and timing cannot see a cell without one.
      - minor
-     - The block reads the latch's ports from block/blackbox.v, and takes
-       its CLK from a shift-register bit rather than the clock tree. No path
-       through the latch is timed until it is characterised
-       (library:characterise:kapri_hqlat_1 in signoff/pending).
-     - signoff's routed check (DRC and LVS of the block with 12 latches) and
-       ``make block-report``.
+     - Fixed with the latch's Liberty. Synthesis reads the latch from it,
+       block/blackbox.v is gone, and the latches take their CLK from the
+       block's clock, so paths from kit flip-flops through them are timed at
+       the slow and fast corners (the block note gives the paths and slacks).
+     - signoff's routed check (DRC and LVS of the block with 12 latches),
+       ``make block-report``, tests/test_blockplace.py (no blackbox, every
+       latch clocked from the SDC's clock) and 6_latch_paths.rpt of ``make
+       block``.
 
 Fresh review of the HQNUT latch
 -------------------------------
@@ -1122,9 +1134,11 @@ probed them with modified netlists and decks. It did not run ``signoff run``.
        at the latch, which has no Liberty, so their arcs are no longer on a
        timed path. The resizer does not see the latch's input load either.
      - minor
-     - Stated in the block note. The block exists to place, route and check
-       the drawn cells, and the latch joins timing once it is characterised.
-     - None until the latch has a Liberty (library:characterise:kapri_hqlat_1).
+     - Fixed with the latch's Liberty. The outputs of kapri_c2_1 and
+       kapri_mc2_1 are timed into the latch's D, and the resizer sees its
+       input load.
+     - 6_latch_paths.rpt of ``make block`` (the worst setup path into a latch
+       runs through lane 11's kapri_c2_1 and kapri_mc2_1).
    * - W7
      - The held-state sentence of the note named no run, and row H3 put the
        clock-tree transient into a datasheet whose pending row did not list
@@ -1595,3 +1609,101 @@ and nine mutations of the package against tests/test_strike.py. It did not run
        says, and the strike note lists the other times under Limits.
      - The reviewer's runs.
 
+
+Findings while characterising the latch
+---------------------------------------
+
+These cases came up while kapri_hqlat_1 was characterised (kapri.characterise
+with the searches of kapri.characterise.search), its Verilog model written and
+the routed block given its Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - D1
+     - With the 10% rule of row R2 on every storage node, every hold point
+       failed, even with D changing 0.5 ns after the closing edge. The falling
+       CLK couples 13% to 15% of the swing into n1, n2, n4, n5, n7 and qn where
+       they hold 1, and an edge of D up to 16% into n8 through its
+       transmission gate while the gate is off. The kick comes at any
+       separation, so the passing bound itself failed (hold tables of the
+       typical corner, before this change).
+     - serious
+     - A storage node must come within 10% of its new level, never fall back
+       past half the swing and end within 10%. Q keeps the 10% rule. Every run
+       records the nodes that dipped past 10% and still settled, so the kicks
+       stay visible in results.json.
+     - tests/test_constraint.py (the node rule, its limits and a node that
+       dips within half but ends short), tests/test_search.py (recorded runs
+       of the extracted latch, with nodes and Q just inside and just past each
+       limit).
+   * - D2
+     - Whether a setup point exists where Q settles and a storage node does
+       not. The study found one point in sixteen: at the slow corner, with a 1
+       captured at the fastest slews, Q settles at 1015.6 ps while qn falls
+       back past half its swing. n15 and the SF modules were never the last to
+       settle. A hand search of the fast corner's first hold point found qn
+       failing with Q passing at -100.6 ps.
+     - note
+     - The setup by every node is one step (39.1 ps) longer at that point and
+       equal at the other fifteen. The setup is set by Q itself, which follows
+       D through TG7 and falls back when the core takes over.
+     - ``python3 -m kapri.characterise.study --corner typ_1p20V_25C --corner
+       slow_1p08V_125C`` (the characterisation note gives the table).
+   * - D3
+     - The first fast-corner Liberty gave -62.5 ps for the hold of D falling
+       at the fastest slews. signoff's arc check found the cell working at
+       -81.25 ps with no glitch and called the limit too pessimistic. The
+       bisection over 3 ns had left a 47 ps bracket, and a search by hand
+       between -60 ps and -110 ps put the hold at -99.8 ps by our own
+       criterion, so the two definitions did not part.
+     - serious
+     - The first point of a hold table, which has no seed, is searched
+       between 0.2 ns and -0.5 ns (an 11 ps bracket), and the other points
+       seeded between 0.5 ns and -1.5 ns. The committed fast Liberty gives
+       -95.3 ps. [models] differs stays unset, because no point has shown the
+       output-only definition and ours apart.
+     - ``signoff run signoff/kapri_fast.toml`` and ``signoff run
+       signoff/kapri.toml`` (arcs of kapri_hqlat_1).
+   * - D4
+     - The Verilog limits first took the largest entry of the typical tables.
+       The setup of 1.308 ns lay outside the fast corner's tables (0.30 ns to
+       0.94 ns), and signoff's Liberty check of kapri_fast.toml failed.
+     - minor
+     - A limit is the typical entry at both slews 0.0186 ns, the larger of
+       rise and fall, rounded up to 0.1 ps. A simulator without negative
+       timing checks clamps the negative hold to zero, the safe side.
+     - tests/test_verilog.py (the entry in both orders of the tables, the
+       rounding), liberty check of both configurations.
+   * - D5
+     - The pin deck of the latch, eighteen copies in one circuit, took 400
+       CPU s at the typical corner, and an arc run of the latch at 300 fF
+       lasted 13 ns for a Q that settles in about 3 ns.
+     - minor
+     - Leakage and each pin copy of the latch run as processes of their own
+       (74 CPU s), and the latch's arc runs end 15 kohm times the load after
+       the edge, where the C-elements keep 40 kohm.
+     - tests/test_characterise.py (the split decks measure the whole deck's
+       figures once each).
+   * - D6
+     - The second deck of the setup check cannot tell a swap of the rise and
+       fall setup tables, because both give 664.1 ps at the fastest slews.
+     - minor
+     - None in that check. The Liberty read-back test puts a different value
+       in every table and checks where each lands.
+     - tests/test_characterise.py (the latch's Liberty read back).
+   * - D7
+     - The CLK pin of the latch loads the clock with 40 fF, seventeen times
+       sg13g2_dlhq_1's 2.3 fF, because it drives seven local clock inverters
+       and the clock-gated devices.
+     - note
+     - None. It is the circuit of the architecture. The routed block buffers
+       the twelve latches in its clock tree, and the HQNUT latch note gives
+       the figure beside the kit's.
+     - ``make block`` (clock tree of the routed block).

@@ -381,13 +381,73 @@ Findings
 
 - Every write and retention case passes on the extracted netlist. The write
   time, 1.49 ns at worst, is about ten times the least CLK pulse of
-  sg13g2_dlhq_1 (0.12 ns in the kit's slow Liberty at the fastest slew), and
-  will be a datasheet figure once the latch is characterised.
+  sg13g2_dlhq_1 (0.12 ns in the kit's slow Liberty at the fastest slew). The
+  Liberty's CLK high width at the slow corner, 1.07 ns to 1.56 ns, is of the
+  same size.
 - The clock feed-through of the first layout was found by the write testbench
   on the extracted netlist and removed in the layout (review row H2).
 
 The testbenches do not cover mismatch, CLK or D slews other than 50 ps, loads
 other than 5 fF, data that changes while CLK is high, or retention at other
-temperatures. Strikes are the subject of the strike note. The latch has no
-Liberty yet, so its setup, hold, pulse width and delays are not
-characterised.
+temperatures. Strikes are the subject of the strike note. Delays, setup, hold
+and pulse width over slews and loads come from the Liberty (below).
+
+Timing beside sg13g2_dlhq_1
+---------------------------
+
+The latch's Liberty is characterised on the extracted netlist at the three
+corners (characterisation note). ``python3 -m kapri.characterise.compare``
+reads lib/kapri_CORNER.lib and the kit's sg13g2_stdcell_CORNER.lib at points
+that lie on both grids, so nothing is interpolated. The kit latch's GATE is our
+CLK. The figures below come from the Liberty files committed with this note.
+
+=====================  ====================  ==========  ==========  =========  ==========  ==========  =========
+Figure                 Slew, load            typ, ours   typ, kit    ratio      slow, ours  slow, kit   ratio
+=====================  ====================  ==========  ==========  =========  ==========  ==========  =========
+CLK to Q, rise         0.0186 ns, 1 fF       133 ps      151 ps      0.88       228 ps      233 ps      0.98
+CLK to Q, rise         0.174 ns, 23.4 fF     293 ps      273 ps      1.07       446 ps      407 ps      1.10
+CLK to Q, rise         0.174 ns, 108 fF      560 ps      507 ps      1.10       869 ps      774 ps      1.12
+CLK to Q, rise         1.263 ns, 23.4 fF     560 ps      411 ps      1.36       800 ps      611 ps      1.31
+CLK to Q, fall         0.0186 ns, 1 fF       202 ps      161 ps      1.26       327 ps      250 ps      1.31
+CLK to Q, fall         0.174 ns, 23.4 fF     367 ps      274 ps      1.34       567 ps      414 ps      1.37
+CLK to Q, fall         0.174 ns, 108 fF      617 ps      460 ps      1.34       976 ps      725 ps      1.35
+CLK to Q, fall         1.263 ns, 23.4 fF     573 ps      398 ps      1.44       867 ps      607 ps      1.43
+D to Q, rise           0.0186 ns, 1 fF       163 ps      177 ps      0.92       273 ps      273 ps      1.00
+D to Q, rise           0.174 ns, 23.4 fF     335 ps      298 ps      1.12       507 ps      447 ps      1.14
+D to Q, rise           0.174 ns, 108 fF      597 ps      533 ps      1.12       922 ps      814 ps      1.13
+D to Q, rise           1.263 ns, 23.4 fF     699 ps      436 ps      1.60       959 ps      647 ps      1.48
+D to Q, fall           0.0186 ns, 1 fF       206 ps      156 ps      1.32       333 ps      241 ps      1.38
+D to Q, fall           0.174 ns, 23.4 fF     379 ps      267 ps      1.42       575 ps      403 ps      1.43
+D to Q, fall           0.174 ns, 108 fF      627 ps      453 ps      1.38       981 ps      714 ps      1.37
+D to Q, fall           1.263 ns, 23.4 fF     724 ps      390 ps      1.86       1006 ps     588 ps      1.71
+=====================  ====================  ==========  ==========  =========  ==========  ==========  =========
+
+Constraints are given at the slews of D and CLK (both the fastest, then both
+1.263 ns). A negative hold lets D change before the closing edge.
+
+=====================  ==============  ==========  ==========  ==========  ==========
+Figure                 Slews (ns)      typ, ours   typ, kit    slow, ours  slow, kit
+=====================  ==============  ==========  ==========  ==========  ==========
+setup, D rising        0.0186          664 ps      103 ps      1055 ps     159 ps
+setup, D rising        1.263           1287 ps     256 ps      1611 ps     391 ps
+setup, D falling       0.0186          664 ps      47 ps       1055 ps     76 ps
+setup, D falling       1.263           889 ps      16 ps       1270 ps     51 ps
+hold, D rising         0.0186          -84 ps      -95 ps      -117 ps     -147 ps
+hold, D rising         1.263           -672 ps     -227 ps     -838 ps     -332 ps
+hold, D falling        0.0186          -150 ps     -37 ps      -238 ps     -61 ps
+hold, D falling        1.263           -384 ps     -8 ps       -600 ps     -38 ps
+CLK high width         0.0186          679 ps      80 ps       1066 ps     122 ps
+CLK high width         1.263           1144 ps     2085 ps     1556 ps     2085 ps
+=====================  ==============  ==========  ==========  ==========  ==========
+
+Through the latch the delays are those of a plain latch to within about 40% at
+the kit's middle slew, because Q is driven from qn by one inverter in both
+cells. The falling edges are the slower ones, since qn rises through the two
+PMOS in series of its clock-gated inverter before Q falls. The setup and the CLK high width
+are six to fourteen times the kit latch's, because every storage node must be
+written through its transmission gate before the edge, and the pulse must let
+the C-element chain reach n15 (write testbench above). The hold is negative at
+every point and larger in size than the kit's at all but one, since D passes
+the input inverter and the gates before it reaches a node. Beside the kit latch the CLK pin is also a
+larger load, 40.1 fF against 2.3 fF at typ_1p20V_25C, and the leakage is
+1.64 nW against 0.37 nW (the mean of the states in each Liberty).

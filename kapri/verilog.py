@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -158,6 +159,47 @@ def number(value: float) -> str:
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
+def limit_number(value: float) -> str:
+    """A timing-check limit, rounded up to the next 0.1 ps so that it never comes out optimistic."""
+    return number(math.ceil(round(value * 1e4, 6)) / 1e4)
+
+
+def first_entry(table: Group) -> float:
+    """A constraint table's entry at its first index points, the fastest slews."""
+    rows = table.attributes.get("values")
+    if not rows:
+        raise VerilogError(f"{table.kind}: no values")
+    return float(rows[0].split(",")[0])
+
+
+def limits(cell: Group, enable: str, data: str):
+    """Setup, hold and pulse width at the fastest slews, each the larger of its rise and fall tables.
+
+    Taken at one index point, as the specify delays are, a limit lies inside
+    every corner's tables, where the largest entry of the typical corner would
+    lie beyond the fast corner's.
+    """
+    found = {}
+    for pin, kind, related in ((data, "setup_falling", enable), (data, "hold_falling", enable),
+                               (enable, "min_pulse_width", enable)):
+        groups = [timing for timing in cell.one("pin", pin).find("timing")
+                  if timing.text("timing_type", "") == kind and timing.text("related_pin", "") == related]
+        tables = [table for timing in groups for edge in ("rise", "fall") for table in timing.find(f"{edge}_constraint")]
+        if len(groups) != 1 or not tables:
+            raise VerilogError(f"{cell.args[0]}: expected one {kind} group on {pin} against {related} with tables, "
+                               f"found {len(groups)}")
+        found[kind] = max(first_entry(table) for table in tables)
+    return found
+
+
+def edge_path(related, output, data, arcs):
+    rise = arcs.get(("rising_edge", "rise"))
+    fall = arcs.get(("rising_edge", "fall"))
+    if rise is None or fall is None:
+        raise VerilogError(f"{related} to {output}: a rise and a fall delay of the opening edge are needed")
+    return f"    (posedge {related} => ({output} +: {data})) = ({number(rise)}, {number(fall)});"
+
+
 def path(related, output, arcs, three_state):
     if not three_state:
         rise = arcs.get(("combinational", "rise"))
@@ -180,6 +222,26 @@ def path(related, output, arcs, three_state):
 
 
 # CELLS
+def latch_udp(cell: str, output: str, data: str, enable: str):
+    """A level-sensitive primitive, open while enable is 1; an unknown enable keeps Q where D agrees."""
+    return [
+        f"primitive {cell}_latch ({output}, {data}, {enable});",
+        f"  output {output};",
+        f"  reg {output};",
+        f"  input {data}, {enable};",
+        "  table",
+        f"  // {data} {enable} : {output} : next",
+        "    0 1 : ? : 0;",
+        "    1 1 : ? : 1;",
+        "    ? 0 : ? : -;",
+        "    0 x : 0 : 0;",
+        "    1 x : 1 : 1;",
+        "  endtable",
+        "endprimitive",
+        "",
+    ]
+
+
 def udp(cell: str, inputs, output, rows):
     lines = [f"primitive {cell}_table ({output}, {', '.join(inputs)});", f"  output {output};", f"  reg {output};"]
     lines.append(f"  input {', '.join(inputs)};")
@@ -213,7 +275,22 @@ def module(cell: Group) -> str:
     body = []
 
     tables = cell.find("statetable")
-    if tables:
+    latches = cell.find("latch")
+    enable = data = None
+    if latches:
+        if len(latches) != 1 or tables:
+            raise VerilogError(f"{name}: expected one latch group and no statetable")
+        latch = latches[0]
+        enable, data = latch.text("enable"), latch.text("data_in")
+        if enable == data:
+            raise VerilogError(f"{name}: enable and data_in are both {enable}")
+        if enable not in inputs or data not in inputs or len(inputs) != 2:
+            raise VerilogError(f"{name}: enable {enable!r} and data_in {data!r} must be the two input pins {inputs}")
+        if output.text("function", "") != latch.args[0]:
+            raise VerilogError(f"{name}: the output's function must be the latch's node {latch.args[0]}")
+        lines += latch_udp(name, "Q", data, enable)
+        body.append(f"  {name}_latch storage ({out}, {data}, {enable});")
+    elif tables:
         if len(tables) != 1 or output.text("state_function", "") not in (tables[0].args[1], "!" + tables[0].args[1]):
             raise VerilogError(f"{name}: the output must be the statetable's node or its inverse")
         rows = [row.strip() for row in tables[0].text("table").split(",")]
@@ -248,7 +325,15 @@ def module(cell: Group) -> str:
     for pin in inputs:
         if pin not in found:
             raise VerilogError(f"{name}: no timing from {pin} to {out}")
-        lines.append(path(pin, out, found[pin], "three_state" in output.attributes))
+        if pin == enable:
+            lines.append(edge_path(pin, out, data, found[pin]))
+        else:
+            lines.append(path(pin, out, found[pin], "three_state" in output.attributes))
+    if latches:
+        limit = limits(cell, enable, data)
+        lines.append(f"    $setuphold(negedge {enable}, {data}, {limit_number(limit['setup_falling'])}, "
+                     f"{limit_number(limit['hold_falling'])});")
+        lines.append(f"    $width(posedge {enable}, {limit_number(limit['min_pulse_width'])});")
     lines += ["  endspecify", "endmodule", ""]
     return HEADER + "\n" + "\n".join(lines)
 

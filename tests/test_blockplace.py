@@ -263,3 +263,21 @@ def test_every_row_cell_of_the_library_is_in_the_block():
     assert sorted(listed) == sorted(cells) == sorted(made)
     for cell in cells:
         assert re.search(rf"^\s+{cell} \w+ \(", netlist, re.M), cell
+
+
+def test_latches_take_their_liberty_and_the_block_clock():
+    module = block_netlist()
+    assert not (ROOT / "block" / "blackbox.v").exists()
+    for path in (ROOT / "block").glob("*.v"):
+        assert "blackbox" not in path.read_text(), path.name
+    mk = (ROOT / "block" / "config.mk").read_text()
+    sources = re.search(r"^export VERILOG_FILES\s*=\s*(.*)$", mk, re.M).group(1).split()
+    assert sources == ["$(KAPRI)/block/kapri_block.v"]
+
+    sdc = (ROOT / "block" / "kapri_block.sdc").read_text()
+    clock = re.search(r"^create_clock\b.*\[get_ports (\w+)\]$", sdc, re.M).group(1)
+    netlist = (ROOT / "block" / "kapri_block.v").read_text()
+    latches = re.findall(r"^\s+kapri_hqlat_1 (\w+) \((.*)\);$", netlist, re.M)
+    assert len(latches) == module.LANES
+    for name, pins in latches:
+        assert f".CLK({clock})" in pins, name

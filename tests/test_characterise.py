@@ -1,14 +1,15 @@
 import math
+from pathlib import Path
 
 import pytest
 
-from kapri import spice
-from kapri.characterise import decks, liberty, run
-from kapri.characterise.cells import CELLS, CORNERS, HOLD, ILLEGAL, LOADS, OFF, SLEWS
-from kapri.verilog import parse
+from kapri import hqlat, spice
+from kapri.characterise import decks, liberty, run, search
+from kapri.characterise.cells import CELLS, CONSTRAINT_SLEWS, CORNERS, HOLD, ILLEGAL, LOADS, OFF, SLEWS
+from kapri.verilog import module, parse
 from support import stand_in_ngspice
 
-C2, MC2, ISINV = (CELLS[name] for name in ("kapri_c2_1", "kapri_mc2_1", "kapri_isinv_1"))
+C2, MC2, ISINV, HQLAT = (CELLS[name] for name in ("kapri_c2_1", "kapri_mc2_1", "kapri_isinv_1", "kapri_hqlat_1"))
 TYP = CORNERS["typ_1p20V_25C"]
 SLOW = CORNERS["slow_1p08V_125C"]
 
@@ -19,7 +20,7 @@ def settles(cell, inputs, before):
     return before if result in (HOLD, OFF) else result
 
 
-@pytest.mark.parametrize("cell", [C2, MC2, ISINV], ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", [C2, MC2, ISINV, HQLAT], ids=lambda cell: cell.name)
 def test_every_arc_starts_legal_and_switches_as_the_truth_table_says(cell):
     for arc in cell.arcs:
         before = {pin: arc.before[pin] for pin in cell.inputs}
@@ -56,11 +57,13 @@ def test_statetable_agrees_with_truth_table(cell):
     assert len(cell.statetable) == len(cell.truth)
 
 
-@pytest.mark.parametrize("cell", [C2, MC2, ISINV], ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", [C2, MC2, ISINV, HQLAT], ids=lambda cell: cell.name)
 def test_arc_when_holds_in_its_start_state(cell):
     for arc in cell.arcs + cell.quiet:
-        for term in arc.when.split("&"):
+        # an empty when has no terms, and the start state names the output Y
+        for term in filter(None, arc.when.split("&")):
             pin = term.lstrip("!")
+            pin = "Y" if pin == cell.output else pin
             assert arc.before[pin] == (0 if term.startswith("!") else 1), arc.name
 
 
@@ -75,6 +78,54 @@ def test_isinv_leaves_out_the_state_that_turns_both_devices_on():
 
 def test_c2_leakage_states_cover_both_stored_values():
     assert sorted(C2.states) == sorted([(0, 0, 1), (1, 1, 0), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1)])
+
+
+# THE LATCH
+def test_latch_is_transparent_while_clk_is_1_and_holds_while_clk_is_0():
+    for data in (0, 1):
+        assert HQLAT.truth[(data, 1)] == data
+        assert HQLAT.truth[(data, 0)] == HOLD
+    assert HQLAT.latch == ("CLK", "D") and HQLAT.holds
+
+
+def test_latch_quiet_edges_leave_q_and_are_told_apart_by_their_tag():
+    assert len(HQLAT.quiet) == 8
+    assert len({arc.name for arc in HQLAT.quiet}) == 8
+    for arc in HQLAT.quiet:
+        before = {pin: arc.before[pin] for pin in HQLAT.inputs}
+        after = {pin: arc.after()[pin] for pin in HQLAT.inputs}
+        assert HQLAT.is_legal(before) and HQLAT.is_legal(after), arc.name
+        assert arc.before["Y"] in HQLAT.stored(before), arc.name
+        assert settles(HQLAT, after, arc.before["Y"]) == arc.before["Y"], arc.name
+        assert arc.tag == f"q{arc.before['Y']}" and arc.name.endswith(f"_quiet_{arc.tag}")
+
+
+def test_latch_inner_nets_in_held_and_transparent_states():
+    assert HQLAT.inner({"D": 0, "CLK": 0, "Y": 1}) == hqlat.held_state(1, 0)
+    transparent = HQLAT.inner({"D": 1, "CLK": 1, "Y": 1})
+    assert {net: transparent[net] for net in hqlat.CLOCKS} == dict.fromkeys(hqlat.CLOCKS, 0)
+    held = hqlat.held_state(1, 1)
+    assert transparent == dict(held, **dict.fromkeys(hqlat.CLOCKS, 0))
+
+
+@pytest.mark.parametrize("state", [{"D": 1, "CLK": 1, "Y": 0}, {"D": 0, "CLK": 1, "Y": 1}])
+def test_latch_refuses_a_transparent_state_with_q_unlike_d(state):
+    with pytest.raises(ValueError, match="transparent latch holds Q = D"):
+        HQLAT.inner(state)
+
+
+def test_latch_storage_nodes_and_the_levels_they_hold_for_q_1():
+    assert [net for net, _ in HQLAT.storage] == list(hqlat.STORAGE) + ["qn"]
+    for data in (0, 1):
+        assert dict(HQLAT.storage) == {net: hqlat.held_state(1, data)[net] for net, _ in HQLAT.storage}
+
+
+def test_latch_arc_decks_set_the_clock_nets_by_clk():
+    transparent = decks.arc_deck(HQLAT, TYP, "/x/kapri_hqlat_1.spice", HQLAT.arcs[0])
+    holding = decks.arc_deck(HQLAT, TYP, "/x/kapri_hqlat_1.spice", HQLAT.arcs[2])
+    assert "v(xdut.clkb1)=0" in transparent and "v(xdut.clkb1)={vdd}" in holding
+    last = [line for line in holding.splitlines() if line.startswith("tran ")][-1]
+    assert last.split()[2] == decks.number(decks.stop_time(TYP, SLEWS[-1], LOADS[-1], HQLAT.tail_ohms))
 
 
 def test_grid_comes_from_the_kit_index_points():
@@ -121,6 +172,10 @@ def test_stop_time_grows_with_load_and_at_the_slow_corner():
     assert decks.stop_time(SLOW, 0.0186, 0.3) > decks.stop_time(TYP, 0.0186, 0.3)
 
 
+def test_stop_time_follows_the_tail_resistance():
+    assert decks.stop_time(TYP, 0.0186, 0.3, 40e3) - decks.stop_time(TYP, 0.0186, 0.3, 15e3) == pytest.approx(7.5e-9)
+
+
 def test_pin_deck_runs_every_legal_edge_once():
     deck, copies, quiet, leak = decks.pin_deck(C2, TYP, "/x/kapri_c2_1.spice")
     assert len(copies) == 12 and len(leak) == 6
@@ -139,6 +194,58 @@ def test_isinv_pin_deck_has_no_illegal_edge_and_drives_the_off_output():
     assert len(copies) == 4 and not quiet
     assert "vaoff aoff 0 {vdd}" in deck and "vboff boff 0 0" in deck
     assert "meas tran output_charge integ i(vyoff)" in deck
+
+
+def measured(deck):
+    """Every name that a deck measures or prints."""
+    names = []
+    for line in deck.splitlines():
+        words = line.split()
+        if words[:2] == ["meas", "tran"]:
+            names.append(words[2])
+        elif words[:1] == ["print"]:
+            names.append(words[1])
+    return names
+
+
+@pytest.mark.parametrize("cell", [C2, MC2, ISINV, HQLAT], ids=lambda cell: cell.name)
+def test_whole_pin_deck_measures_what_pin_names_lists(cell):
+    deck, *_ = decks.pin_deck(cell, TYP, "/x/netlist.spice")
+    assert sorted(measured(deck)) == sorted(decks.pin_names(cell))
+
+
+@pytest.mark.parametrize("select, leakage", [([], True), ([3], False), ([1, 7], False), ([0], True), (None, False)])
+def test_pin_deck_holds_only_the_chosen_copies(select, leakage):
+    deck, copies, quiet, leak = decks.pin_deck(HQLAT, TYP, "/x/kapri_hqlat_1.spice", select, leakage)
+    assert (len(copies), len(quiet), len(leak)) == (12, 8, 6)
+    chosen = range(len(copies)) if select is None else select
+    instances = {line.split()[0] for line in deck.splitlines() if line.startswith("xdut")}
+    expected = {f"xdut_{index}" for index in chosen}
+    if leakage:
+        expected |= {f"xdut_s{index}" for index in range(len(leak))}
+    assert instances == expected
+    assert sorted(measured(deck)) == sorted(decks.pin_names(HQLAT, select, leakage))
+    assert ("\ntran " in deck) is bool(list(chosen))
+
+
+def test_split_pin_decks_together_measure_the_whole_deck_once():
+    runs = run.pin_runs(None, HQLAT, TYP, "/x/kapri_hqlat_1.spice", Path("/x/build"))
+    assert list(runs) == ["pins_leakage"] + [f"pins_{index}" for index in range(12)]
+    parts = [decks.pin_names(HQLAT, *runs[key].args[-2:]) for key in runs]
+    names = [name for part in parts for name in part]
+    assert len(names) == len(set(names))
+    assert set(names) == set(decks.pin_names(HQLAT))
+    assert list(run.pin_runs(None, C2, TYP, "/x/kapri_c2_1.spice", Path("/x/build"))) == ["pins"]
+
+
+def test_merge_pins_joins_the_parts_and_refuses_a_measurement_given_twice():
+    leakage = ({"leakage_0": 1.0}, "copies", "quiet", "leak")
+    pin = ({"pin_0": 2.0, "energy_clk_rise_quiet_q0_0": 3.0}, "copies", "quiet", "leak")
+    assert run.merge_pins([leakage, pin]) == (
+        {"leakage_0": 1.0, "pin_0": 2.0, "energy_clk_rise_quiet_q0_0": 3.0}, "copies", "quiet", "leak")
+    again = ({"pin_0": 2.0}, "copies", "quiet", "leak")
+    with pytest.raises(run.CharacteriseError, match="measure pin_0 twice"):
+        run.merge_pins([leakage, pin, again])
 
 
 # RESULTS
@@ -208,6 +315,53 @@ def test_isinv_output_capacitance_and_off_state_leakage():
     assert set(result["leakage"]) == {"!A&!B", "A&B", "A&!B"}
 
 
+def stand_in_searches(rise=(0.6, 1.1), fall=(0.7, 0.9)):
+    """Search results of every table, each point with its own value.
+
+    A setup point takes 0.4 ns (rise) or 0.3 ns (fall), plus 0.2 ns for each step of
+    D's slew and 0.05 ns for each step of CLK's. Hold takes the same values negated.
+    rise and fall give the pulse widths at the two CLK slews.
+    """
+    tables = {}
+    for table in search.TABLES:
+        if table.kind.name == "min_pulse_width":
+            widths = rise if table.edge == "rise" else fall
+            tables[table.name] = [search.Point((None, CONSTRAINT_SLEWS[j]), widths[j] * 1e-9, ())
+                                  for _, j in table.points()]
+            continue
+        sign = 1 if table.kind.name == "setup_falling" else -1
+        base = 0.4 if table.edge == "rise" else 0.3
+        tables[table.name] = [search.Point((CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j]),
+                                           sign * (base + 0.2 * i + 0.05 * j) * 1e-9, ())
+                              for i, j in table.points()]
+    return tables
+
+
+def test_constraint_tables_run_d_slew_down_the_rows_and_clk_slew_across():
+    result = run.constraint_result(stand_in_searches())
+    assert result["setup_falling"]["rise"] == [[pytest.approx(0.4), pytest.approx(0.45)],
+                                               [pytest.approx(0.6), pytest.approx(0.65)]]
+    assert result["hold_falling"]["fall"] == [[pytest.approx(-0.3), pytest.approx(-0.35)],
+                                              [pytest.approx(-0.5), pytest.approx(-0.55)]]
+
+
+# One search gives the larger width at the fast CLK slew and the other at the slow one
+@pytest.mark.parametrize("rise, fall", [((0.6, 1.1), (0.7, 0.9)), ((0.7, 0.9), (0.6, 1.1))],
+                         ids=["fall-then-rise-larger", "rise-then-fall-larger"])
+def test_pulse_width_takes_the_larger_search_at_each_clk_slew(rise, fall):
+    result = run.constraint_result(stand_in_searches(rise, fall))
+    assert result["min_pulse_width"] == pytest.approx([0.7, 1.1])
+
+
+def test_search_record_keeps_every_run():
+    runs = (search.Run(3e-9, False, (), ("qn",)), search.Run(0.02e-9, True, ("q", "qn")))
+    record = run.search_record({"min_pulse_width_rise": [search.Point((None, 0.0186), 3e-9, runs)]})
+    (point,) = record["min_pulse_width_rise"]
+    assert point["slews"] == [None, 0.0186] and point["value_ns"] == pytest.approx(3)
+    assert point["runs"][0] == {"separation_ns": pytest.approx(3), "failed": False, "late": [], "kicked": ["qn"]}
+    assert point["runs"][1]["late"] == ["q", "qn"] and point["runs"][1]["kicked"] == []
+
+
 def test_lef_area(tmp_path):
     path = tmp_path / "cell.lef"
     path.write_text("MACRO x\n  SIZE 2.88 BY 7.56 ;\nEND x\n")
@@ -267,6 +421,8 @@ def stand_in_results(cell):
     result = run.pin_result(cell, TYP, values, copies, quiet, leak)
     result["area"] = 21.7728
     result["arcs"] = {arc.name: run.arc_result(cell, TYP, arc, arc_values()) for arc in cell.arcs}
+    if cell.latch:
+        result["constraints"] = run.constraint_result(stand_in_searches())
     return result
 
 
@@ -301,6 +457,63 @@ def test_liberty_reads_back_with_tables_in_place():
     assert isinv.attributes["capacitance"] == "0.002"
     kinds = [(group.attributes["related_pin"], group.attributes["timing_type"]) for group in isinv.find("timing")]
     assert ("B", "three_state_enable") in kinds and ("A", "three_state_disable") in kinds
+
+
+def table_rows(group):
+    return [[float(value) for value in row.split(",")] for row in group.attributes["values"]]
+
+
+def test_latch_liberty_reads_back_with_its_latch_group_and_constraints():
+    results = {name: stand_in_results(cell) for name, cell in CELLS.items()}
+    library = parse(liberty.write_library(TYP, results))
+    templates = {group.args[0]: group for group in library.find("lu_table_template")}
+    constraint = templates[liberty.CONSTRAINT_TEMPLATE]
+    assert constraint.attributes["variable_1"] == "constrained_pin_transition"
+    assert constraint.attributes["variable_2"] == "related_pin_transition"
+    cell = next(cell for cell in library.find("cell") if cell.args == ["kapri_hqlat_1"])
+
+    (latch,) = cell.find("latch")
+    assert latch.args == ["IQ", "IQN"]
+    assert latch.attributes["enable"] == "CLK" and latch.attributes["data_in"] == "D"
+    assert not cell.find("statetable")
+    output = cell.one("pin", "Q")
+    assert output.attributes["function"] == "IQ" and "state_function" not in output.attributes
+    arcs = [(group.attributes["related_pin"], group.attributes["timing_type"], group.attributes.get("when"))
+            for group in output.find("timing")]
+    assert arcs == [("D", "combinational", "CLK")] * 2 + [("CLK", "rising_edge", None)] * 2
+
+    clock, data = cell.one("pin", "CLK"), cell.one("pin", "D")
+    assert clock.attributes["clock"] == "true" and "clock" not in data.attributes
+    checks = {group.attributes["timing_type"]: group for group in data.find("timing")}
+    assert list(checks) == ["setup_falling", "hold_falling"]
+    expected = run.constraint_result(stand_in_searches())
+    for kind, group in checks.items():
+        assert group.attributes["related_pin"] == "CLK"
+        for edge in ("rise", "fall"):
+            (values,) = group.find(f"{edge}_constraint")
+            assert values.args == [liberty.CONSTRAINT_TEMPLATE]
+            assert values.attributes["index_1"] == values.attributes["index_2"] == ["0.0186, 1.263"]
+            assert sum(table_rows(values), []) == pytest.approx(sum(expected[kind][edge], []))
+
+    (width,) = clock.find("timing")
+    assert width.attributes["timing_type"] == "min_pulse_width" and width.attributes["related_pin"] == "CLK"
+    (values,) = width.find("rise_constraint")
+    assert values.args == [liberty.PULSE_TEMPLATE] and values.attributes["index_1"] == ["0.0186, 1.263"]
+    assert [float(value) for value in values.attributes["values"][0].split(",")] == pytest.approx([0.7, 1.1])
+    assert not width.find("fall_constraint")
+
+    whens = [group.attributes["when"] for group in clock.find("internal_power")]
+    assert whens == ["D&Q", "!D&!Q", "D&Q", "!D&!Q"]
+
+
+def test_verilog_of_the_latch_liberty_takes_the_constraints_at_the_fastest_slews():
+    results = {name: stand_in_results(cell) for name, cell in CELLS.items()}
+    library = parse(liberty.write_library(TYP, results))
+    model = module(next(cell for cell in library.find("cell") if cell.args == ["kapri_hqlat_1"]))
+    # at both slews 0.0186 ns: setup 0.4 (rise) over 0.3, hold -0.3 (fall) over -0.4, width 0.7 (fall) over 0.6
+    assert "    $setuphold(negedge CLK, D, 0.4, -0.3);" in model
+    assert "    $width(posedge CLK, 0.7);" in model
+    assert "kapri_hqlat_1_latch storage (Q, D, CLK);" in model
 
 
 def test_cell_leakage_is_the_mean_of_its_states():

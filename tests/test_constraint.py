@@ -1,6 +1,7 @@
 import pytest
 
-from kapri.characterise.constraint import ConstraintError, bisect, read_wrdata, settle
+from kapri.characterise.constraint import (LIMIT, NODE_FALLBACK, ConstraintError, bisect, read_vectors, read_wrdata,
+                                          settle)
 
 VDD = 1.2
 TRANSITIONS = [(0.0, VDD), (VDD, 0.0)]  # rising and falling output
@@ -62,6 +63,44 @@ def test_worst_of_two_dips_is_reported(old, new, dips, worst):
     assert result.passed is (worst < 0.1)
 
 
+# STORAGE NODE FALL-BACK
+@pytest.mark.parametrize("fallback", [0.0, 0.099, 0.501, 1.0, -0.5, float("nan")])
+def test_fall_back_limit_outside_the_output_limit_and_half_the_swing_is_refused(fallback):
+    with pytest.raises(ConstraintError, match="fall-back limit"):
+        settle(*waveform([0, 1, 1], 0.0, VDD), 0.0, VDD, fallback=fallback)
+
+
+@pytest.mark.parametrize("fallback", [LIMIT, 0.3, NODE_FALLBACK])
+def test_fall_back_limits_from_the_output_limit_to_half_the_swing_are_taken(fallback):
+    assert settle(*waveform([0, 1, 1], 0.0, VDD), 0.0, VDD, fallback=fallback).passed
+
+
+@pytest.mark.parametrize("old, new", TRANSITIONS)
+@pytest.mark.parametrize("low, passed", [(0.495, False), (0.505, True)])
+def test_node_dip_just_past_and_just_inside_half_the_swing(old, new, low, passed):
+    result = settle(*waveform([0, 1, 1, low, 0.8, 1, 1], old, new), old, new, fallback=NODE_FALLBACK)
+    assert result.passed is passed
+    assert result.excursion == pytest.approx(1 - low)
+
+
+@pytest.mark.parametrize("old, new", TRANSITIONS)
+@pytest.mark.parametrize("end, passed", [(0.85, False), (0.895, False), (0.905, True)])
+def test_node_that_dips_within_its_limit_must_still_end_within_the_output_limit(old, new, end, passed):
+    result = settle(*waveform([0, 1, 0.7, 0.8, end], old, new), old, new, fallback=NODE_FALLBACK)
+    assert result.passed is passed
+    assert result.excursion == pytest.approx(0.3)
+    if not passed:
+        assert result.reason.startswith("ends ")
+
+
+@pytest.mark.parametrize("old, new", TRANSITIONS)
+@pytest.mark.parametrize("peaks", [(0.7, 0.85), (0.85, 0.7)])
+def test_closest_approach_is_the_higher_of_two_peaks(old, new, peaks):
+    result = settle(*waveform([0, peaks[0], 0.2, peaks[1], 0.1], old, new), old, new, fallback=NODE_FALLBACK)
+    assert not result.passed and result.arrival is None
+    assert result.excursion == pytest.approx(0.15)
+
+
 @pytest.mark.parametrize("times, values, old, new", [
     ([0, 1e-10], [0.0], 0.0, VDD),
     ([0], [0.0, VDD], 0.0, VDD),
@@ -93,6 +132,23 @@ def test_wrdata_columns(tmp_path):
         read_wrdata(path, vector=2)
     with pytest.raises(ConstraintError):
         read_wrdata(path, vector=-1)
+
+
+def test_every_vector_of_a_wrdata_file(tmp_path):
+    path = tmp_path / "run"
+    path.write_text(" 0.0 0.0 0.0 1.2 0.0 0.6\n 1.0e-10 1.1 1.0e-10 0.1 1.0e-10 0.5\n")
+    assert read_vectors(path, 3) == ([0.0, 1e-10], [[0.0, 1.1], [1.2, 0.1], [0.6, 0.5]])
+    with pytest.raises(ConstraintError, match="6 columns, not 4"):
+        read_vectors(path, 2)
+    with pytest.raises(ConstraintError, match="0 vectors"):
+        read_vectors(path, 0)
+
+
+def test_vectors_on_different_times_are_refused(tmp_path):
+    path = tmp_path / "run"
+    path.write_text(" 0.0 0.0 0.0 1.2\n 1.0e-10 1.1 2.0e-10 0.1\n")
+    with pytest.raises(ConstraintError, match="times differ"):
+        read_vectors(path, 2)
 
 
 @pytest.mark.parametrize("text", [

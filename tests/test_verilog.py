@@ -4,16 +4,18 @@ from pathlib import Path
 import pytest
 
 from kapri.characterise.cells import VERILOG_POINT
-from kapri.verilog import Group, VerilogError, delays, main, module, parse, point, write
+from kapri.verilog import Group, VerilogError, delays, first_entry, limit_number, limits, main, module, parse, point, write
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib" / "kapri_typ_1p20V_25C.lib"
 CASES = ROOT / "tests" / "cases" / "verilog"
 C2_TEXT = (CASES / "c2.lib").read_text()
 ISINV_TEXT = (CASES / "isinv.lib").read_text()
+LATCH_TEXT = (CASES / "latch.lib").read_text()
 
 TIMING = re.compile(r'related_pin : "(\w+)";.*?timing_type : (\w+);.*?cell_(rise|fall) \(\w+\) \{.*?values \((.*?)\);', re.S)
-SPECIFY = re.compile(r"\((\w+) => Y\) = \(([^)]*)\);")
+SPECIFY = re.compile(r"\((?:posedge )?(\w+) => \(?\w+(?: \+: \w+)?\)?\) = \(([^)]*)\);")
+CONSTRAINT = re.compile(r'timing_type : (\w+);(.*?)\n      \}', re.S)
 UDP_LEVELS = str.maketrans({"L": "0", "H": "1", "-": "?", "N": "-"})
 
 # Specify positions of each arc. Three-state paths use the order 0-1, 1-0, 0-Z, Z-1, 1-Z, Z-0.
@@ -24,6 +26,8 @@ POSITIONS = {
     ("three_state_enable", "fall"): (1, 5),
     ("three_state_disable", "rise"): (2,),
     ("three_state_disable", "fall"): (4,),
+    ("rising_edge", "rise"): (0,),
+    ("rising_edge", "fall"): (1,),
 }
 
 
@@ -38,6 +42,22 @@ def table_delays(text):
 
 def specify(model):
     return {pin: [float(value) for value in listed.split(",")] for pin, listed in SPECIFY.findall(model)}
+
+
+def pins(chunk):
+    """{name: text} of every pin group of one cell in the Liberty."""
+    return {part.split(")")[0]: part for part in chunk.split("\n    pin (")[1:]}
+
+
+def constraint_limits(chunk):
+    """The larger first entry of the rise and fall tables of every constraint group of one cell, by timing type."""
+    found = {}
+    for kind, body in CONSTRAINT.findall(chunk):
+        tables = re.findall(r"(?:rise|fall)_constraint \(\w+\) \{.*?values \((.*?)\);", body, re.S)
+        firsts = [float(re.findall(r'"([^"]*)"', table)[0].split(",")[0]) for table in tables]
+        if firsts:
+            found[kind] = max(firsts)
+    return found
 
 
 def expected_path(arcs, pin, size):
@@ -66,7 +86,7 @@ def typical(tmp_path_factory):
 
 # TYPICAL CORNER
 def test_one_module_per_cell(typical):
-    assert sorted(typical) == ["kapri_c2_1", "kapri_isinv_1", "kapri_mc2_1"]
+    assert sorted(typical) == ["kapri_c2_1", "kapri_hqlat_1", "kapri_isinv_1", "kapri_mc2_1"]
     for model in typical.values():
         assert model.count("\nmodule ") == 1
         assert model.count("endmodule") == 1
@@ -89,11 +109,25 @@ def test_isinv_drives_through_bufif0(typical):
 def test_specify_delays_match_tables(typical):
     for chunk in LIBERTY.read_text().split("\n  cell (")[1:]:
         name = chunk.split(")")[0]
-        arcs = table_delays(chunk)
+        groups = pins(chunk)
+        (output,) = [text for text in groups.values() if 'direction : "output"' in text]
+        arcs = table_delays(output)
         paths = specify(typical[name])
-        assert sorted(paths) == ["A", "B"]
+        assert sorted(paths) == sorted(pin for pin, text in groups.items() if 'direction : "input"' in text)
         for pin, values in paths.items():
             assert values == pytest.approx(expected_path(arcs, pin, len(values)), abs=5e-5), f"{name} {pin}"
+
+
+def test_latch_checks_take_the_fastest_slew_entries_of_the_typical_tables(typical):
+    chunk = next(chunk for chunk in LIBERTY.read_text().split("\n  cell (")[1:] if chunk.startswith("kapri_hqlat_1)"))
+    limit = constraint_limits(chunk)
+    assert set(limit) == {"setup_falling", "hold_falling", "min_pulse_width"}
+    model = typical["kapri_hqlat_1"]
+    setup, hold = re.search(r"\$setuphold\(negedge CLK, D, (\S+), (\S+)\);", model).groups()
+    (width,) = re.search(r"\$width\(posedge CLK, (\S+)\);", model).groups()
+    # rounded up to 0.1 ps
+    for written, stated in ((setup, limit["setup_falling"]), (hold, limit["hold_falling"]), (width, limit["min_pulse_width"])):
+        assert 0 <= float(written) - stated < 1e-4
 
 
 # DELAY PICKER
@@ -149,6 +183,70 @@ def test_inverted_state_function():
     assert "not driver (Y, state);" in model
 
 
+# LATCH
+def test_latch_model(tmp_path):
+    write(CASES / "latch.lib", tmp_path)
+    model = (tmp_path / "case_latch.v").read_text()
+    assert "primitive case_latch_latch (Q, D, CLK);" in model
+    rows = model.split("  table\n")[1].split("  endtable")[0].splitlines()[1:]
+    assert [row.strip() for row in rows] == ["0 1 : ? : 0;", "1 1 : ? : 1;", "? 0 : ? : -;", "0 x : 0 : 0;",
+                                             "1 x : 1 : 1;"]
+    assert "module case_latch (D, CLK, Q);" in model
+    assert "  case_latch_latch storage (Q, D, CLK);" in model
+    specify_block = model.split("  specify\n")[1].split("  endspecify")[0].splitlines()
+    assert [line.strip() for line in specify_block] == [
+        "(D => Q) = (0.15, 0.17);",
+        "(posedge CLK => (Q +: D)) = (0.21, 0.23);",
+        "$setuphold(negedge CLK, D, 0.66, -0.06);",
+        "$width(posedge CLK, 0.67);",
+    ]
+
+
+def swap_constraint_tables(text):
+    """The rise and fall constraint tables of every group traded, so the larger first entry moves to the other table."""
+    return (text.replace("rise_constraint (constraint)", "swapped (constraint)")
+                .replace("fall_constraint (constraint)", "rise_constraint (constraint)")
+                .replace("swapped (constraint)", "fall_constraint (constraint)"))
+
+
+# Setup's larger first entry sits in the second table and hold's in the first, then the other way round.
+@pytest.mark.parametrize("text", [pytest.param(LATCH_TEXT, id="as-written"),
+                                  pytest.param(swap_constraint_tables(LATCH_TEXT), id="swapped")])
+def test_latch_limits_are_the_larger_first_entry_of_either_table(text):
+    cell = parse(text).find("cell")[0]
+    assert limits(cell, "CLK", "D") == {"setup_falling": 0.66, "hold_falling": -0.06, "min_pulse_width": 0.67}
+
+
+@pytest.mark.parametrize("rows, expected", [
+    pytest.param(("1.3, 0.2", "0.1, 0.4"), 1.3, id="first-largest"),
+    pytest.param(("0.1, 0.4", "0.2, 1.3"), 0.1, id="first-least"),
+    pytest.param(("-0.3, -0.1", "-0.2, -0.4"), -0.3, id="negative"),
+])
+def test_first_constraint_entry(rows, expected):
+    assert first_entry(Group("rise_constraint", ["constraint"], {"values": list(rows)})) == expected
+
+
+def test_first_constraint_entry_needs_values():
+    with pytest.raises(VerilogError, match="no values"):
+        first_entry(Group("rise_constraint", ["constraint"], {}))
+
+
+@pytest.mark.parametrize("value, written", [
+    pytest.param(1.30811, "1.3082", id="up"),
+    pytest.param(1.3081, "1.3081", id="exact"),
+    pytest.param(-0.06251, "-0.0625", id="negative-up"),
+    pytest.param(-0.0625, "-0.0625", id="negative-exact"),
+])
+def test_limits_round_up(value, written):
+    assert limit_number(value) == written
+
+
+def test_latch_enable_and_data_on_one_pin():
+    text = LATCH_TEXT.replace('data_in : "D"', 'data_in : "CLK"')
+    with pytest.raises(VerilogError, match="both CLK"):
+        module(parse(text).find("cell")[0])
+
+
 # GARBLED INPUTS
 SECOND_OUTPUT = 'pin (Z) {\n      direction : "output";\n      function : "A";\n    }\n    pin (Y) {'
 
@@ -168,6 +266,52 @@ GARBLED = {
     "empty-library": "library (cases) {\n}\n",
     "empty-file": "",
 }
+
+def without(text, start, end):
+    """The text without the part from start up to end."""
+    return text[:text.index(start)] + text[text.index(end):]
+
+
+SETUP_GROUP = '      timing () {\n        related_pin : "CLK";\n        timing_type : setup_falling;'
+HOLD_GROUP = '      timing () {\n        related_pin : "CLK";\n        timing_type : hold_falling;'
+LATCH_GROUP = '    latch ("IQ", "IQN") {\n      enable : "CLK";\n      data_in : "D";\n    }\n'
+STATETABLE = '    statetable ("D CLK", "IQ") {\n      table : "H H : - : H";\n    }\n'
+
+LATCH_GARBLED = {
+    "latch-without-enable": (LATCH_TEXT.replace('      enable : "CLK";\n', ""), "no enable"),
+    "latch-without-data-in": (LATCH_TEXT.replace('      data_in : "D";\n', ""), "no data_in"),
+    "enable-not-a-pin": (LATCH_TEXT.replace('enable : "CLK"', 'enable : "G"'), "must be the two input pins"),
+    "function-not-the-latch-node": (LATCH_TEXT.replace('function : "IQ"', 'function : "D"'), "the latch's node IQ"),
+    "function-the-inverted-node": (LATCH_TEXT.replace('function : "IQ"', 'function : "IQN"'), "the latch's node IQ"),
+    "two-latch-groups": (LATCH_TEXT.replace(LATCH_GROUP, LATCH_GROUP * 2), "one latch group and no statetable"),
+    "latch-and-statetable": (LATCH_TEXT.replace(LATCH_GROUP, LATCH_GROUP + STATETABLE),
+                             "one latch group and no statetable"),
+    "no-setup-group": (without(LATCH_TEXT, SETUP_GROUP, HOLD_GROUP), "one setup_falling group .* found 0"),
+    "two-setup-groups": (LATCH_TEXT.replace("timing_type : hold_falling;", "timing_type : setup_falling;"),
+                         "one setup_falling group .* found 2"),
+    "setup-against-d": (LATCH_TEXT.replace(SETUP_GROUP, SETUP_GROUP.replace('"CLK"', '"D"')),
+                        "one setup_falling group .* found 0"),
+    "setup-without-tables": (LATCH_TEXT.replace("rise_constraint", "rise_transition", 1)
+                             .replace("fall_constraint", "fall_transition", 1), "one setup_falling group .* found 1"),
+    "no-hold-group": (LATCH_TEXT.replace("timing_type : hold_falling;", "timing_type : hold_rising;"),
+                      "one hold_falling group .* found 0"),
+    "no-pulse-width": (LATCH_TEXT.replace("timing_type : min_pulse_width;", "timing_type : minimum_period;"),
+                       "one min_pulse_width group on CLK .* found 0"),
+    "no-opening-edge-arc": (LATCH_TEXT.replace("timing_type : rising_edge;", "timing_type : falling_edge;"),
+                            "delay of the opening edge"),
+}
+
+
+@pytest.mark.parametrize("text, message", LATCH_GARBLED.values(), ids=LATCH_GARBLED.keys())
+def test_garbled_latch_fails(text, message, tmp_path, capsys):
+    liberty = tmp_path / "garbled.lib"
+    liberty.write_text(text)
+    with pytest.raises(VerilogError, match=message):
+        write(liberty, tmp_path / "verilog")
+    assert main([str(liberty), "-o", str(tmp_path / "verilog")]) == 1
+    assert capsys.readouterr().err.startswith(f"verilog: {liberty}: ")
+    assert not (tmp_path / "verilog").exists()
+
 
 # Inputs that once escaped the writer's checks
 FAULTS = [
@@ -201,7 +345,7 @@ def test_main_writes_and_names_files(tmp_path, capsys):
     assert main([str(LIBERTY), "-o", str(folder)]) == 0
     printed = sorted(capsys.readouterr().out.splitlines())
     assert printed == [f"wrote {path}" for path in sorted(folder.glob("*.v"))]
-    assert len(printed) == 3
+    assert len(printed) == 4
 
 
 def test_a_failing_cell_leaves_no_model_written(tmp_path):

@@ -1,10 +1,15 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
+from typing import Callable, Optional
+
+from kapri import hqlat
 
 # KIT INDEX POINTS
 # Four of the kit's own index points on each axis (ns, pF), from its fastest
 # slew and lightest load up to 1.263 ns and 300 fF.
 SLEWS = (0.0186, 0.174, 0.6408, 1.263)
 LOADS = (0.001, 0.0234, 0.108, 0.3)
+# Two slews, the kit's fastest and our largest, on each axis of a constraint table
+CONSTRAINT_SLEWS = (0.0186, 1.263)
 VERILOG_POINT = (1, 1)  # slew and load index of the delays in the Verilog specify blocks
 
 
@@ -17,12 +22,14 @@ class Arc:
     sense: str
     when: str
     before: dict  # inputs and Y before the edge
+    tag: str = ""  # tells apart quiet edges of one pin and edge
 
     @property
     def name(self) -> str:
         if self.kind == "quiet":
-            return f"{self.pin}_{self.edge}_quiet"
-        kind = {"combinational": "", "three_state_enable": "_enable", "three_state_disable": "_disable"}[self.kind]
+            return f"{self.pin}_{self.edge}_quiet" + f"_{self.tag}" * bool(self.tag)
+        kind = {"combinational": "", "rising_edge": "", "three_state_enable": "_enable",
+                "three_state_disable": "_disable"}[self.kind]
         return f"{self.pin}_{self.edge}_y_{self.output}{kind}"
 
     def after(self) -> dict:
@@ -43,11 +50,19 @@ class Cell:
     function: str = ""  # for cells that do not
     three_state: str = ""
     legal: str = ""
-    internal: dict = field(default_factory=dict)  # nets set by .ic: name to a function of Y
+    initial: Optional[Callable] = None  # levels of inner nets set by .ic, from the state (inputs and Y)
+    latch: tuple = ()  # enable and data_in of a Liberty latch group
+    storage: tuple = ()  # inner nets that a constraint point must settle, with the level each takes for Y = 1
+    split_pins: bool = False  # one pin deck a copy, for a cell whose copies together simulate slowly
+    tail_ohms: float = 40e3  # output resistance that sets the run's tail after an edge, generous at the slow corner
 
     @property
     def holds(self) -> bool:
-        return bool(self.statetable)
+        return bool(self.statetable or self.latch)
+
+    def inner(self, state) -> dict:
+        """Levels of the inner nets that .ic sets, in a held state."""
+        return self.initial(state) if self.initial else {}
 
     def input_states(self):
         for values, result in self.truth.items():
@@ -80,7 +95,8 @@ def state(a, b, y):
     return {"A": a, "B": b, "Y": y}
 
 
-KEEPER = {"yk": lambda y: 1 - y}  # the keeper's sense node is the inverse of Y
+def keeper(state):
+    return {"yk": 1 - state["Y"]}  # the keeper's sense node is the inverse of Y
 
 C2 = Cell(
     name="kapri_c2_1",
@@ -100,7 +116,7 @@ C2 = Cell(
         Arc("B", "rise", "", "quiet", "", "!A", state(0, 0, 1)),
         Arc("B", "fall", "", "quiet", "", "A", state(1, 1, 0)),
     ),
-    internal=KEEPER,
+    initial=keeper,
 )
 
 MC2 = Cell(
@@ -121,7 +137,7 @@ MC2 = Cell(
         Arc("B", "rise", "", "quiet", "", "A", state(1, 0, 0)),
         Arc("B", "fall", "", "quiet", "", "!A", state(0, 1, 1)),
     ),
-    internal=KEEPER,
+    initial=keeper,
 )
 
 # A drives the PMOS and B the NMOS. A = 0, B = 1 turns both on and is not legal.
@@ -141,7 +157,56 @@ ISINV = Cell(
     truth={(0, 0): 1, (1, 1): 0, (1, 0): OFF, (0, 1): ILLEGAL},
 )
 
-CELLS = {cell.name: cell for cell in (C2, MC2, ISINV)}
+
+
+# THE HQNUT LATCH
+# Transparent while CLK = 1, so that Q follows D, and holding while CLK = 0.
+# Every arc starts from a held or transparent state whose inner nets .ic sets.
+def latch_nets(state):
+    levels = hqlat.held_state(state["Y"], state["D"])
+    if state["CLK"]:
+        if state["Y"] != state["D"]:
+            raise ValueError(f"a transparent latch holds Q = D, not {state}")
+        levels.update({net: 0 for net in hqlat.CLOCKS})
+    return levels
+
+
+def latch_state(d, clk, y):
+    return {"D": d, "CLK": clk, "Y": y}
+
+
+# the storage nodes, at the level each holds while Q = 1
+LATCH_STORAGE = tuple((net, hqlat.held_state(1, 1)[net]) for net in hqlat.STORAGE + ("qn",))
+
+HQLAT = Cell(
+    name="kapri_hqlat_1",
+    inputs=("D", "CLK"),
+    output="Q",
+    latch=("CLK", "D"),
+    storage=LATCH_STORAGE,
+    arcs=(
+        Arc("D", "rise", "rise", "combinational", "positive_unate", "CLK", latch_state(0, 1, 0)),
+        Arc("D", "fall", "fall", "combinational", "positive_unate", "CLK", latch_state(1, 1, 1)),
+        Arc("CLK", "rise", "rise", "rising_edge", "non_unate", "", latch_state(1, 0, 0)),
+        Arc("CLK", "rise", "fall", "rising_edge", "non_unate", "", latch_state(0, 0, 1)),
+    ),
+    truth={(0, 1): 0, (1, 1): 1, (0, 0): HOLD, (1, 0): HOLD},
+    quiet=(
+        Arc("CLK", "rise", "", "quiet", "", "D&Q", latch_state(1, 0, 1), "q1"),
+        Arc("CLK", "rise", "", "quiet", "", "!D&!Q", latch_state(0, 0, 0), "q0"),
+        Arc("CLK", "fall", "", "quiet", "", "D&Q", latch_state(1, 1, 1), "q1"),
+        Arc("CLK", "fall", "", "quiet", "", "!D&!Q", latch_state(0, 1, 0), "q0"),
+        Arc("D", "rise", "", "quiet", "", "!CLK&Q", latch_state(0, 0, 1), "q1"),
+        Arc("D", "rise", "", "quiet", "", "!CLK&!Q", latch_state(0, 0, 0), "q0"),
+        Arc("D", "fall", "", "quiet", "", "!CLK&Q", latch_state(1, 0, 1), "q1"),
+        Arc("D", "fall", "", "quiet", "", "!CLK&!Q", latch_state(1, 0, 0), "q0"),
+    ),
+    initial=latch_nets,
+    split_pins=True,
+    tail_ohms=15e3,
+)
+
+CELLS = {cell.name: cell for cell in (C2, MC2, ISINV, HQLAT)}
 
 
 @dataclass(frozen=True)

@@ -7,6 +7,10 @@ from typing import Callable, NamedTuple, Optional, Sequence
 # then fall back when the storage core takes over. A final-value test would accept that point.
 # The output must arrive within LIMIT of the swing and stay there until the end of the run.
 LIMIT = 0.1  # fraction of the swing
+# A storage node of a holding latch takes a kick from every edge of CLK and D through the gate
+# overlaps of its clock-gated and transmission-gate devices, at any separation of the two. It
+# must arrive within LIMIT, stay on the captured side of half the swing, and end within LIMIT.
+NODE_FALLBACK = 0.5
 MAX_STEPS = 6
 SEED_BRACKET = 1 / 8  # of the full interval, either side of the seed
 
@@ -39,9 +43,17 @@ def check_waveform(times, values, old, new):
 
 
 def settle(times: Sequence[float], values: Sequence[float], old: float, new: float,
-           start: Optional[float] = None) -> Settling:
+           start: Optional[float] = None, fallback: float = LIMIT) -> Settling:
+    """Whether a waveform arrives within LIMIT of its new level and never falls back more than fallback.
+
+    With the default fallback it must stay within LIMIT of the new level from its arrival on. A larger
+    fallback (an inner node's, at most half the swing) lets it dip that far, and it must still end
+    within LIMIT of the new level.
+    """
     times, values = [float(time) for time in times], [float(value) for value in values]
     check_waveform(times, values, float(old), float(new))
+    if not LIMIT <= fallback <= 0.5:
+        raise ConstraintError(f"a fall-back limit must lie between {LIMIT} and 0.5 of the swing, not {fallback}")
     first = 0
     if start is not None:
         first = next((index for index, time in enumerate(times) if time >= start), None)
@@ -64,22 +76,25 @@ def settle(times: Sequence[float], values: Sequence[float], old: float, new: flo
 
     worst = min(range(arrived, len(times)), key=lambda index: progress[index])
     excursion = max(0.0, 1 - progress[worst])
-    if excursion > LIMIT:
+    if excursion > fallback:
         return Settling(False, arrival, excursion,
                         f"falls back {excursion:.1%} of the swing toward {old} V at {times[worst]:.4g} s")
+    if 1 - progress[-1] > LIMIT:
+        return Settling(False, arrival, excursion,
+                        f"ends {1 - progress[-1]:.1%} of the swing short of {new} V")
     return Settling(True, arrival, excursion, f"settles at {arrival:.4g} s")
 
 
 # WRDATA FILES
-def read_wrdata(path, vector: int = 0) -> tuple[list[float], list[float]]:
-    """Time and value of one vector in an ngspice wrdata file, which holds a time, value pair per vector.
+def read_vectors(path, count: int) -> tuple[list[float], list[list[float]]]:
+    """The time and every vector of an ngspice wrdata file, which holds a time, value pair per vector.
 
     The decks must set neither wr_vecnames nor wr_singlescale, because the header line and the
-    shared time column they give are refused.
+    shared time column they give are refused. Every vector's time column must be the first one's.
     """
     path = Path(path)
-    if vector < 0:
-        raise ConstraintError(f"vector {vector} does not exist")
+    if count < 1:
+        raise ConstraintError(f"{count} vectors cannot be read")
     try:
         text = path.read_text()
     except OSError as error:
@@ -91,8 +106,7 @@ def read_wrdata(path, vector: int = 0) -> tuple[list[float], list[float]]:
     if not text.endswith("\n"):
         raise ConstraintError(f"{path}: last line is incomplete")
 
-    times, values = [], []
-    width = None
+    times, vectors = [], [[] for _ in range(count)]
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -101,17 +115,34 @@ def read_wrdata(path, vector: int = 0) -> tuple[list[float], list[float]]:
             numbers = [float(field) for field in fields]
         except ValueError:
             raise ConstraintError(f"{path}, line {number}: not numeric: {line.strip()[:60]}") from None
-        if width is None:
-            width = len(fields)
-            if width % 2 or 2 * vector + 2 > width:
-                raise ConstraintError(f"{path}: {width} columns hold no vector {vector}")
-        if len(fields) != width:
-            raise ConstraintError(f"{path}, line {number}: {len(fields)} columns, not {width}")
+        if len(fields) != 2 * count:
+            raise ConstraintError(f"{path}, line {number}: {len(fields)} columns, not {2 * count}")
         if not all(math.isfinite(value) for value in numbers):
             raise ConstraintError(f"{path}, line {number}: NaN or infinite value")
-        times.append(numbers[2 * vector])
-        values.append(numbers[2 * vector + 1])
-    return times, values
+        if any(numbers[2 * index] != numbers[0] for index in range(count)):
+            raise ConstraintError(f"{path}, line {number}: the vectors' times differ")
+        times.append(numbers[0])
+        for index in range(count):
+            vectors[index].append(numbers[2 * index + 1])
+    return times, vectors
+
+
+def read_wrdata(path, vector: int = 0) -> tuple[list[float], list[float]]:
+    """Time and value of one vector in an ngspice wrdata file (see read_vectors)."""
+    path = Path(path)
+    if vector < 0:
+        raise ConstraintError(f"vector {vector} does not exist")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ConstraintError(f"{path}: cannot be read ({error.strerror})") from None
+    first = next((line.split() for line in text.splitlines() if line.strip()), None)
+    if first is None:
+        raise ConstraintError(f"{path}: no data")
+    if len(first) % 2 or 2 * vector + 2 > len(first):
+        raise ConstraintError(f"{path}: {len(first)} columns hold no vector {vector}")
+    times, vectors = read_vectors(path, len(first) // 2)
+    return times, vectors[vector]
 
 
 # BISECTION

@@ -25,9 +25,8 @@ def ramp_time(slew_ns: float) -> float:
     return slew_ns * 1e-9 * RAMP_PER_SLEW
 
 
-def stop_time(corner, slew_ns, load_pf):
-    # generous for the slow corner's weakest edge, about 40 kohm into the load
-    return START + ramp_time(slew_ns) + SETTLE + load_pf * 1e-12 * 40e3 * (1.2 / corner.vdd) ** 2
+def stop_time(corner, slew_ns, load_pf, ohms=40e3):
+    return START + ramp_time(slew_ns) + SETTLE + load_pf * 1e-12 * ohms * (1.2 / corner.vdd) ** 2
 
 
 def header(title, cell, corner, netlist):
@@ -95,7 +94,7 @@ class Copy:
         value = self.state["Y"]
         if value is not None and self.initial:
             nodes = [f"v({output})={level(value)}"]
-            nodes += [f"v(xdut{self.suffix}.{net})={level(rule(value))}" for net, rule in cell.internal.items()]
+            nodes += [f"v(xdut{self.suffix}.{net})={level(inner)}" for net, inner in cell.inner(self.state).items()]
             lines.append(".nodeset " + " ".join(nodes))
             lines.append(".ic " + " ".join(nodes))
         return lines
@@ -126,7 +125,7 @@ def arc_deck(cell, corner, netlist, arc):
     vdd = corner.vdd
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
-            stop = stop_time(corner, slew, load)
+            stop = stop_time(corner, slew, load, cell.tail_ohms)
             tag = f"{i}_{j}"
             lines += run_lines(slew, load, stop)
             trig = f"trig v({arc.pin.lower()}) val={number(vdd / 2)} {arc.edge}=1"
@@ -175,41 +174,68 @@ def pin_copies(cell):
     return copies
 
 
-def pin_deck(cell, corner, netlist):
-    """Input charge of every legal edge, quiet-edge energy at each slew, and leakage."""
+def pin_deck(cell, corner, netlist, select=None, leakage=True):
+    """Input charge of every legal edge, quiet-edge energy at each slew, and leakage.
+
+    select takes some of the pin copies by index, with their quiet edges, and
+    leakage=False leaves the leakage copies out, so that a large cell can run as
+    several small decks. The copies, quiet edges and leakage states returned are
+    always the whole cell's, so that the names of the measurements do not change.
+    """
     copies = pin_copies(cell)
     quiet = {arc.name.lower(): quiet_copy(copies, arc) for arc in cell.quiet}
     leak = [Copy(f"_s{index}", dict(zip(cell.inputs, state[:-1]), Y=state[-1])) for index, state in enumerate(cell.states)]
+    chosen = list(range(len(copies))) if select is None else list(select)
+    timed = [copies[index] for index in chosen]
+    quiet_timed = {name: copy for name, copy in quiet.items() if any(copy is other for other in timed)}
+    three_state = cell.three_state and select is None
     lines = header("pins, quiet edges and leakage", cell, corner, netlist)
-    for copy in copies + leak:
+    for copy in timed + (leak if leakage else []):
         lines += copy.lines(cell)
-    if cell.three_state:
+    if three_state:
         lines += output_copy_lines(cell)
     lines += [".control", "set noaskquit", "op"]
 
     vdd = corner.vdd
-    for index, copy in enumerate(leak):
+    for index, copy in enumerate(leak if leakage else []):
         terms = [f"{number(vdd)} * i(vvdd{copy.suffix})"]
         terms += [f"{number(vdd)} * i(v{copy.node(pin)})" for pin in cell.inputs if copy.state[pin]]
         lines += [f"let leakage_{index} = -({' + '.join(terms)})", f"print leakage_{index}"]
 
     # input charge at one slew
-    stop = START + ramp_time(PIN_SLEW) + SETTLE
-    lines += run_lines(PIN_SLEW, LOADS[0], stop)
-    for index, copy in enumerate(copies):
-        source = f"v{copy.node(copy.pin)}"
-        lines += [f"meas tran pin_{index} integ i({source}) from=0 to={number(stop)}"]
-    if cell.three_state:
-        lines += [f"meas tran output_charge integ i(vyoff) from=0 to={number(stop)}"]
+    if timed:
+        stop = START + ramp_time(PIN_SLEW) + SETTLE
+        lines += run_lines(PIN_SLEW, LOADS[0], stop)
+        for index in chosen:
+            source = f"v{copies[index].node(copies[index].pin)}"
+            lines += [f"meas tran pin_{index} integ i({source}) from=0 to={number(stop)}"]
+        if three_state:
+            lines += [f"meas tran output_charge integ i(vyoff) from=0 to={number(stop)}"]
 
     # quiet edges at every slew
-    for i, slew in enumerate(SLEWS):
-        stop = START + ramp_time(slew) + SETTLE
-        lines += run_lines(slew, LOADS[0], stop)
-        for name, copy in quiet.items():
-            lines += energy_lines(f"{name}_{i}", f"vvdd{copy.suffix}", stop, vdd)
+    if quiet_timed:
+        for i, slew in enumerate(SLEWS):
+            stop = START + ramp_time(slew) + SETTLE
+            lines += run_lines(slew, LOADS[0], stop)
+            for name, copy in quiet_timed.items():
+                lines += energy_lines(f"{name}_{i}", f"vvdd{copy.suffix}", stop, vdd)
     lines += [f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n", copies, quiet, leak
+
+
+def pin_names(cell, select=None, leakage=True):
+    """The measurements of one pin deck, as pin_deck makes it."""
+    copies = pin_copies(cell)
+    chosen = list(range(len(copies))) if select is None else list(select)
+    names = [f"leakage_{index}" for index in range(len(cell.states))] if leakage else []
+    names += [f"pin_{index}" for index in chosen]
+    if cell.three_state and select is None:
+        names.append("output_charge")
+    for arc in cell.quiet:
+        if any(quiet_copy(copies, arc) is copies[index] for index in chosen):
+            for i in range(len(SLEWS)):
+                names += [f"{kind}_{arc.name.lower()}_{i}" for kind in ("energy", "charge", "before", "after")]
+    return names
 
 
 def quiet_copy(copies, arc):

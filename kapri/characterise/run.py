@@ -4,11 +4,13 @@ from functools import partial
 from pathlib import Path
 
 from .. import spice
-from . import decks
-from .cells import CELLS, CORNERS, LOADS, SLEWS
+from . import decks, search
+from .cells import CELLS, CONSTRAINT_SLEWS, CORNERS, LOADS, SLEWS
+from .constraint import ConstraintError
 from .liberty import when_state
 
-TIMEOUT = 600  # seconds a process, a hang guard only
+TIMEOUT = 1800  # seconds a process, a hang guard only
+TABLE_NAMES = {table.name for table in search.TABLES}
 PICO = 1e12
 
 
@@ -38,18 +40,41 @@ def run_arc(ngspice, cell, corner, netlist, folder, arc):
     return ngspice.measure(deck, folder / "deck.sp", output, f"{cell.name} {corner.name} {arc.name}")
 
 
-def run_pins(ngspice, cell, corner, netlist, folder):
-    deck, copies, quiet, leak = decks.pin_deck(cell, corner, netlist)
-    names = [f"leakage_{index}" for index in range(len(leak))]
-    names += [f"pin_{index}" for index in range(len(copies))]
-    if cell.three_state:
-        names.append("output_charge")
-    for name in quiet:
-        for i in range(len(SLEWS)):
-            names += [f"{kind}_{name}_{i}" for kind in ("energy", "charge", "before", "after")]
-    output = spice.Measurements(tuple(names), decks.DONE)
-    values = ngspice.measure(deck, folder / "deck.sp", output, f"{cell.name} {corner.name} pins")
+def run_pins(ngspice, cell, corner, netlist, folder, select=None, leakage=True):
+    deck, copies, quiet, leak = decks.pin_deck(cell, corner, netlist, select, leakage)
+    output = spice.Measurements(tuple(decks.pin_names(cell, select, leakage)), decks.DONE)
+    values = ngspice.measure(deck, folder / "deck.sp", output, f"{cell.name} {corner.name} {folder.name}")
     return values, copies, quiet, leak
+
+
+def pin_runs(ngspice, cell, corner, netlist, folder):
+    """{name: run} of the pin decks. A cell with many devices runs leakage and each pin copy apart."""
+    if not cell.split_pins:
+        return {"pins": partial(run_pins, ngspice, cell, corner, netlist, folder / "pins")}
+    runs = {"pins_leakage": partial(run_pins, ngspice, cell, corner, netlist, folder / "pins_leakage", [], True)}
+    for index in range(len(decks.pin_copies(cell))):
+        runs[f"pins_{index}"] = partial(run_pins, ngspice, cell, corner, netlist, folder / f"pins_{index}", [index], False)
+    return runs
+
+
+def merge_pins(parts):
+    """One (values, copies, quiet, leak) from the parts of a split pin run."""
+    values = {}
+    for part_values, *_ in parts:
+        repeated = set(values) & set(part_values)
+        if repeated:
+            raise CharacteriseError(f"pin decks measure {', '.join(sorted(repeated))} twice")
+        values.update(part_values)
+    return (values, *parts[0][1:])
+
+
+def run_table(ngspice, cell, corner, netlist, folder, table):
+    label = f"{cell.name} {corner.name} {table.name}"
+    text = ngspice.run(search.deck(cell, corner, netlist, table), folder / "deck.sp", label)
+    try:
+        return search.replay(cell, corner, table, text, folder)
+    except ConstraintError as error:
+        raise CharacteriseError(f"{label}: {error} (log in {folder})") from None
 
 
 # RESULTS
@@ -92,6 +117,36 @@ def pin_result(cell, corner, values, copies, quiet, leak):
     return result
 
 
+def constraint_result(tables):
+    """Liberty's constraint tables in ns from the searches, {table name: [Point]}.
+
+    A setup or hold table holds [D slew][CLK slew]. The pulse width serves for
+    writing either value, so each CLK slew takes the larger of the two searches.
+    """
+    def grid(points):
+        values = [[None] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
+        for point in points:
+            i, j = (CONSTRAINT_SLEWS.index(slew) for slew in point.slews)
+            values[i][j] = point.value * 1e9
+        return values
+
+    result = {kind: {edge: grid(tables[f"{kind}_{edge}"]) for edge in ("rise", "fall")}
+              for kind in ("setup_falling", "hold_falling")}
+    widths = {edge: {point.slews[1]: point.value * 1e9 for point in tables[f"min_pulse_width_{edge}"]}
+              for edge in ("rise", "fall")}
+    result["min_pulse_width"] = [max(widths["rise"][slew], widths["fall"][slew]) for slew in CONSTRAINT_SLEWS]
+    return result
+
+
+def search_record(tables):
+    """Every run of every search, for results.json and the constraint study."""
+    return {name: [{"slews": list(point.slews), "value_ns": point.value * 1e9,
+                    "runs": [{"separation_ns": run.separation * 1e9, "failed": run.failed, "late": list(run.late),
+                              "kicked": list(run.kicked)}
+                             for run in point.runs]} for point in points]
+            for name, points in tables.items()}
+
+
 def timed(run, seconds, key):
     # one ngspice thread a process, so its wall time stands for its CPU time
     def wrapper():
@@ -114,10 +169,17 @@ def characterise(names, corner_names, netlists: Path, lef: Path, build: Path, ng
             if not netlist.is_file():
                 raise CharacteriseError(f"{netlist} not found; run signoff extract first")
             folder = build / corner_name / name
-            runs[(corner_name, name, "pins")] = partial(run_pins, ngspice, cell, corner, netlist, folder / "pins")
+            for key, pin_run in pin_runs(ngspice, cell, corner, netlist, folder).items():
+                runs[(corner_name, name, key)] = pin_run
             for arc in cell.arcs:
                 runs[(corner_name, name, arc.name)] = partial(run_arc, ngspice, cell, corner, netlist, folder / arc.name, arc)
+            if cell.latch:
+                for table in search.TABLES:
+                    runs[(corner_name, name, table.name)] = partial(run_table, ngspice, cell, corner, netlist,
+                                                                   folder / table.name, table)
 
+    # the constraint searches are the longest processes, so they start first
+    runs = dict(sorted(runs.items(), key=lambda item: item[0][2] not in TABLE_NAMES))
     if seconds is not None:
         runs = {key: timed(run_, seconds, key) for key, run_ in runs.items()}
     results, errors = spice.run_pool(runs, jobs)
@@ -130,10 +192,15 @@ def characterise(names, corner_names, netlists: Path, lef: Path, build: Path, ng
         cells = {}
         for name in names:
             cell = CELLS[name]
-            values, copies, quiet, leak = results[(corner_name, name, "pins")]
+            parts = [result for key, result in results.items() if key[:2] == (corner_name, name) and key[2].startswith("pins")]
+            values, copies, quiet, leak = merge_pins(parts)
             entry = pin_result(cell, corner, values, copies, quiet, leak)
             entry["area"] = lef_area(lef / f"{name}.lef")
             entry["arcs"] = {arc.name: arc_result(cell, corner, arc, results[(corner_name, name, arc.name)]) for arc in cell.arcs}
+            if cell.latch:
+                tables = {table.name: results[(corner_name, name, table.name)] for table in search.TABLES}
+                entry["constraints"] = constraint_result(tables)
+                entry["searches"] = search_record(tables)
             cells[name] = entry
         libraries[corner_name] = cells
     return libraries

@@ -11,7 +11,7 @@ KAPRI is a library of upset-hardened storage and counter cells for IHP SG13G2, d
 | kapri_isinv_1 | input-split inverter, A on the PMOS gate, B on the NMOS gate, three-state output | A B Y | 2.40 x 7.56 |
 | kapri_hqlat_1 | HQNUT latch, transparent while CLK = 1, Q follows D | D CLK Q | 32.16 x 7.56 |
 
-Every cell also has VDD and VSS. kapri_hqlat_1 is drawn and passes the drawn checks, but is not characterised yet, so it has no Liberty or Verilog model. The rest of the plan (the latch's characterisation, flip-flop, counter bit, hit register, spacing and leakage benches and the test chip) is listed in `signoff/pending`.
+Every cell also has VDD and VSS, and every cell has a Liberty file at each corner and a Verilog model. kapri_hqlat_1 is a Liberty latch (enable CLK, data_in D) whose setup, hold and pulse-width points pass only when Q and every storage node settle at the captured value. The rest of the plan (flip-flop, counter bit, hit register, spacing and leakage benches and the test chip) is listed in `signoff/pending`.
 
 ## Node-upset checker
 
@@ -66,4 +66,4 @@ The project needs the machine's EDA tools (KLayout with its Python module, Magic
 | tests | unit tests; tests/cases for own inputs, tests/fixtures for files from elsewhere (the locked table of paper results), tests/faults for fault patches; tests marked `extracted` read build/extracted and run with the own checks (`make recognise-extracted`) |
 | doc | design notes, the review table, the CI budget |
 
-The locked limits and the locked table of paper results are copied in with `rsync -rl --exclude pending ../shared/lock/ .` and are never edited here. After a change to a generator, a schematic or the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the committed files are compared with the rebuilt ones in sign-off. `make` runs `signoff extract` for the netlists that the characterisation simulates, and takes about two CPU minutes, most of it in ngspice.
+The locked limits and the locked table of paper results are copied in with `rsync -rl --exclude pending ../shared/lock/ .` and are never edited here. After a change to a generator, a schematic or the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the committed files are compared with the rebuilt ones in sign-off. `make` runs `signoff extract` for the netlists that the characterisation simulates, and takes about half an hour of CPU time, most of it in ngspice on the latch (see the CI budget note in `doc/`).
