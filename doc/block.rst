@@ -103,7 +103,7 @@ Timing through the latch
 The latches are clocked from clk, the clock of the flip-flops around them. A
 bit that the shift register launches at a rising edge reaches D while the
 latch is transparent, passes to Q and is held from the falling edge, half a
-period later. The latch's long setup time (up to 1.67 ns in the slow Liberty)
+period later. The latch's long setup time (up to 1.74 ns in the slow Liberty)
 therefore has the whole high phase, and the hold check at D is against the
 falling edge half a period before the launch, so it cannot race. We did not
 use an inverted clock, which would put the closing edge on the flip-flops'
@@ -124,26 +124,26 @@ the parasitics that ORFS extracts from the routed block.
 ======  =====  =============  =============  ====================  ===========  =================  ==========
 corner  check  startpoint     endpoint       latch arc (ns)        borrow (ns)  borrow limit (ns)  slack (ns)
 ======  =====  =============  =============  ====================  ===========  =================  ==========
-slow    setup  shift23/CLK    lane11_lat/D   setup_falling, 1.088  0.849        3.829              0.000
+slow    setup  shift23/CLK    lane11_lat/D   setup_falling, 1.132  0.849        3.786              0.000
 slow    setup  lane4_lat/D    lane4_out/D    D to Q, 0.474         0.815 given                     8.123
-slow    hold   shift16/CLK    lane7_lat/D    hold_falling, -0.291                                  5.927
+slow    hold   shift16/CLK    lane7_lat/D    hold_falling, -0.106                                  5.742
 slow    hold   lane5_lat/CLK  lane5_out/D    CLK to Q, 0.312                                       0.391
-fast    setup  shift23/CLK    lane11_lat/D   setup_falling, 0.441  0.328        4.522              0.000
+fast    setup  shift23/CLK    lane11_lat/D   setup_falling, 0.444  0.328        4.519              0.000
 fast    setup  lane4_lat/D    lane4_out/D    D to Q, 0.179         0.314 given                     9.232
-fast    hold   shift16/CLK    lane7_lat/D    hold_falling, -0.107                                  5.364
+fast    hold   shift16/CLK    lane7_lat/D    hold_falling, -0.013                                  5.295
 fast    hold   lane5_lat/CLK  lane5_out/D    CLK to Q, 0.119                                       0.158
 ======  =====  =============  =============  ====================  ===========  =================  ==========
 
 The flip-flops are the kit's sg13g2_dfrbpq_1 (shift*, lane*_out), and "given"
 is the time that the latch borrowed and handed to the path out of it. The
 longest path into a latch runs from shift23 through lane 11's inverter,
-kapri_c2_1 and kapri_mc2_1, and borrows 0.849 ns of the 3.829 ns that the slow
-corner allows, which leaves 2.980 ns. The tightest hold through a latch is on
+kapri_c2_1 and kapri_mc2_1, and borrows 0.849 ns of the 3.786 ns that the slow
+corner allows, which leaves 2.937 ns. The tightest hold through a latch is on
 the path out of it, because the latch opens on the rising edge at which
 lane5_out captures. It holds 0.158 ns at the fast corner, beside 0.13 ns
 between two flip-flops of the shift register. The worst clock pulse width is
-the high phase at lane11_lat/CLK, 4.917 ns against the 1.134 ns required, with
-3.783 ns of slack.
+the high phase at lane11_lat/CLK, 4.917 ns against the 1.181 ns required, with
+3.736 ns of slack.
 
 These figures come from 6_latch_paths.rpt of ``make block`` (ORFS, two cores
 under ``taskset -c 4,5``) on the tree committed with this section, with the

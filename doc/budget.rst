@@ -130,30 +130,32 @@ The latch
 
 The latch takes 23 processes a corner: four arcs, six constraint tables, and
 its leakage and each of its twelve pin copies apart. ``python3 -m
-kapri.characterise`` with six workers (``--jobs 6``) on this machine, on the
+kapri.characterise`` with four workers (``--jobs 4``) on this machine, on the
 tree committed with the latch's Liberty, gave these ngspice seconds:
 
 ===============  ====  ======  ====  =====
 corner           arcs  tables  pins  total
 ===============  ====  ======  ====  =====
-typ_1p20V_25C    188   235     76    496
-slow_1p08V_125C  181   243     69    497
-fast_1p32V_m40C  186   291     77    556
+typ_1p20V_25C    152   369     56    577
+slow_1p08V_125C  140   349     49    541
+fast_1p32V_m40C  165   356     62    584
 ===============  ====  ======  ====  =====
 
-That is 25.8 CPU minutes at the three corners, against about 22 in the plan
-below, and 28.7 for the whole library. An arc point of the latch costs about
-2.9 s and a search run about 1.6 s (setup and hold tables of 32 runs, pulse
-tables of 16). The three C-elements together stay at about 3 CPU minutes.
+That is 28.4 CPU minutes at the three corners, against about 22 in the plan
+below, and 30.8 for the whole library. An arc point of the latch costs about
+2.4 s and a search run about 2.2 s (setup and hold tables of 32 runs, pulse
+tables of 16). The searches take the arc decks' tolerance, which costs about
+half as much again as the looser one first used (design review J2). The
+three C-elements together stay at about 2.4 CPU minutes.
 
 With the kit's grid of 7 by 7 delay tables, every arc would take 49 points
 instead of 16 and every input edge seven slews instead of four. That adds
-about 380 s a corner for the latch's arcs, 70 s for the C-elements and 30 s
-for the quiet edges, so about 24 CPU minutes at three corners. The kit's 4 by
+about 310 s a corner for the latch's arcs, 70 s for the C-elements and 20 s
+for the quiet edges, so about 20 CPU minutes at three corners. The kit's 4 by
 4 constraint tables would add 12 points to each of the latch's six tables,
-about 770 s a corner or 38 CPU minutes more. Together the library's
-characterisation would take about 90 CPU minutes, most of the 110 that CI has,
-so we keep 4 by 4 delay and 2 by 2 constraint tables.
+about 1,070 s a corner or 54 CPU minutes more. Together the library's
+characterisation would take about 105 CPU minutes, nearly all that CI has, so
+we keep 4 by 4 delay and 2 by 2 constraint tables.
 
 Node-upset checker
 ------------------

@@ -80,10 +80,17 @@ load energy         kapri_isinv_1   the same, enable from A          432.7 fJ   
 fall energy         kapri_c2_1      falling edge against CV2         55.5 fJ         432.0 fJ        below 0.25
 output capacitance  kapri_isinv_1   1 uA into the off output         2.136 fF        2.121 fF        15%
 disable delay       kapri_isinv_1   ten times finer time step        17.76 ps        17.28 ps        5% or 2 ps
+delay               kapri_hqlat_1   own deck, CLK to Q rise, [2][2]  703.7 ps        703.9 ps        3%
+slew                kapri_hqlat_1   the same deck                    477.5 ps        477.5 ps        3%
+setup               kapri_hqlat_1   own bisection, nine halvings     703.1 ps        668 ps          625..742.2 ps
 ==================  ==============  ===============================  ==============  ==============  ==========
 
 The hand pin capacitance takes the kit's sg13g2_inv_1 (2.867 fF over 1.86 um of gate), removes one gate-drain overlap of each device (about 0.45 fF/um from the model's overlap length and oxide), because that inverter's output swings against its input while the devices on A of kapri_c2_1 have no drain on Y, and adds the 0.54 fF of extracted wiring on A.
 
+The latch's rows come from ``python3 benches/characterise_check.py --cell kapri_hqlat_1 --corner typ_1p20V_25C`` on the tree committed with the latch's Liberty, in 39 CPU s.
+Its CLK to Q deck starts from the operating point of a transparent latch, closes it, raises D behind it and checks every storage node before its own CLK edge.
+Its setup search is a bisection of its own deck over 3 ns with nine halvings, a step of 5.9 ps, four times finer than the characteriser's 39 ps at this point, and its result must lie within the characterised last bracket widened by that bracket on both sides.
+A factor of 2 or the edges of D and CLK in hold order fall far outside that window. A swap of the rise and fall setup tables does not, because both give 703.1 ps here (design review D6).
 The latch's constraints are described under The latch below.
 
 Results
@@ -120,7 +127,7 @@ Pin D carries ``setup_falling`` and ``hold_falling`` against CLK, and pin CLK th
 Leakage is given for the six legal states (D, CLK and Q, with Q = D while CLK = 1), and the energy of CLK edges that leave Q alone (both edges, with D = Q) and of D edges while CLK = 0 goes on the input pins with its ``when``.
 Every run starts from an ``.ic`` of all named nets of the latch (n1 to n15, qn, dn, the inverter nets i and k and the local clocks clkb1 to clkb7), taken from the held-state table with the local clocks at 0 while CLK = 1.
 
-Eighteen copies of the latch in one pin deck took 400 CPU s at the typical corner, so the latch runs leakage and each of its twelve pin copies as processes of their own (74 CPU s in all).
+Eighteen copies of the latch in one pin deck took 400 CPU s at the typical corner, so the latch runs leakage and each of its twelve pin copies as processes of their own (50 to 62 CPU s a corner).
 An arc run ends 1 ns after the edge plus 15 kohm times the load for the latch, where the C-elements take 40 kohm.
 At 300 fF the latch's Q has a 20% to 80% slew of 1.2 ns at the typical corner, about 3 kohm, so 15 kohm leaves five times the slow corner's need.
 
@@ -146,58 +153,71 @@ The pulse width in Liberty is the larger of the widths that write a 1 and a 0 at
 
 A run passes only when Q and every storage node (n1 to n15 and qn) reach the level each holds for the captured data and stay there to the end of the run, 1 ns after the later edge (design review S2).
 Q must come within 10% of the swing of its new level and never fall back more than 10% (design review R2).
-A storage node must come within 10% of its new level, never fall back past half the swing and end within 10%.
-The falling CLK couples 13% to 15% of the swing into n1, n2, n4, n5, n7 and qn where they hold 1, and an edge of D up to 16% into n8, at any separation, so the 10% rule of Q would fail every hold point on the nodes (design review D1).
-In the passing runs of the typical corner every net was within 10% of its level by 180 ps after the later edge had ended, so the 1 ns window holds five times that.
+A storage node must come within 10% of its new level, fall back no more than 25% of the swing and end within 10%.
+The falling CLK couples up to 15% of the swing into n1, n2, n4, n5, n7 and qn where they hold 1, and an edge of D up to 18% into n8, at any separation, so the 10% rule of Q would fail every hold point on the nodes (design review D1).
+A dip past 25% is the wrong data half written through a gate that was still open, which the C-element network then undoes (design review J1).
+In the passing runs every net was within 10% of its level by 239 ps after the later edge had ended at the slow corner (142 ps typical, 82 ps fast), so the 1 ns window holds four times that.
 
 Each table of each corner is one ngspice process.
 It runs the bisection of kapri.characterise.constraint in the control language: both bounds, then six steps, the first point of a table from its bounds alone and each further point from the result of the point before (the points are taken in the order 0.0186/0.0186, 0.0186/1.263, 1.263/1.263, 1.263/0.0186, so each neighbours the one before).
 A seeded point runs the seed and the edge of a bracket of one eighth of the bounds on the side where the change must lie, and halves what remains.
 The result is the passing end of the last bracket.
 
-==================  =================  ===================  ===========================
-Search              Passing bound      Failing bound        Last bracket
-==================  =================  ===================  ===========================
-setup               2.5 ns             0                    39 ps, 20 ps when seeded
-hold, first point   0.2 ns             -0.5 ns              11 ps
-hold, other points  0.5 ns             -1.5 ns              16 ps when seeded
-pulse width         2.5 ns             0.02 ns              39 ps, 19 ps when seeded
-==================  =================  ===================  ===========================
+==================  =================  ===================  ============================  =============
+Search              Passing bound      Failing bound        Last bracket                  Largest found
+==================  =================  ===================  ============================  =============
+setup               2.5 ns             0                    39 ps, 20 ps when seeded      116 ps
+hold, first point   0.2 ns             -0.5 ns              11 ps                         11 ps
+hold, other points  0.5 ns             -1.5 ns              16 ps when seeded             87 ps
+pulse width         2.5 ns             0.02 ns              39 ps, 19 ps when seeded      109 ps
+==================  =================  ===================  ============================  =============
 
-The first hold point has its own narrow bounds because the hold at the fastest slews is only 0.06 ns to 0.24 ns, and a 31 ps bracket lay beyond the 30% of it that signoff's arc check allows (design review D3).
-A search run uses ``reltol=1e-3`` and a largest time step of 20 ps, where the arc decks use ``reltol=1e-4`` and a fifth of their first step.
-With the 1 ns window they left the first two setup points of the typical corner where the arc decks' settings and a 2 ns window put them, at 30% of the CPU time.
+A seeded bracket is that narrow only where the point lies within an eighth of the bounds of the point before.
+The point at both slews 1.263 ns differs more from its neighbour at 0.0186/1.263, and its last bracket came to 63 ps to 116 ps (design review J3).
+results.json records the other end of each point's last bracket (``failing_ns``), and the last column is the largest of the three corners of the committed files.
+The first hold point has its own narrow bounds because the hold at the fastest slews lies within 0.1 ns of zero, and a 31 ps bracket lay beyond the 30% of it that signoff's arc check allows (design review D3).
+A search run uses the arc decks' ``reltol=1e-4`` and a largest time step of 20 ps, where the arc decks take a fifth of their first step (design review J2).
+With the 1 ns window this left the first two setup points of the typical corner where the arc decks' step and a 2 ns window put them, at 44% of the CPU time.
 
 Every run writes the waveforms of D, CLK, Q and the sixteen nodes with ``wrdata``.
 The replay in Python judges every run again with the criterion above, checks that ngspice came to the same verdict and that the edges in the waveforms lie as far apart as the search asked (within 0.5 ps), and replays the bisection to check that it asks for the same separations in the same order.
 Any difference stops the characterisation.
 
-``python3 -m kapri.characterise.study`` searches the setup tables twice, by every node and by Q alone under the same 10% rule, and lists the runs in which Q settled and a storage node did not.
+``python3 -m kapri.characterise.study`` searches the setup tables twice, by every node and by Q alone under the same 10% rule, and lists the runs in which Q settled and a storage node did not, both in its own searches and in every table of the characterisation (results.json).
 These are its results at the typical and slow corners, on the tree that made the Liberty files now committed:
 
 =================  ==================  ===========  ===========  =========  ===========  ===========  =========
 Table              Slews D / CLK (ns)  typ, nodes   typ, Q       more       slow, nodes  slow, Q      more
 =================  ==================  ===========  ===========  =========  ===========  ===========  =========
-setup, rise        0.0186 / 0.0186     664.1 ps     664.1 ps     0          1054.7 ps    1015.6 ps    39.1 ps
-setup, rise        0.0186 / 1.263      800.8 ps     800.8 ps     0          1093.8 ps    1093.8 ps    0
-setup, rise        1.263 / 1.263       1286.6 ps    1286.6 ps    0          1611.3 ps    1611.3 ps    0
-setup, rise        1.263 / 0.0186      1110.8 ps    1110.8 ps    0          1552.7 ps    1552.7 ps    0
-setup, fall        0.0186 / 0.0186     664.1 ps     664.1 ps     0          1054.7 ps    1054.7 ps    0
-setup, fall        0.0186 / 1.263      468.8 ps     468.8 ps     0          781.3 ps     781.3 ps     0
-setup, fall        1.263 / 1.263       888.7 ps     888.7 ps     0          1269.5 ps    1269.5 ps    0
-setup, fall        1.263 / 0.0186      1084.0 ps    1084.0 ps    0          1543.0 ps    1543.0 ps    0
+setup, rise        0.0186 / 0.0186     703.1 ps     664.1 ps     39.1 ps    1093.8 ps    1015.6 ps    78.1 ps
+setup, rise        0.0186 / 1.263      859.4 ps     800.8 ps     58.6 ps    1171.9 ps    1093.8 ps    78.1 ps
+setup, rise        1.263 / 1.263       1337.9 ps    1286.6 ps    51.3 ps    1738.3 ps    1611.3 ps    127.0 ps
+setup, rise        1.263 / 0.0186      1142.6 ps    1110.8 ps    31.7 ps    1601.6 ps    1552.7 ps    48.8 ps
+setup, fall        0.0186 / 0.0186     703.1 ps     664.1 ps     39.1 ps    1093.8 ps    1054.7 ps    39.1 ps
+setup, fall        0.0186 / 1.263      507.8 ps     468.8 ps     39.1 ps    839.8 ps     781.3 ps     58.6 ps
+setup, fall        1.263 / 1.263       1030.3 ps    888.7 ps     141.6 ps   1320.8 ps    1269.5 ps    51.3 ps
+setup, fall        1.263 / 0.0186      1108.4 ps    1084.0 ps    24.4 ps    1594.2 ps    1543.0 ps    51.3 ps
 =================  ==================  ===========  ===========  =========  ===========  ===========  =========
 
-Only one point moves.
-At the slow corner, with a 1 captured at the fastest slews, Q settles at 1015.6 ps while qn, the paper's Q node, falls back past half its swing, and the search by every node needs one step more.
-n15 and the SF modules were never the last to settle in these searches, and the setup of the latch is set by Q itself: with D late, Q first follows D through TG7 and falls back when the storage core takes over after the edge (design review R2).
-At the fast corner a search by hand of the first hold point (D falling) found the same thing, with qn failing and Q passing at -100.6 ps.
+Such points exist at every setup point.
+At the setup by Q alone, qn, the paper's Q node, falls back more than 25% of its swing at 15 of the 16 points, and the setup by every node is 24 ps to 142 ps longer.
+At the sixteenth (typical, 1.263/1.263) every node settled at the setup by Q alone, 1286.6 ps, and the figure by every node is longer only because its last bracket is 83 ps wide (design review J3).
+Each difference carries the last brackets of both searches, 11 ps to 116 ps.
+With D late, Q first follows D through TG7 and falls back when the storage core takes over after the edge (design review R2), and qn, which drives Q, recovers less before that.
+In hold, the runs in which Q settled and a storage node did not have n8, and often the other written nodes of the SF modules with qn, past 25%; n8 alone sets the limit at several points (for example typical, D falling, fastest slews, -73.4 ps).
+In the pulse-width tables it is qn again.
+n15 and the keeper chain n10 to n14 were never among the nodes that did not settle, although n15 is often the last net to come within 10%, up to about 0.3 ns after CLK has fallen.
 The setup is long beside the kit's latch because the storage core must be written through its transmission gates before the edge.
 
 signoff's arc check judges outputs only, with a glitch of up to half the swing and a push-out of the delay under 1% allowed, and calls a limit too pessimistic when the cell still works 30% short of it.
-At every setup, hold and pulse-width point it simulated in the runs of the committed files, the latch stored its value at the limit and was disturbed 30% short of it, so the two definitions did not part and [models] differs is not set (design review D3).
+At the fastest slews, where it checks each table, it agrees with our setup and pulse width at both locked corners and at the fast one: the latch stores at the limit plus its tolerance and is disturbed 30% short of it.
+On hold the two definitions part.
+Before ``[models] differs`` named hold, ``signoff run signoff/kapri.toml --only arcs`` found the cell keeping Q 20 ps to 34 ps nearer the edge than each of the four hold entries at the typical and slow corners (typical, D falling: -62.5 ps in the table, Q kept at -83.1 ps), while in our runs at those separations the wrong data half writes the SF modules past 25% of the swing.
+Our criterion stays, so both configurations name hold under ``[models] differs`` with that reason (design review J1). signoff then leaves the latch's hold out of the arc check of signoff/kapri.toml, checks in signoff/kapri_fast.toml (kind models) only that the latch stores at each hold limit, and prints the reason as a note in both.
 
-The Verilog model is a level-sensitive primitive, open while CLK = 1, with the paths (D => Q) and (posedge CLK => (Q +: D)) at the same table point as the other cells.
-``$setuphold(negedge CLK, D, ...)`` and ``$width(posedge CLK, ...)`` take the typical corner's entries at both slews 0.0186 ns, the larger of the rise and fall tables, rounded up to 0.1 ps.
-A limit taken at one point lies inside the tables of every corner, where the largest typical entry (1.31 ns) lay beyond the fast corner's tables (0.30 ns to 0.94 ns) and failed signoff's Liberty check there.
-The hold limit is negative (-0.0843 ns). A simulator that does not take negative timing checks clamps it to zero, which is the safe side.
+The Verilog model is a level-sensitive primitive, open while CLK = 1, that a notifier sets to x, as the kit's latch model does.
+The paths are ``if (CLK) (D => Q)`` and ``(posedge CLK => (Q +: D))`` at the same table point as the other cells (a slew of 0.174 ns and a load of 23.4 fF).
+There is one ``$setuphold(negedge CLK, ...)`` for each edge of D and a ``$width(posedge CLK, ...)``, each with the notifier, and the setup and hold checks drive delayed copies of D and CLK, so that a simulator with negative timing checks keeps the old value where the cell does.
+Each limit is the typical table at 0.174 ns on both axes, between its index points, rounded up to 0.1 ps.
+Taken at one slew, the limits lie inside the tables of every corner, where the largest typical setup (1.34 ns) would lie beyond the fast corner's tables (0.33 ns to 1.05 ns) and fail signoff's Liberty check there (design review D4 and J5).
+Icarus Verilog takes no timing checks and copies the delayed signals from D and CLK.

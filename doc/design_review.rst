@@ -1635,65 +1635,62 @@ the routed block given its Liberty.
        separation, so the passing bound itself failed (hold tables of the
        typical corner, before this change).
      - serious
-     - A storage node must come within 10% of its new level, never fall back
-       past half the swing and end within 10%. Q keeps the 10% rule. Every run
-       records the nodes that dipped past 10% and still settled, so the kicks
-       stay visible in results.json.
+     - A storage node must come within 10% of its new level, fall back no
+       more than 25% of the swing and end within 10%. Q keeps the 10% rule.
+       Every run records the nodes that dipped past 10% and still settled,
+       so the kicks stay visible in results.json. A first version allowed
+       half the swing, which the fresh review found too loose (row J1).
      - tests/test_constraint.py (the node rule, its limits and a node that
-       dips within half but ends short), tests/test_search.py (recorded runs
-       of the extracted latch, with nodes and Q just inside and just past each
-       limit).
+       dips within its limit but ends short), tests/test_search.py (recorded
+       runs of the extracted latch, with nodes and Q just inside and just
+       past each limit).
    * - D2
      - Whether a setup point exists where Q settles and a storage node does
-       not. The study found one point in sixteen: at the slow corner, with a 1
-       captured at the fastest slews, Q settles at 1015.6 ps while qn falls
-       back past half its swing. n15 and the SF modules were never the last to
-       settle. A hand search of the fast corner's first hold point found qn
-       failing with Q passing at -100.6 ps.
+       not. The study by every node and by Q alone gives the answer for
+       setup, and the runs of the characterisation give it for hold and
+       pulse width (row J4 and the characterisation note).
      - note
-     - The setup by every node is one step (39.1 ps) longer at that point and
-       equal at the other fifteen. The setup is set by Q itself, which follows
-       D through TG7 and falls back when the core takes over.
+     - Reported in the characterisation note, table by table.
      - ``python3 -m kapri.characterise.study --corner typ_1p20V_25C --corner
-       slow_1p08V_125C`` (the characterisation note gives the table).
+       slow_1p08V_125C``.
    * - D3
      - The first fast-corner Liberty gave -62.5 ps for the hold of D falling
-       at the fastest slews. signoff's arc check found the cell working at
-       -81.25 ps with no glitch and called the limit too pessimistic. The
-       bisection over 3 ns had left a 47 ps bracket, and a search by hand
-       between -60 ps and -110 ps put the hold at -99.8 ps by our own
-       criterion, so the two definitions did not part.
+       at the fastest slews, and signoff's arc check called it too
+       pessimistic. The bisection over 3 ns had left a 47 ps bracket, and a
+       search by hand between -60 ps and -110 ps put the hold at -99.8 ps by
+       the criterion of that time, so the fault was the bracket.
      - serious
      - The first point of a hold table, which has no seed, is searched
        between 0.2 ns and -0.5 ns (an 11 ps bracket), and the other points
-       seeded between 0.5 ns and -1.5 ns. The committed fast Liberty gives
-       -95.3 ps. [models] differs stays unset, because no point has shown the
-       output-only definition and ours apart.
+       seeded between 0.5 ns and -1.5 ns. With the node rule of row J1 the
+       two definitions now part on hold, for another reason.
      - ``signoff run signoff/kapri_fast.toml`` and ``signoff run
        signoff/kapri.toml`` (arcs of kapri_hqlat_1).
    * - D4
      - The Verilog limits first took the largest entry of the typical tables.
        The setup of 1.308 ns lay outside the fast corner's tables (0.30 ns to
-       0.94 ns), and signoff's Liberty check of kapri_fast.toml failed.
+       0.94 ns at the time), and signoff's Liberty check of kapri_fast.toml
+       failed.
      - minor
-     - A limit is the typical entry at both slews 0.0186 ns, the larger of
-       rise and fall, rounded up to 0.1 ps. A simulator without negative
-       timing checks clamps the negative hold to zero, the safe side.
-     - tests/test_verilog.py (the entry in both orders of the tables, the
-       rounding), liberty check of both configurations.
+     - A limit is the typical table at the slew of the specify delays (0.174
+       ns on both axes), rounded up to 0.1 ps, one ``$setuphold`` for each
+       edge of D (row J5).
+     - tests/test_verilog.py (the entry between and at index points, each
+       edge of D, the rounding), the Liberty check of both configurations.
    * - D5
      - The pin deck of the latch, eighteen copies in one circuit, took 400
        CPU s at the typical corner, and an arc run of the latch at 300 fF
        lasted 13 ns for a Q that settles in about 3 ns.
      - minor
      - Leakage and each pin copy of the latch run as processes of their own
-       (74 CPU s), and the latch's arc runs end 15 kohm times the load after
+       (50 to 62 CPU s a corner), and the latch's arc runs end 15 kohm times the load after
        the edge, where the C-elements keep 40 kohm.
      - tests/test_characterise.py (the split decks measure the whole deck's
        figures once each).
    * - D6
      - The second deck of the setup check cannot tell a swap of the rise and
-       fall setup tables, because both give 664.1 ps at the fastest slews.
+       fall setup tables, because both give the same value at the fastest
+       slews (703.1 ps at the typical corner).
      - minor
      - None in that check. The Liberty read-back test puts a different value
        in every table and checks where each lands.
@@ -1707,3 +1704,130 @@ the routed block given its Liberty.
        the twelve latches in its clock tree, and the HQNUT latch note gives
        the figure beside the kit's.
      - ``make block`` (clock tree of the routed block).
+
+Fresh review of the latch's characterisation
+--------------------------------------------
+
+One fresh reviewer read the change that characterised kapri_hqlat_1 (commit
+08989f2) with the architecture, the issue and the notes. It replayed every
+recorded search run with the project's own criterion, ran about ten searches
+of first points in ngspice with other node rules, tolerances and windows,
+wrote an SDF with OpenSTA, compiled the Verilog model with Icarus and ran 15
+single-line mutants of the code against the tests. It did not run ``make
+lib``, ``signoff run``, the study or ``make block``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - J1
+     - The node rule of half the swing loosened what the issue asks. At the
+       committed hold limits the worst storage node dipped 40% to 49.9% of the
+       swing at all 24 hold points (n8 49.9% and n1, n2, n4, n5, n7 and qn 45%
+       to 48% at the typical corner, fastest slews, -84.4 ps). That is wrong
+       data half written through gates that were still open and undone by
+       the C-element network, not a kick, while Q dipped 3% to 5%. The
+       largest kick at the passing bounds is 18%.
+     - serious
+     - A storage node may fall back at most 25% of the swing. The holds at
+       the fastest slews moved from -84.4 ps to -7.8 ps (D rising) and from
+       -150 ps to -62.5 ps (D falling) at the typical corner, and the setup
+       from 664.1 ps to 703.1 ps. signoff's arc check, which judges Q alone,
+       now finds the cell working 20 ps to 34 ps nearer the edge than our
+       hold at both locked corners (typical, D falling: -62.5 ps in the
+       table, Q kept at -83.1 ps). Our criterion stays, and [models] differs
+       names hold in both configurations with this reason. Setup and pulse
+       width still agree with signoff.
+     - ``signoff run signoff/kapri.toml --only arcs`` before the entry (four
+       hold items too pessimistic) and after it; tests/test_constraint.py,
+       tests/test_search.py.
+   * - J2
+     - The searches ran with ``reltol=1e-3``. Rerun with ``reltol=1e-4`` and
+       a 4 ps step, the typical hold of D rising at the fastest slews failed at
+       -84.4 ps (n8 at 50.1%), so the committed value was one step (11 ps)
+       optimistic.
+     - minor
+     - The searches take the delay decks' ``reltol=1e-4`` and keep the 20 ps
+       largest step. Their ngspice time grew by about half.
+     - The characterisation note gives the times; the first two setup points
+       of the typical corner agreed with a 2 ns window and the delay decks'
+       step.
+   * - J3
+     - The note stated last brackets of 16 ps to 20 ps for seeded points. Where
+       a point differs from the one before by more than an eighth of the
+       bounds, the edge of the seed's bracket misses and four halvings are
+       left over a wide interval. The point at both slews 1.263 ns, seeded
+       from 0.0186/1.263, ended with brackets of 63 ps to 116 ps.
+     - minor
+     - results.json records the other end of each point's last bracket
+       (failing_ns), and the note gives the largest bracket of each search.
+       The values are the passing ends, so they err on the safe side. The
+       order of the points is unchanged.
+     - tests/test_search.py (the failing end lies beyond the value).
+   * - J4
+     - The question whether Q settles while a storage node does not was
+       answered for setup only. The hold runs held such points (slow, -128.1
+       ps, n8 alone; typical, -95.3 ps, n8 and qn). The note also said n15
+       settles before CLK falls, which at the setup limit it does not.
+     - minor
+     - The study also lists the runs of every table of the characterisation
+       in which Q settled and a storage node did not, and the notes give
+       those points and the time n15 takes after the edge.
+     - ``python3 -m kapri.characterise.study`` (second part of its output).
+   * - J5
+     - The Verilog limits came from the fastest slews while the specify
+       delays are at 0.174 ns, one ``$setuphold`` served both edges of D, the
+       D to Q path had no condition although the Liberty gives ``when :
+       "CLK"``, and a negative hold without delayed signals would let a
+       simulator with negative timing checks capture data that the cell
+       keeps out.
+     - minor
+     - The limits are the typical tables at 0.174 ns on both axes, one
+       ``$setuphold`` for each edge of D with a notifier and delayed D and
+       CLK, as the kit's latch has, ``if (CLK)`` on the D to Q path, and a
+       notifier on ``$width``.
+     - tests/test_verilog.py; the Liberty check of both configurations
+       reads the limits against the tables; Icarus copies the delayed
+       signals.
+   * - J6
+     - Some figures in the notes were wrong or stale (the setup ratio beside
+       the kit latch, the Verilog limit against the fast tables, "stored its
+       value at the limit" where signoff checks the limit plus its
+       tolerance, a comment on the hold range).
+     - minor
+     - Corrected with the new figures.
+     - The notes.
+   * - J7
+     - No test ran the control block of a search deck, so four mutants of
+       the deck writer survived every test (the sign of the seed's edge, the
+       end check dropped in ngspice, the node threshold taken from the
+       output limit, an edge moved by 1%).
+     - minor
+     - tests/test_search_deck.py runs the generated deck in ngspice on a
+       stand-in cell made of behavioural sources, whose setup and node dips
+       are known.
+     - tests/test_search_deck.py.
+   * - J8
+     - Nothing checks that the 1 ns window after the later edge is long
+       enough.
+     - minor
+     - None beyond the end check of each node. In the passing runs every net
+       is within 10% of its level by 239 ps after the later edge at the slow
+       corner (142 ps typical, 82 ps fast), and once every node is within
+       10% each C-element has agreeing inputs, so the state is static.
+     - The figures come from the runs of the committed Liberty.
+   * - J9
+     - The replay shares the criterion, the seed rule and the waveforms with
+       the deck, so it cannot catch a fault they share (J1 was one). The
+       pulse at a CLK slew of 1.263 ns is a triangle that peaks at 77% of
+       VDD, so its comparison with the kit's 2.085 ns compares two
+       conventions. The energy of a quiet rising CLK edge is negative.
+     - note
+     - None. The first is why J7 adds a stand-in cell, the second is stated
+       in the latch note, and Liberty allows the third.
+     - The reviewer's runs.

@@ -76,7 +76,8 @@ standalone cell does.
 In a held state with Q = v, the nets n3, n6, n9, n10, n11, n12 and n15 hold v,
 and n1, n2, n4, n5, n7, n8, n13, n14 and qn hold the complement. While CLK = 1
 the gates write dn = !D into the six written nodes and into qn, so Q = D at
-once, and the C-elements carry the new value to n15 before CLK falls.
+once, and the C-elements carry the new value on to n15. With D at the setup
+limit, n15 settles up to about 0.3 ns after CLK has fallen.
 
 Transistor count and area
 -------------------------
@@ -382,7 +383,7 @@ Findings
 - Every write and retention case passes on the extracted netlist. The write
   time, 1.49 ns at worst, is about ten times the least CLK pulse of
   sg13g2_dlhq_1 (0.12 ns in the kit's slow Liberty at the fastest slew). The
-  Liberty's CLK high width at the slow corner, 1.07 ns to 1.56 ns, is of the
+  Liberty's CLK high width at the slow corner, 1.11 ns to 1.66 ns, is of the
   same size.
 - The clock feed-through of the first layout was found by the write testbench
   on the extracted netlist and removed in the layout (review row H2).
@@ -428,26 +429,31 @@ Constraints are given at the slews of D and CLK (both the fastest, then both
 =====================  ==============  ==========  ==========  ==========  ==========
 Figure                 Slews (ns)      typ, ours   typ, kit    slow, ours  slow, kit
 =====================  ==============  ==========  ==========  ==========  ==========
-setup, D rising        0.0186          664 ps      103 ps      1055 ps     159 ps
-setup, D rising        1.263           1287 ps     256 ps      1611 ps     391 ps
-setup, D falling       0.0186          664 ps      47 ps       1055 ps     76 ps
-setup, D falling       1.263           889 ps      16 ps       1270 ps     51 ps
-hold, D rising         0.0186          -84 ps      -95 ps      -117 ps     -147 ps
-hold, D rising         1.263           -672 ps     -227 ps     -838 ps     -332 ps
-hold, D falling        0.0186          -150 ps     -37 ps      -238 ps     -61 ps
-hold, D falling        1.263           -384 ps     -8 ps       -600 ps     -38 ps
-CLK high width         0.0186          679 ps      80 ps       1066 ps     122 ps
-CLK high width         1.263           1144 ps     2085 ps     1556 ps     2085 ps
+setup, D rising        0.0186          703 ps      103 ps      1094 ps     159 ps
+setup, D rising        1.263           1338 ps     256 ps      1738 ps     391 ps
+setup, D falling       0.0186          703 ps      47 ps       1094 ps     76 ps
+setup, D falling       1.263           1030 ps     16 ps       1321 ps     51 ps
+hold, D rising         0.0186          -8 ps       -95 ps      -19 ps      -147 ps
+hold, D rising         1.263           -233 ps     -227 ps     -286 ps     -332 ps
+hold, D falling        0.0186          -63 ps      -37 ps      -84 ps      -61 ps
+hold, D falling        1.263           -188 ps     -8 ps       -246 ps     -38 ps
+CLK high width         0.0186          718 ps      80 ps       1105 ps     122 ps
+CLK high width         1.263           1178 ps     2085 ps     1657 ps     2085 ps
 =====================  ==============  ==========  ==========  ==========  ==========
 
 Through the latch the delays are those of a plain latch to within about 40% at
 the kit's middle slew, because Q is driven from qn by one inverter in both
 cells. The falling edges are the slower ones, since qn rises through the two
-PMOS in series of its clock-gated inverter before Q falls. The setup and the CLK high width
-are six to fourteen times the kit latch's, because every storage node must be
-written through its transmission gate before the edge, and the pulse must let
-the C-element chain reach n15 (write testbench above). The hold is negative at
-every point and larger in size than the kit's at all but one, since D passes
-the input inverter and the gates before it reaches a node. Beside the kit latch the CLK pin is also a
+PMOS in series of its clock-gated inverter before Q falls. The setup is four
+to sixty times the kit latch's and the CLK high width at the fastest slew nine
+times, because every storage node must be written through its transmission
+gate before the edge, and the pulse must let the C-element chain reach n15
+(write testbench above). At a CLK slew of
+1.263 ns our pulse is a triangle that peaks at about three quarters of VDD and
+crosses 50% the width apart, which is not the kit's convention, so that row
+compares two definitions. With both slews equal the hold is negative, close to
+zero at the fastest slews, and at a slow CLK with a fast D it is positive (up to
+0.14 ns at the slow corner), because D must not half write the SF modules
+while the slow edge closes their gates (characterisation note). Beside the kit latch the CLK pin is also a
 larger load, 40.1 fF against 2.3 fF at typ_1p20V_25C, and the leakage is
 1.64 nW against 0.37 nW (the mean of the states in each Liberty).

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -326,13 +327,13 @@ def stand_in_searches(rise=(0.6, 1.1), fall=(0.7, 0.9)):
     for table in search.TABLES:
         if table.kind.name == "min_pulse_width":
             widths = rise if table.edge == "rise" else fall
-            tables[table.name] = [search.Point((None, CONSTRAINT_SLEWS[j]), widths[j] * 1e-9, ())
+            tables[table.name] = [search.Point((None, CONSTRAINT_SLEWS[j]), widths[j] * 1e-9, (), 0.0)
                                   for _, j in table.points()]
             continue
         sign = 1 if table.kind.name == "setup_falling" else -1
         base = 0.4 if table.edge == "rise" else 0.3
         tables[table.name] = [search.Point((CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j]),
-                                           sign * (base + 0.2 * i + 0.05 * j) * 1e-9, ())
+                                           sign * (base + 0.2 * i + 0.05 * j) * 1e-9, (), 0.0)
                               for i, j in table.points()]
     return tables
 
@@ -355,9 +356,10 @@ def test_pulse_width_takes_the_larger_search_at_each_clk_slew(rise, fall):
 
 def test_search_record_keeps_every_run():
     runs = (search.Run(3e-9, False, (), ("qn",)), search.Run(0.02e-9, True, ("q", "qn")))
-    record = run.search_record({"min_pulse_width_rise": [search.Point((None, 0.0186), 3e-9, runs)]})
+    record = run.search_record({"min_pulse_width_rise": [search.Point((None, 0.0186), 3e-9, runs, 0.02e-9)]})
     (point,) = record["min_pulse_width_rise"]
     assert point["slews"] == [None, 0.0186] and point["value_ns"] == pytest.approx(3)
+    assert point["failing_ns"] == pytest.approx(0.02)
     assert point["runs"][0] == {"separation_ns": pytest.approx(3), "failed": False, "late": [], "kicked": ["qn"]}
     assert point["runs"][1]["late"] == ["q", "qn"] and point["runs"][1]["kicked"] == []
 
@@ -506,14 +508,22 @@ def test_latch_liberty_reads_back_with_its_latch_group_and_constraints():
     assert whens == ["D&Q", "!D&!Q", "D&Q", "!D&!Q"]
 
 
-def test_verilog_of_the_latch_liberty_takes_the_constraints_at_the_fastest_slews():
+def test_verilog_of_the_latch_liberty_takes_the_constraints_at_the_delays_slew():
     results = {name: stand_in_results(cell) for name, cell in CELLS.items()}
     library = parse(liberty.write_library(TYP, results))
     model = module(next(cell for cell in library.find("cell") if cell.args == ["kapri_hqlat_1"]))
-    # at both slews 0.0186 ns: setup 0.4 (rise) over 0.3, hold -0.3 (fall) over -0.4, width 0.7 (fall) over 0.6
-    assert "    $setuphold(negedge CLK, D, 0.4, -0.3);" in model
-    assert "    $width(posedge CLK, 0.7);" in model
-    assert "kapri_hqlat_1_latch storage (Q, D, CLK);" in model
+    # the stand-in setup is 0.4 ns (rise) or 0.3 ns (fall) plus 0.2 ns a step of D's slew and 0.05 ns of CLK's,
+    # hold the same negated, and the pulse width 0.7 ns to 1.1 ns, read at 0.174 ns on both axes
+    share = (0.174 - CONSTRAINT_SLEWS[0]) / (CONSTRAINT_SLEWS[1] - CONSTRAINT_SLEWS[0])
+    setup = {"rise": 0.4 + 0.25 * share, "fall": 0.3 + 0.25 * share}
+    checks = re.findall(r"\$setuphold\(negedge CLK, (posedge|negedge) D, (\S+), (\S+), notifier", model)
+    assert [edge for edge, _, _ in checks] == ["posedge", "negedge"]
+    for (_, written_setup, written_hold), edge in zip(checks, ("rise", "fall")):
+        assert 0 <= float(written_setup) - setup[edge] < 1e-4
+        assert 0 <= float(written_hold) + setup[edge] < 1e-4
+    width = float(re.search(r"\$width\(posedge CLK, (\S+), 0, notifier\);", model).group(1))
+    assert 0 <= width - (0.7 + 0.4 * share) < 1e-4
+    assert "kapri_hqlat_1_latch storage (Q, delayed_D, delayed_CLK, notifier);" in model
 
 
 def test_cell_leakage_is_the_mean_of_its_states():

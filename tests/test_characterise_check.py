@@ -527,8 +527,8 @@ def test_late_nets_of_a_lost_one(tmp_path):
 
 
 def test_late_nets_take_a_node_kick_but_not_a_q_kick(tmp_path):
-    def n14_kick(t):  # 40% of the swing, inside NODE_FALLBACK
-        return moving((1, 0), t) + 0.4 * TYP.vdd * (2e-9 <= t < 2.2e-9)
+    def n14_kick(t):  # inside NODE_FALLBACK
+        return moving((1, 0), t) + (check.constraint.NODE_FALLBACK - 0.05) * TYP.vdd * (2e-9 <= t < 2.2e-9)
 
     def q_kick(t):  # 15% of the swing, past LIMIT
         return moving((0, 1), t) - 0.15 * TYP.vdd * (2e-9 <= t < 2.2e-9)

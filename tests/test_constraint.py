@@ -76,19 +76,25 @@ def test_fall_back_limits_from_the_output_limit_to_half_the_swing_are_taken(fall
 
 
 @pytest.mark.parametrize("old, new", TRANSITIONS)
-@pytest.mark.parametrize("low, passed", [(0.495, False), (0.505, True)])
-def test_node_dip_just_past_and_just_inside_half_the_swing(old, new, low, passed):
-    result = settle(*waveform([0, 1, 1, low, 0.8, 1, 1], old, new), old, new, fallback=NODE_FALLBACK)
+@pytest.mark.parametrize("margin, passed", [(-0.005, False), (0.005, True)])
+def test_node_dip_just_past_and_just_inside_the_node_limit(old, new, margin, passed):
+    low = 1 - NODE_FALLBACK + margin
+    result = settle(*waveform([0, 1, 1, low, 0.95, 1, 1], old, new), old, new, fallback=NODE_FALLBACK)
     assert result.passed is passed
     assert result.excursion == pytest.approx(1 - low)
+
+
+def test_node_limit_lies_between_the_output_limit_and_half_the_swing():
+    assert LIMIT < NODE_FALLBACK < 0.5
 
 
 @pytest.mark.parametrize("old, new", TRANSITIONS)
 @pytest.mark.parametrize("end, passed", [(0.85, False), (0.895, False), (0.905, True)])
 def test_node_that_dips_within_its_limit_must_still_end_within_the_output_limit(old, new, end, passed):
-    result = settle(*waveform([0, 1, 0.7, 0.8, end], old, new), old, new, fallback=NODE_FALLBACK)
+    dip = 1 - NODE_FALLBACK + 0.05
+    result = settle(*waveform([0, 1, dip, 0.8, end], old, new), old, new, fallback=NODE_FALLBACK)
     assert result.passed is passed
-    assert result.excursion == pytest.approx(0.3)
+    assert result.excursion == pytest.approx(1 - dip)
     if not passed:
         assert result.reason.startswith("ends ")
 

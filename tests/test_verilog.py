@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from kapri.characterise.cells import VERILOG_POINT
-from kapri.verilog import Group, VerilogError, delays, first_entry, limit_number, limits, main, module, parse, point, write
+from kapri.verilog import Group, VerilogError, at_point, delays, limit_number, limits, main, module, parse, point, write
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib" / "kapri_typ_1p20V_25C.lib"
@@ -49,14 +49,20 @@ def pins(chunk):
     return {part.split(")")[0]: part for part in chunk.split("\n    pin (")[1:]}
 
 
-def constraint_limits(chunk):
-    """The larger first entry of the rise and fall tables of every constraint group of one cell, by timing type."""
+def constraint_limits(chunk, slew=0.174):
+    """Each constraint table of one cell at one slew on both axes, by timing type and edge, read with regular expressions."""
     found = {}
     for kind, body in CONSTRAINT.findall(chunk):
-        tables = re.findall(r"(?:rise|fall)_constraint \(\w+\) \{.*?values \((.*?)\);", body, re.S)
-        firsts = [float(re.findall(r'"([^"]*)"', table)[0].split(",")[0]) for table in tables]
-        if firsts:
-            found[kind] = max(firsts)
+        for edge, table in re.findall(r"(rise|fall)_constraint \(\w+\) \{(.*?)\}", body, re.S):
+            index = [float(value) for value in re.search(r'index_1 \("([^"]*)"\)', table).group(1).split(",")]
+            rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', table.split("values")[1])]
+            share = (slew - index[0]) / (index[1] - index[0])
+            if len(rows) == 1:
+                found[kind, edge] = rows[0][0] + share * (rows[0][1] - rows[0][0])
+            else:
+                near = rows[0][0] + share * (rows[0][1] - rows[0][0])
+                far = rows[1][0] + share * (rows[1][1] - rows[1][0])
+                found[kind, edge] = near + share * (far - near)
     return found
 
 
@@ -118,16 +124,20 @@ def test_specify_delays_match_tables(typical):
             assert values == pytest.approx(expected_path(arcs, pin, len(values)), abs=5e-5), f"{name} {pin}"
 
 
-def test_latch_checks_take_the_fastest_slew_entries_of_the_typical_tables(typical):
+def test_latch_checks_take_the_typical_tables_at_the_delays_slew(typical):
     chunk = next(chunk for chunk in LIBERTY.read_text().split("\n  cell (")[1:] if chunk.startswith("kapri_hqlat_1)"))
     limit = constraint_limits(chunk)
-    assert set(limit) == {"setup_falling", "hold_falling", "min_pulse_width"}
+    assert set(limit) == {("setup_falling", "rise"), ("setup_falling", "fall"), ("hold_falling", "rise"),
+                          ("hold_falling", "fall"), ("min_pulse_width", "rise")}
     model = typical["kapri_hqlat_1"]
-    setup, hold = re.search(r"\$setuphold\(negedge CLK, D, (\S+), (\S+)\);", model).groups()
-    (width,) = re.search(r"\$width\(posedge CLK, (\S+)\);", model).groups()
+    written = {}
+    for edge, word in (("rise", "posedge"), ("fall", "negedge")):
+        setup, hold = re.search(rf"\$setuphold\(negedge CLK, {word} D, (\S+), (\S+), notifier", model).groups()
+        written["setup_falling", edge], written["hold_falling", edge] = float(setup), float(hold)
+    written["min_pulse_width", "rise"] = float(re.search(r"\$width\(posedge CLK, (\S+), 0, notifier\);", model).group(1))
     # rounded up to 0.1 ps
-    for written, stated in ((setup, limit["setup_falling"]), (hold, limit["hold_falling"]), (width, limit["min_pulse_width"])):
-        assert 0 <= float(written) - stated < 1e-4
+    for key, stated in limit.items():
+        assert 0 <= written[key] - stated < 1e-4, key
 
 
 # DELAY PICKER
@@ -187,48 +197,84 @@ def test_inverted_state_function():
 def test_latch_model(tmp_path):
     write(CASES / "latch.lib", tmp_path)
     model = (tmp_path / "case_latch.v").read_text()
-    assert "primitive case_latch_latch (Q, D, CLK);" in model
+    assert "primitive case_latch_latch (Q, D, CLK, notifier);" in model
     rows = model.split("  table\n")[1].split("  endtable")[0].splitlines()[1:]
-    assert [row.strip() for row in rows] == ["0 1 : ? : 0;", "1 1 : ? : 1;", "? 0 : ? : -;", "0 x : 0 : 0;",
-                                             "1 x : 1 : 1;"]
+    assert [row.strip() for row in rows] == ["? ? * : ? : x;", "0 1 ? : ? : 0;", "1 1 ? : ? : 1;", "? 0 ? : ? : -;",
+                                             "0 x ? : 0 : -;", "1 x ? : 1 : -;"]
     assert "module case_latch (D, CLK, Q);" in model
-    assert "  case_latch_latch storage (Q, D, CLK);" in model
+    assert "  case_latch_latch storage (Q, delayed_D, delayed_CLK, notifier);" in model
     specify_block = model.split("  specify\n")[1].split("  endspecify")[0].splitlines()
+    # limits at 0.174 ns on both axes, between the index points 0.0186 and 1.263 ns, rounded up
     assert [line.strip() for line in specify_block] == [
-        "(D => Q) = (0.15, 0.17);",
+        "if (CLK) (D => Q) = (0.15, 0.17);",
         "(posedge CLK => (Q +: D)) = (0.21, 0.23);",
-        "$setuphold(negedge CLK, D, 0.66, -0.06);",
-        "$width(posedge CLK, 0.67);",
+        "$setuphold(negedge CLK, posedge D, 0.7175, -0.158, notifier, , , delayed_CLK, delayed_D);",
+        "$setuphold(negedge CLK, negedge D, 0.685, -0.1927, notifier, , , delayed_CLK, delayed_D);",
+        "$width(posedge CLK, 0.7262, 0, notifier);",
     ]
 
 
 def swap_constraint_tables(text):
-    """The rise and fall constraint tables of every group traded, so the larger first entry moves to the other table."""
+    """The rise and fall constraint tables of every group traded."""
     return (text.replace("rise_constraint (constraint)", "swapped (constraint)")
                 .replace("fall_constraint (constraint)", "rise_constraint (constraint)")
                 .replace("swapped (constraint)", "fall_constraint (constraint)"))
 
 
-# Setup's larger first entry sits in the second table and hold's in the first, then the other way round.
-@pytest.mark.parametrize("text", [pytest.param(LATCH_TEXT, id="as-written"),
-                                  pytest.param(swap_constraint_tables(LATCH_TEXT), id="swapped")])
-def test_latch_limits_are_the_larger_first_entry_of_either_table(text):
-    cell = parse(text).find("cell")[0]
-    assert limits(cell, "CLK", "D") == {"setup_falling": 0.66, "hold_falling": -0.06, "min_pulse_width": 0.67}
+def test_latch_limits_follow_the_edge_of_d():
+    written = limits(parse(LATCH_TEXT).find("cell")[0], "CLK", "D")
+    swapped = limits(parse(swap_constraint_tables(LATCH_TEXT)).find("cell")[0], "CLK", "D")
+    for kind in ("setup_falling", "hold_falling"):
+        assert written[kind, "rise"] != written[kind, "fall"]
+        assert swapped[kind, "rise"] == written[kind, "fall"] and swapped[kind, "fall"] == written[kind, "rise"]
+    assert written["min_pulse_width", "rise"] == swapped["min_pulse_width", "rise"]
 
 
-@pytest.mark.parametrize("rows, expected", [
-    pytest.param(("1.3, 0.2", "0.1, 0.4"), 1.3, id="first-largest"),
-    pytest.param(("0.1, 0.4", "0.2, 1.3"), 0.1, id="first-least"),
-    pytest.param(("-0.3, -0.1", "-0.2, -0.4"), -0.3, id="negative"),
+SLOW = 1.263
+FAST = 0.0186
+
+
+def constraint_table(rows, index_2=True):
+    attributes = {"values": list(rows), "index_1": [f"{FAST}, {SLOW}"]}
+    if index_2:
+        attributes["index_2"] = [f"{FAST}, {SLOW}"]
+    return Group("rise_constraint", ["constraint"], attributes)
+
+
+@pytest.mark.parametrize("slew, expected", [
+    pytest.param(FAST, 0.1, id="first-point"),
+    pytest.param(SLOW, 1.3, id="last-point"),
+    pytest.param((FAST + SLOW) / 2, (0.1 + 0.4 + 0.2 + 1.3) / 4, id="middle"),
 ])
-def test_first_constraint_entry(rows, expected):
-    assert first_entry(Group("rise_constraint", ["constraint"], {"values": list(rows)})) == expected
+def test_constraint_entry_at_a_slew(slew, expected):
+    assert at_point(constraint_table(("0.1, 0.4", "0.2, 1.3")), slew) == pytest.approx(expected)
 
 
-def test_first_constraint_entry_needs_values():
-    with pytest.raises(VerilogError, match="no values"):
-        first_entry(Group("rise_constraint", ["constraint"], {}))
+def test_constraint_entry_runs_constrained_slew_down_the_rows():
+    # only the constrained (index_1) slew moves off the first point here
+    table = Group("rise_constraint", ["constraint"], {"values": ["0.1, 0.4", "0.2, 1.3"], "index_1": [f"{FAST}, {SLOW}"],
+                                                      "index_2": [f"{FAST}, 100"]})
+    assert at_point(table, SLOW) == pytest.approx(0.2 + (1.3 - 0.2) * (SLOW - FAST) / (100 - FAST))
+
+
+def test_pulse_table_entry_at_a_slew():
+    table = constraint_table(("0.6, 1.2",), index_2=False)
+    assert at_point(table, (FAST + SLOW) / 2) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("table, message", [
+    pytest.param(Group("rise_constraint", ["constraint"], {}), "no values", id="no-values"),
+    pytest.param(Group("rise_constraint", ["constraint"], {"values": ["0.1, 0.4", "0.2, 1.3"]}), "index_1", id="no-index"),
+    pytest.param(constraint_table(("0.1, 0.4, 0.5", "0.2, 1.3, 0.6")), "index_2", id="index-short"),
+])
+def test_constraint_entry_needs_a_whole_table(table, message):
+    with pytest.raises(VerilogError, match=message):
+        at_point(table, 0.174)
+
+
+def test_constraint_entry_refuses_a_slew_off_the_table():
+    with pytest.raises(VerilogError, match="outside"):
+        at_point(constraint_table(("0.1, 0.4", "0.2, 1.3")), 2.5)
 
 
 @pytest.mark.parametrize("value, written", [
@@ -292,7 +338,7 @@ LATCH_GARBLED = {
     "setup-against-d": (LATCH_TEXT.replace(SETUP_GROUP, SETUP_GROUP.replace('"CLK"', '"D"')),
                         "one setup_falling group .* found 0"),
     "setup-without-tables": (LATCH_TEXT.replace("rise_constraint", "rise_transition", 1)
-                             .replace("fall_constraint", "fall_transition", 1), "one setup_falling group .* found 1"),
+                             .replace("fall_constraint", "fall_transition", 1), "setup_falling on D needs one rise_constraint, has 0"),
     "no-hold-group": (LATCH_TEXT.replace("timing_type : hold_falling;", "timing_type : hold_rising;"),
                       "one hold_falling group .* found 0"),
     "no-pulse-width": (LATCH_TEXT.replace("timing_type : min_pulse_width;", "timing_type : minimum_period;"),

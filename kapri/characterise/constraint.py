@@ -7,10 +7,11 @@ from typing import Callable, NamedTuple, Optional, Sequence
 # then fall back when the storage core takes over. A final-value test would accept that point.
 # The output must arrive within LIMIT of the swing and stay there until the end of the run.
 LIMIT = 0.1  # fraction of the swing
-# A storage node of a holding latch takes a kick from every edge of CLK and D through the gate
-# overlaps of its clock-gated and transmission-gate devices, at any separation of the two. It
-# must arrive within LIMIT, stay on the captured side of half the swing, and end within LIMIT.
-NODE_FALLBACK = 0.5
+# A storage node of a holding latch takes a kick of up to 18% of the swing from the edges of CLK
+# and D through the gate overlaps of its clock-gated and transmission-gate devices, at any
+# separation of the two. It must arrive within LIMIT, fall back no more than NODE_FALLBACK and
+# end within LIMIT. A dip past it is wrong data half written through a gate that was still open.
+NODE_FALLBACK = 0.25
 MAX_STEPS = 6
 SEED_BRACKET = 1 / 8  # of the full interval, either side of the seed
 
@@ -86,15 +87,8 @@ def settle(times: Sequence[float], values: Sequence[float], old: float, new: flo
 
 
 # WRDATA FILES
-def read_vectors(path, count: int) -> tuple[list[float], list[list[float]]]:
-    """The time and every vector of an ngspice wrdata file, which holds a time, value pair per vector.
-
-    The decks must set neither wr_vecnames nor wr_singlescale, because the header line and the
-    shared time column they give are refused. Every vector's time column must be the first one's.
-    """
-    path = Path(path)
-    if count < 1:
-        raise ConstraintError(f"{count} vectors cannot be read")
+def wrdata_text(path: Path) -> str:
+    """The text of an ngspice wrdata file, refused where it is missing, empty or cut short."""
     try:
         text = path.read_text()
     except OSError as error:
@@ -105,6 +99,19 @@ def read_vectors(path, count: int) -> tuple[list[float], list[list[float]]]:
     # ngspice ends every row with a newline, and a file without one at the end was cut short
     if not text.endswith("\n"):
         raise ConstraintError(f"{path}: last line is incomplete")
+    return text
+
+
+def read_vectors(path, count: int) -> tuple[list[float], list[list[float]]]:
+    """The time and every vector of an ngspice wrdata file, which holds a time, value pair per vector.
+
+    The decks must set neither wr_vecnames nor wr_singlescale, because the header line and the
+    shared time column they give are refused. Every vector's time column must be the first one's.
+    """
+    path = Path(path)
+    if count < 1:
+        raise ConstraintError(f"{count} vectors cannot be read")
+    text = wrdata_text(path)
 
     times, vectors = [], [[] for _ in range(count)]
     for number, line in enumerate(text.splitlines(), 1):
@@ -132,13 +139,7 @@ def read_wrdata(path, vector: int = 0) -> tuple[list[float], list[float]]:
     path = Path(path)
     if vector < 0:
         raise ConstraintError(f"vector {vector} does not exist")
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ConstraintError(f"{path}: cannot be read ({error.strerror})") from None
-    first = next((line.split() for line in text.splitlines() if line.strip()), None)
-    if first is None:
-        raise ConstraintError(f"{path}: no data")
+    first = next(line.split() for line in wrdata_text(path).splitlines() if line.strip())
     if len(first) % 2 or 2 * vector + 2 > len(first):
         raise ConstraintError(f"{path}: {len(first)} columns hold no vector {vector}")
     times, vectors = read_vectors(path, len(first) // 2)

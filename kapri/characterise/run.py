@@ -140,7 +140,7 @@ def constraint_result(tables):
 
 def search_record(tables):
     """Every run of every search, for results.json and the constraint study."""
-    return {name: [{"slews": list(point.slews), "value_ns": point.value * 1e9,
+    return {name: [{"slews": list(point.slews), "value_ns": point.value * 1e9, "failing_ns": point.failing * 1e9,
                     "runs": [{"separation_ns": run.separation * 1e9, "failed": run.failed, "late": list(run.late),
                               "kicked": list(run.kicked)}
                              for run in point.runs]} for point in points]

@@ -21,16 +21,14 @@ from .. import spice
 from . import constraint
 from .cells import CONSTRAINT_SLEWS, LOADS
 from .constraint import ConstraintError
-from .decks import START, Copy, level, number, ramp_time
+from .decks import OPTIONS, START, Copy, level, number, ramp_time
 
 DONE = "search done"
 WINDOW = 1e-9  # after the later edge has ended, to the end of the run
 # A run only has to land on the right side of two thresholds, so the searches
-# take a looser relative tolerance and a longer largest step than the delay
-# decks. With the 1 ns window they left the first two setup points of the
-# typical corner where the delay decks' settings and a 2 ns window put them,
-# at 30% of the CPU time.
-SEARCH_OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-12"
+# take a longer largest time step than the delay decks. With the 1 ns window
+# that left the first two setup points of the typical corner where the delay
+# decks' step and a 2 ns window put them, at 44% of the CPU time.
 MAX_STEP = 20e-12
 STEPS = constraint.MAX_STEPS
 HALF = 0.5
@@ -337,7 +335,7 @@ def deck(cell, corner, netlist, table: Table, count=None) -> str:
         f".param vdd={number(corner.vdd)} load={number(LOADS[0] * 1e-12)}",
         ".param sep=0 rd=1e-10 rc=1e-10 tref=1e-9",
         f".include {netlist}",
-        SEARCH_OPTIONS,
+        OPTIONS,
         f".save {vectors}",
         *[line for line in dut.lines(cell) if not line.startswith(("vd ", "vclk "))],
         *source_lines(table),
@@ -386,6 +384,7 @@ class Point:
     slews: tuple  # (D slew, CLK slew) in ns; D's is None for a pulse
     value: float  # s, the tightest passing separation
     runs: tuple  # Run, in the order they ran
+    failing: float  # s, the other end of the last bracket
 
 
 def parse_output(text: str, points: int):
@@ -530,6 +529,8 @@ def replay(cell, corner, table: Table, text: str, folder: Path, count=None):
         if abs(search.value - printed[index]) > match:
             raise ConstraintError(f"{table.name} point {index}: ngspice ends at {printed[index]}, the replay at {search.value}")
         slews = (CONSTRAINT_SLEWS[i] if i is not None else None, CONSTRAINT_SLEWS[j])
-        results.append(Point(slews, search.value, tuple(judged_runs)))
+        failed = [x for x, passed in search.evaluations if not passed]
+        failing_end = min(failed, key=lambda x: abs(x - search.value))
+        results.append(Point(slews, search.value, tuple(judged_runs), failing_end))
         seed = search.value
     return results

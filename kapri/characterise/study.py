@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import sys
 from dataclasses import replace
@@ -42,6 +43,24 @@ def q_settled_nodes_not(points):
     return [(item.separation, item.late) for point in points for item in point.runs if item.late and "q" not in item.late]
 
 
+def recorded(results: dict, corner_name: str) -> list:
+    """Lines for the runs of every table of the characterisation in which Q settled and a storage node did not."""
+    try:
+        searches = results[corner_name][CELL]["searches"]
+    except (KeyError, TypeError):
+        raise search.ConstraintError(f"the characterisation results hold no searches of {CELL} at {corner_name}") from None
+    lines = []
+    for table in search.TABLES:
+        if table.name not in searches:
+            raise search.ConstraintError(f"the characterisation results hold no {table.name} at {corner_name}")
+        for point in searches[table.name]:
+            for item in point["runs"]:
+                if item["late"] and "q" not in item["late"]:
+                    lines.append(f"  {table.name} at {slews_text(point['slews'])} ns: Q settled, a storage node did not, "
+                                 f"at {item['separation_ns'] * 1e3:.1f} ps ({' '.join(item['late'])})")
+    return lines
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m kapri.characterise.study",
                                      description="setup of the latch by every storage node and by Q alone")
@@ -49,6 +68,8 @@ def main(argv=None) -> int:
     parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
     parser.add_argument("--build", type=Path, default=Path("build/study"))
     parser.add_argument("--jobs", type=int)
+    parser.add_argument("--results", type=Path, default=Path("build/characterise/results.json"),
+                        help="the characterisation's record, whose other tables are read for the same question")
     args = parser.parse_args(argv)
 
     cell = CELLS[CELL]
@@ -68,6 +89,10 @@ def main(argv=None) -> int:
         results, errors = spice.run_pool(runs, jobs)
         if errors:
             raise run.CharacteriseError("\n".join(errors))
+        try:
+            characterised = json.loads(args.results.read_text())
+        except (OSError, ValueError) as error:
+            raise search.ConstraintError(f"{args.results}: cannot be read ({error})") from None
         lines = []
         for corner_name in args.corner:
             every = {table.name: results[(corner_name, table.name, "every")] for table in SETUP}
@@ -77,6 +102,8 @@ def main(argv=None) -> int:
                 found = q_settled_nodes_not(every[table.name])
                 lines += [f"  {table.name}: Q settled, a storage node did not, at {separation * 1e12:.1f} ps ({' '.join(nets)})"
                           for separation, nets in found]
+            lines.append(f"{corner_name}, the characterisation's own runs")
+            lines += recorded(characterised, corner_name) or ["  none in which Q settled and a storage node did not"]
             lines.append("")
     except (spice.SpiceError, search.ConstraintError) as error:
         print(f"study: {error}", file=sys.stderr)

@@ -10,10 +10,14 @@ library (cases) {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
           values ("0.61, 0.82", \
                   "1.31, 1.12");
         }
         fall_constraint (constraint) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
           values ("0.66, 0.47", \
                   "0.98, 1.35");
         }
@@ -22,10 +26,14 @@ library (cases) {
         related_pin : "CLK";
         timing_type : hold_falling;
         rise_constraint (constraint) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
           values ("-0.06, -0.30", \
                   "-0.67, -0.39");
         }
         fall_constraint (constraint) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
           values ("-0.16, -0.13", \
                   "-0.44, -0.51");
         }
@@ -38,6 +46,7 @@ library (cases) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse) {
+          index_1 ("0.0186, 1.263");
           values ("0.67, 1.12");
         }
       }
