@@ -145,9 +145,9 @@ between two flip-flops of the shift register. The worst clock pulse width is
 the high phase at lane11_lat/CLK, 4.917 ns against the 1.181 ns required, with
 3.736 ns of slack.
 
-These figures come from 6_latch_paths.rpt of ``make block`` (ORFS, two cores
-under ``taskset -c 4,5``) on the tree committed with this section, with the
-Liberty files committed with it.
+These figures come from 6_latch_paths.rpt of ``make block`` in the clean-clone
+CI run of commit 9b8b7f7 (ORFS on two cores), and a run on four cores of the
+same tree gave the same figures.
 
 Placement
 ---------

@@ -10,16 +10,15 @@ and prints the figures last, so every CI log carries its own budget.
 Measured steps
 --------------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit 046181c,
-with an empty HOME, restricted to two cores (``taskset -c 0,1``), with pytest
-uninstalled first and a copy of shared/ beside the clone, on 2026-12-20. The
-whole run took 30 min 50 s of wall time and 57.1 CPU minutes (user and
-system). The run of the previous commit ce61107, with the same benches at 60
-fC a set node and eight sets fewer, took 26 min 59 s and 50.0 CPU minutes. The
-run of commit 47a1180, before the strike benches, took 17 min 30 s and 29.8
-CPU minutes. Figures from run to run on this machine can differ by half, as
-the own checks show (6.4 CPU minutes at ce61107, 9.5 at 046181c, with the
-same benches).
+The figures below come from ``bash .ci/run`` on a clean clone of commit 9b8b7f7,
+the first with the latch's Liberty, with an empty HOME, restricted to two cores
+(``taskset -c 0,1``) and a copy of shared/ beside the clone, on 2026-12-20. The
+whole run took 40 min 48 s of wall time and 75.4 CPU minutes (user and
+system). The run of commit 046181c, before the latch was characterised, took
+30 min 50 s and 57.1 CPU minutes, and the run of commit 47a1180, before the
+strike benches, 17 min 30 s and 29.8 CPU minutes. Figures from run to run on
+this machine can differ by half, as the own checks show (6.4 CPU minutes at
+ce61107, 9.5 at 046181c and 7.1 at 9b8b7f7, with much the same benches).
 
 .. list-table::
    :header-rows: 1
@@ -30,46 +29,47 @@ same benches).
      - wall min
    * - install
      - pytest from PyPI, Debian packages only where a tool is missing
-     - 0.07
-     - 0.07
+     - 0.04
+     - 0.04
    * - unit tests
-     - 1,138 tests, a few of which run ngspice
-     - 1.63
-     - 1.62
+     - 1,373 tests, a few of which run ngspice
+     - 1.22
+     - 1.17
    * - views
      - GDS and LEF of the four cells, ``signoff extract``, characterisation
-       of three cells at three corners (45 ngspice processes on two workers)
+       of four cells at three corners (114 ngspice processes on two workers)
        and the Verilog
-     - 3.57
-     - 1.86
+     - 28.39
+     - 14.28
    * - routed block
      - ``make block``: ORFS from synthesis to the final GDS, NUM_CORES = 2
-     - 4.93
-     - 3.35
+     - 3.72
+     - 2.50
    * - own checks
      - pin access, rail clearance, the modified C-element bench (3 corners),
        the keeper bench (63 ngspice runs), the three latch testbenches, the
        characterisation cross-check at three corners, the paper models, the
        tests marked extracted, the checker's comparison and the block's
        placement report
-     - 9.52
-     - 5.07
+     - 7.09
+     - 3.86
    * - sign-off
      - ``signoff run signoff/kapri.toml`` whole: the drawn, logic, Liberty,
        arc and routed checks, the benches upset_hqlat, qcrit and sets_hqlat
        at both corners, the goal and the faults mce_input_swap, feedback_cut
        and feedback_cut_sets
-     - 37.13
-     - 18.70
+     - 32.84
+     - 17.08
    * - sign-off, fast Liberty
      - ``signoff run signoff/kapri_fast.toml``: logic, Liberty and arcs at
-       fast_1p32V_m40C
-     - 0.19
-     - 0.12
+       fast_1p32V_m40C, the latch's included
+     - 2.06
+     - 1.82
 
-signoff runs its checks side by side, so their wall times overlap: spec took
-868 s of the sign-off step's wall time, arcs 747 s, routed 377 s (the kit's
-KLayout DRC and the LVS of the block's GDS), drc 348 s and faults 252 s.
+signoff runs its checks side by side, so their wall times overlap: arcs took
+780 s of the sign-off step's wall time, spec 690 s, logic 264 s, abutment
+246 s, faults 243 s and routed 65 s (the kit's KLayout DRC and the LVS of the
+block's GDS).
 
 HQNUT latch
 -----------
@@ -283,6 +283,13 @@ with capture mode, and kapri_hqdff_1 drawn with its upset and write benches.
      - 110
      - 57.1
      - 100
+
+The table's "now" column is the run of 046181c. In the run of 9b8b7f7 the
+characterisation took 1696.5 ngspice seconds, 28.3 CPU minutes, of which the
+latch took 1565.2 s (502.3 typical, 506.7 slow, 556.2 fast), against the 26
+minutes estimated here, and the whole run 75.4 CPU minutes. With the open issues 22 to 24 still to come,
+the estimate rises to about 105 CPU minutes, close to the 110 that CI has, so
+the give-ways below may be needed sooner.
 
 The estimates take one bisection step or one set on the latch at 1 to 1.6 CPU
 s and a characterisation point of the latch at about 2.5 CPU s:

@@ -1,15 +1,6 @@
-"""Setup, hold and pulse-width searches of a latch, run in ngspice and replayed here.
-
-Each table of one corner is one ngspice process. It loops over the table's
-points, and at each point runs the bisection of constraint.bisect in the
-control language: the two bounds, the seed from the previous point and the
-edge of its bracket, then halving. A run passes only when Q and every storage
-node reach the level each holds for the captured data and stay there to the
-end of the run (constraint.settle on every node). Every run writes its
-waveforms, and the replay judges them again with constraint.settle, checks
-that ngspice decided the same, that the edges lay as far apart as the search
-asked, and that constraint.bisect asks for the same separations in turn.
-"""
+# The bisection runs inside ngspice, so that a table is one process, and the
+# replay here judges every run's waveforms again and repeats the bisection. A
+# search that the two do not agree on stops the characterisation.
 
 import math
 import re
@@ -31,7 +22,6 @@ WINDOW = 1e-9  # after the later edge has ended, to the end of the run
 # decks' step and a 2 ns window put them, at 44% of the CPU time.
 MAX_STEP = 20e-12
 STEPS = constraint.MAX_STEPS
-HALF = 0.5
 # a separation read back from the waveforms may differ from the asked one by this much
 SEPARATION_TOLERANCE = 0.5e-12
 MATCH = 1e-4  # of the bound interval, between a separation that ngspice printed and the replay's
